@@ -1,0 +1,89 @@
+delay line trim sweep, codes 15 to 0
+.include ../circuits/delay_line.sp
+
+.param bit0=1 bit1=1 bit2=1 bit3=1
+.option method=gear reltol=1e-4
+
+vdd vdd 0 {vdd}
+
+* wlen driver
+vwlen wlen_in 0 pwl(0 0 0.2n 0 0.25n {vdd} 1.7n {vdd} 1.75n 0 3.2n 0 3.25n {vdd} 4.7n {vdd} 4.75n 0)
+XMNW1 wlen_b wlen_in 0 0 sg13_lv_nmos w=1u l=0.13u $ bench driver
+XMPW1 wlen_b wlen_in vdd vdd sg13_lv_pmos w=2u l=0.13u $ bench driver
+XMNW2 wlen wlen_b 0 0 sg13_lv_nmos w=2u l=0.13u $ bench driver, like the control block output
+XMPW2 wlen wlen_b vdd vdd sg13_lv_pmos w=4u l=0.13u $ bench driver, like the control block output
+
+* trim drivers
+vtrim0 trim0_b 0 {(1-bit0)*vdd}
+vtrim1 trim1_b 0 {(1-bit1)*vdd}
+vtrim2 trim2_b 0 {(1-bit2)*vdd}
+vtrim3 trim3_b 0 {(1-bit3)*vdd}
+XMNT0 trim0 trim0_b 0 0 sg13_lv_nmos w=0.3u l=0.13u $ bench driver
+XMPT0 trim0 trim0_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ bench driver
+XMNT1 trim1 trim1_b 0 0 sg13_lv_nmos w=0.3u l=0.13u $ bench driver
+XMPT1 trim1 trim1_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ bench driver
+XMNT2 trim2 trim2_b 0 0 sg13_lv_nmos w=0.3u l=0.13u $ bench driver
+XMPT2 trim2 trim2_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ bench driver
+XMNT3 trim3 trim3_b 0 0 sg13_lv_nmos w=0.3u l=0.13u $ bench driver
+XMPT3 trim3 trim3_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ bench driver
+
+xdut wlen sae trim0 trim1 trim2 trim3 vdd 0 delay_line
+
+* control block input on sae
+XMNL sae_b sae 0 0 sg13_lv_nmos w=1u l=0.13u $ control block input
+XMPL sae_b sae vdd vdd sg13_lv_pmos w=2u l=0.13u $ control block input
+XCL sae 0 cparasitic c=5f
+
+.control
+set num_threads=1
+save wlen sae vdd
+let delay = vector(16)
+let reset = vector(16)
+let code = 15
+while code >= 0
+  let b3 = floor(code/8)
+  let b2 = floor(code/4) - 2*b3
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b0 = code - 2*floor(code/2)
+  alterparam bit0 = $&b0
+  alterparam bit1 = $&b1
+  alterparam bit2 = $&b2
+  alterparam bit3 = $&b3
+  reset
+  tran 2p 6n
+  let half = 0.5*v(vdd)[0]
+
+  * the second pulse is measured, so every code starts from a settled line
+  let rise_delay = -1
+  let fall_delay = -1
+  meas tran rise_delay trig v(wlen) val=$&half rise=2 targ v(sae) val=$&half rise=2
+  meas tran fall_delay trig v(wlen) val=$&half fall=2 targ v(sae) val=$&half fall=2
+  let delay[code] = rise_delay
+  let reset[code] = fall_delay
+  let delay_ps = 1e12*rise_delay
+  let reset_ps = 1e12*fall_delay
+  echo "code $&code delay $&delay_ps ps reset $&reset_ps ps"
+  let code = code - 1
+end
+
+* straight-line fit of delay against 1/units
+let units = 22 - vector(16)
+let x = 1/units
+let xm = mean(x)
+let dm = mean(delay)
+let slope = mean((x - xm)*(delay - dm))/mean((x - xm)*(x - xm))
+let fixed = dm - slope*xm
+
+let step = 100*(delay[1,15] - delay[0,14])/delay[0,14]
+let range_ratio = delay[15]/delay[0]
+let max_step_pct = vecmax(step)
+let min_step_pct = vecmin(step)
+let fixed_ps = 1e12*fixed
+let reset_ps = 1e12*vecmax(reset)
+echo "range_ratio = $&range_ratio"
+echo "max_step_pct = $&max_step_pct"
+echo "min_step_pct = $&min_step_pct"
+echo "fixed_ps = $&fixed_ps"
+echo "reset_ps = $&reset_ps"
+.endc
+.end

@@ -1,0 +1,94 @@
+.subckt control CLK CE WE A0 A1 A2 A3 A4 RA0 RA1 RA2 RA3 WLEN DWL PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 WEN SAE SAE_INT VDD VSS
+
+* input registers
+Xfce CE CLK RST act act_n VDD VSS flop
+Xfwe WE CLK VSS wel wel_n VDD VSS flop
+Xfa0 A0 CLK VSS col col_n VDD VSS flop
+Xfa1 A1 CLK VSS RA0 ra0_unused VDD VSS flop
+Xfa2 A2 CLK VSS RA1 ra1_unused VDD VSS flop
+Xfa3 A3 CLK VSS RA2 ra2_unused VDD VSS flop
+Xfa4 A4 CLK VSS RA3 ra3_unused VDD VSS flop
+
+* WLEN waits for the predecoders, falls with act
+XMd1n d1 act VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ delay stage, one fo1 inverter
+XMd1p d1 act VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ delay stage
+XMd2n d2 d1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ delay stage
+XMd2p d2 d1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ delay stage
+XMd3n d3 d2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ delay stage
+XMd3p d3 d2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ delay stage
+XMd4n d4 d3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ delay stage
+XMd4p d4 d3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ delay stage
+
+XMwgn1 wlen_n act wgs VSS sg13_lv_nmos w=1u l=0.13u $ nand2, act nearest the output for a fast fall
+XMwgn2 wgs d4 VSS VSS sg13_lv_nmos w=1u l=0.13u $ nand2 stack
+XMwgp1 wlen_n act VDD VDD sg13_lv_pmos w=1u l=0.13u $ nand2 pull-up
+XMwgp2 wlen_n d4 VDD VDD sg13_lv_pmos w=1u l=0.13u $ nand2 pull-up
+XMwln WLEN wlen_n VSS VSS sg13_lv_nmos w=2u l=0.13u $ 16 row nand3 gates, dummy row and delay line, about 40 fF
+XMwlp WLEN wlen_n VDD VDD sg13_lv_pmos w=4u l=0.13u $ 16 row nand3 gates, dummy row and delay line, about 40 fF
+
+* end of cycle two gates after the delay line fires
+XMsin sae_int_n SAE_INT VSS VSS sg13_lv_nmos w=1u l=0.13u $ the delay line's load, as in its bench
+XMsip sae_int_n SAE_INT VDD VDD sg13_lv_pmos w=2u l=0.13u $ the delay line's load, as in its bench
+XMrsn RST sae_int_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ resets the access register
+XMrsp RST sae_int_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ resets the access register
+
+* sense enable on reads only
+XMsan1 SAE sae_int_n VSS VSS sg13_lv_nmos w=1u l=0.13u $ nor2 pull-down
+XMsan2 SAE wel VSS VSS sg13_lv_nmos w=1u l=0.13u $ writes hold SAE low so Q keeps the last read
+XMsap1 SAE sae_int_n sap VDD sg13_lv_pmos w=6u l=0.13u $ nor2 series pull-up, eight amplifier clocks and wire, about 60 fF
+XMsap2 sap wel VDD VDD sg13_lv_pmos w=6u l=0.13u $ nor2 series pull-up
+
+* precharge held off until the dummy wordline has fallen
+XMbn1 busy_n act VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ nor2 pull-down
+XMbn2 busy_n DWL VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ nor2 pull-down
+XMbp1 busy_n act bp VDD sg13_lv_pmos w=1.2u l=0.13u $ nor2 series pull-up
+XMbp2 bp DWL VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ nor2 series pull-up
+XMprn PRE_N busy_n VSS VSS sg13_lv_nmos w=2u l=0.13u $ eight slices of precharge gates, about 60 fF
+XMprp PRE_N busy_n VDD VDD sg13_lv_pmos w=4u l=0.13u $ eight slices of precharge gates, about 60 fF
+
+* read mux of the selected column, open from the start of a read until sense
+XMc0n1 rdc0 wel VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ nor2, column 0 read
+XMc0n2 rdc0 col VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ nor2, column 0 read
+XMc0p1 rdc0 wel c0p VDD sg13_lv_pmos w=0.8u l=0.13u $ nor2 series pull-up
+XMc0p2 c0p col VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ nor2 series pull-up
+XMc1n1 rdc1 wel VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ nor2, column 1 read
+XMc1n2 rdc1 col_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ nor2, column 1 read
+XMc1p1 rdc1 wel c1p VDD sg13_lv_pmos w=0.8u l=0.13u $ nor2 series pull-up
+XMc1p2 c1p col_n VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ nor2 series pull-up
+XMr0n1 RSEL0_N act r0s1 VSS sg13_lv_nmos w=1.5u l=0.13u $ nand3, sixteen mux gates and wire, about 30 fF
+XMr0n2 r0s1 rdc0 r0s2 VSS sg13_lv_nmos w=1.5u l=0.13u $ nand3 stack
+XMr0n3 r0s2 sae_int_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ nand3 stack
+XMr0p1 RSEL0_N act VDD VDD sg13_lv_pmos w=1u l=0.13u $ nand3 pull-up
+XMr0p2 RSEL0_N rdc0 VDD VDD sg13_lv_pmos w=1u l=0.13u $ nand3 pull-up
+XMr0p3 RSEL0_N sae_int_n VDD VDD sg13_lv_pmos w=1u l=0.13u $ isolation edge, turns the mux off at sense
+XMr1n1 RSEL1_N act r1s1 VSS sg13_lv_nmos w=1.5u l=0.13u $ nand3, sixteen mux gates and wire, about 30 fF
+XMr1n2 r1s1 rdc1 r1s2 VSS sg13_lv_nmos w=1.5u l=0.13u $ nand3 stack
+XMr1n3 r1s2 sae_int_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ nand3 stack
+XMr1p1 RSEL1_N act VDD VDD sg13_lv_pmos w=1u l=0.13u $ nand3 pull-up
+XMr1p2 RSEL1_N rdc1 VDD VDD sg13_lv_pmos w=1u l=0.13u $ nand3 pull-up
+XMr1p3 RSEL1_N sae_int_n VDD VDD sg13_lv_pmos w=1u l=0.13u $ isolation edge, turns the mux off at sense
+
+* write driver and write mux, held until the dummy wordline has fallen
+XMwen1 wen_n PRE_N wes VSS sg13_lv_nmos w=0.6u l=0.13u $ nand2 of busy and write
+XMwen2 wes wel VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ nand2 stack
+XMwep1 wen_n PRE_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ nand2 pull-up
+XMwep2 wen_n wel VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ nand2 pull-up
+XMweon WEN wen_n VSS VSS sg13_lv_nmos w=1u l=0.13u $ eight write drivers, about 25 fF
+XMweop WEN wen_n VDD VDD sg13_lv_pmos w=2u l=0.13u $ eight write drivers, about 25 fF
+XMw0n1 wsel0_n PRE_N w0s1 VSS sg13_lv_nmos w=0.9u l=0.13u $ nand3 of busy, write and column 0
+XMw0n2 w0s1 wel w0s2 VSS sg13_lv_nmos w=0.9u l=0.13u $ nand3 stack
+XMw0n3 w0s2 col_n VSS VSS sg13_lv_nmos w=0.9u l=0.13u $ nand3 stack
+XMw0p1 wsel0_n PRE_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ nand3 pull-up
+XMw0p2 wsel0_n wel VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ nand3 pull-up
+XMw0p3 wsel0_n col_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ nand3 pull-up
+XMw0on WSEL0 wsel0_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ sixteen write mux gates and wire, about 40 fF
+XMw0op WSEL0 wsel0_n VDD VDD sg13_lv_pmos w=3u l=0.13u $ sixteen write mux gates and wire, about 40 fF
+XMw1n1 wsel1_n PRE_N w1s1 VSS sg13_lv_nmos w=0.9u l=0.13u $ nand3 of busy, write and column 1
+XMw1n2 w1s1 wel w1s2 VSS sg13_lv_nmos w=0.9u l=0.13u $ nand3 stack
+XMw1n3 w1s2 col VSS VSS sg13_lv_nmos w=0.9u l=0.13u $ nand3 stack
+XMw1p1 wsel1_n PRE_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ nand3 pull-up
+XMw1p2 wsel1_n wel VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ nand3 pull-up
+XMw1p3 wsel1_n col VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ nand3 pull-up
+XMw1on WSEL1 wsel1_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ sixteen write mux gates and wire, about 40 fF
+XMw1op WSEL1 wsel1_n VDD VDD sg13_lv_pmos w=3u l=0.13u $ sixteen write mux gates and wire, about 40 fF
+.ends control

@@ -1,0 +1,200 @@
+.subckt critical_path CLK CE WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 TRIM0 TRIM1 TRIM2 TRIM3 VDD VDDM VSS
+
+Xcontrol CLK CE WE A0 A1 A2 A3 A4 RA0 RA1 RA2 RA3 WLEN DWL PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 WEN SAE SAE_INT VDD VSS control
+Xdecoder RA0 RA1 RA2 RA3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 DWL VDD VSS row_decoder
+Xdelay WLEN SAE_INT TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS delay_line
+Xslice0 BL0 BLB0 BL1 BLB1 PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 WDATA0 WDATA_N0 WEN SAE OUT0 OUT_N0 VDD VDDM VSS column_slice
+Xio0 D0 WDATA0 WDATA_N0 OUT0 OUT_N0 Q0 CLK VDD VSS data_io
+
+* row 15, real cells on every column
+Xrow_0 BL0 BLB0 WL15 VDDM VSS bitcell
+Xrow_1 BL1 BLB1 WL15 VDDM VSS bitcell
+Xrow_2 BL2 BLB2 WL15 VDDM VSS bitcell
+Xrow_3 BL3 BLB3 WL15 VDDM VSS bitcell
+Xrow_4 BL4 BLB4 WL15 VDDM VSS bitcell
+Xrow_5 BL5 BLB5 WL15 VDDM VSS bitcell
+Xrow_6 BL6 BLB6 WL15 VDDM VSS bitcell
+Xrow_7 BL7 BLB7 WL15 VDDM VSS bitcell
+Xrow_8 BL8 BLB8 WL15 VDDM VSS bitcell
+Xrow_9 BL9 BLB9 WL15 VDDM VSS bitcell
+Xrow_10 BL10 BLB10 WL15 VDDM VSS bitcell
+Xrow_11 BL11 BLB11 WL15 VDDM VSS bitcell
+Xrow_12 BL12 BLB12 WL15 VDDM VSS bitcell
+Xrow_13 BL13 BLB13 WL15 VDDM VSS bitcell
+Xrow_14 BL14 BLB14 WL15 VDDM VSS bitcell
+Xrow_15 BL15 BLB15 WL15 VDDM VSS bitcell
+
+* column 0, the unselected cells of the read column
+Xcolumn_0 BL0 BLB0 WL0 VDDM VSS bitcell
+Xcolumn_1 BL0 BLB0 WL1 VDDM VSS bitcell
+Xcolumn_2 BL0 BLB0 WL2 VDDM VSS bitcell
+Xcolumn_3 BL0 BLB0 WL3 VDDM VSS bitcell
+Xcolumn_4 BL0 BLB0 WL4 VDDM VSS bitcell
+Xcolumn_5 BL0 BLB0 WL5 VDDM VSS bitcell
+Xcolumn_6 BL0 BLB0 WL6 VDDM VSS bitcell
+Xcolumn_7 BL0 BLB0 WL7 VDDM VSS bitcell
+Xcolumn_8 BL0 BLB0 WL8 VDDM VSS bitcell
+Xcolumn_9 BL0 BLB0 WL9 VDDM VSS bitcell
+Xcolumn_10 BL0 BLB0 WL10 VDDM VSS bitcell
+Xcolumn_11 BL0 BLB0 WL11 VDDM VSS bitcell
+Xcolumn_12 BL0 BLB0 WL12 VDDM VSS bitcell
+Xcolumn_13 BL0 BLB0 WL13 VDDM VSS bitcell
+Xcolumn_14 BL0 BLB0 WL14 VDDM VSS bitcell
+
+* drain loads of the 15 unselected cells on every other column
+XMdrain_bl1 BL1 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_blb1 BLB1 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_bl2 BL2 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_blb2 BLB2 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_bl3 BL3 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_blb3 BLB3 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_bl4 BL4 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_blb4 BLB4 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_bl5 BL5 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_blb5 BLB5 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_bl6 BL6 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_blb6 BLB6 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_bl7 BL7 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_blb7 BLB7 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_bl8 BL8 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_blb8 BLB8 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_bl9 BL9 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_blb9 BLB9 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_bl10 BL10 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_blb10 BLB10 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_bl11 BL11 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_blb11 BLB11 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_bl12 BL12 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_blb12 BLB12 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_bl13 BL13 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_blb13 BLB13 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_bl14 BL14 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_blb14 BLB14 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_bl15 BL15 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+XMdrain_blb15 BLB15 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
+
+* bitline precharge of the seven slices left out, so row 15 reads into restored bitlines
+XMpre_bl2 BL2 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_blb2 BLB2 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_bl3 BL3 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_blb3 BLB3 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_bl4 BL4 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_blb4 BLB4 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_bl5 BL5 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_blb5 BLB5 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_bl6 BL6 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_blb6 BLB6 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_bl7 BL7 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_blb7 BLB7 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_bl8 BL8 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_blb8 BLB8 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_bl9 BL9 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_blb9 BLB9 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_bl10 BL10 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_blb10 BLB10 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_bl11 BL11 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_blb11 BLB11 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_bl12 BL12 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_blb12 BLB12 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_bl13 BL13 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_blb13 BLB13 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_bl14 BL14 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_blb14 BLB14 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_bl15 BL15 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+XMpre_blb15 BLB15 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+
+* gate loads of the 30 access devices left out of rows 0 to 14
+XMwl_load0 VSS WL0 VSS VSS sg13_lv_nmos w=4.5u l=0.25u $ 30 access gates
+XMwl_load1 VSS WL1 VSS VSS sg13_lv_nmos w=4.5u l=0.25u $ 30 access gates
+XMwl_load2 VSS WL2 VSS VSS sg13_lv_nmos w=4.5u l=0.25u $ 30 access gates
+XMwl_load3 VSS WL3 VSS VSS sg13_lv_nmos w=4.5u l=0.25u $ 30 access gates
+XMwl_load4 VSS WL4 VSS VSS sg13_lv_nmos w=4.5u l=0.25u $ 30 access gates
+XMwl_load5 VSS WL5 VSS VSS sg13_lv_nmos w=4.5u l=0.25u $ 30 access gates
+XMwl_load6 VSS WL6 VSS VSS sg13_lv_nmos w=4.5u l=0.25u $ 30 access gates
+XMwl_load7 VSS WL7 VSS VSS sg13_lv_nmos w=4.5u l=0.25u $ 30 access gates
+XMwl_load8 VSS WL8 VSS VSS sg13_lv_nmos w=4.5u l=0.25u $ 30 access gates
+XMwl_load9 VSS WL9 VSS VSS sg13_lv_nmos w=4.5u l=0.25u $ 30 access gates
+XMwl_load10 VSS WL10 VSS VSS sg13_lv_nmos w=4.5u l=0.25u $ 30 access gates
+XMwl_load11 VSS WL11 VSS VSS sg13_lv_nmos w=4.5u l=0.25u $ 30 access gates
+XMwl_load12 VSS WL12 VSS VSS sg13_lv_nmos w=4.5u l=0.25u $ 30 access gates
+XMwl_load13 VSS WL13 VSS VSS sg13_lv_nmos w=4.5u l=0.25u $ 30 access gates
+XMwl_load14 VSS WL14 VSS VSS sg13_lv_nmos w=4.5u l=0.25u $ 30 access gates
+
+* wire, as in the array
+XCbl0 BL0 VSS cparasitic c=5.12f
+XCblb0 BLB0 VSS cparasitic c=5.12f
+XCbl1 BL1 VSS cparasitic c=5.12f
+XCblb1 BLB1 VSS cparasitic c=5.12f
+XCbl2 BL2 VSS cparasitic c=5.12f
+XCblb2 BLB2 VSS cparasitic c=5.12f
+XCbl3 BL3 VSS cparasitic c=5.12f
+XCblb3 BLB3 VSS cparasitic c=5.12f
+XCbl4 BL4 VSS cparasitic c=5.12f
+XCblb4 BLB4 VSS cparasitic c=5.12f
+XCbl5 BL5 VSS cparasitic c=5.12f
+XCblb5 BLB5 VSS cparasitic c=5.12f
+XCbl6 BL6 VSS cparasitic c=5.12f
+XCblb6 BLB6 VSS cparasitic c=5.12f
+XCbl7 BL7 VSS cparasitic c=5.12f
+XCblb7 BLB7 VSS cparasitic c=5.12f
+XCbl8 BL8 VSS cparasitic c=5.12f
+XCblb8 BLB8 VSS cparasitic c=5.12f
+XCbl9 BL9 VSS cparasitic c=5.12f
+XCblb9 BLB9 VSS cparasitic c=5.12f
+XCbl10 BL10 VSS cparasitic c=5.12f
+XCblb10 BLB10 VSS cparasitic c=5.12f
+XCbl11 BL11 VSS cparasitic c=5.12f
+XCblb11 BLB11 VSS cparasitic c=5.12f
+XCbl12 BL12 VSS cparasitic c=5.12f
+XCblb12 BLB12 VSS cparasitic c=5.12f
+XCbl13 BL13 VSS cparasitic c=5.12f
+XCblb13 BLB13 VSS cparasitic c=5.12f
+XCbl14 BL14 VSS cparasitic c=5.12f
+XCblb14 BLB14 VSS cparasitic c=5.12f
+XCbl15 BL15 VSS cparasitic c=5.12f
+XCblb15 BLB15 VSS cparasitic c=5.12f
+XCwl0 WL0 VSS cparasitic c=7.68f
+XCwl1 WL1 VSS cparasitic c=7.68f
+XCwl2 WL2 VSS cparasitic c=7.68f
+XCwl3 WL3 VSS cparasitic c=7.68f
+XCwl4 WL4 VSS cparasitic c=7.68f
+XCwl5 WL5 VSS cparasitic c=7.68f
+XCwl6 WL6 VSS cparasitic c=7.68f
+XCwl7 WL7 VSS cparasitic c=7.68f
+XCwl8 WL8 VSS cparasitic c=7.68f
+XCwl9 WL9 VSS cparasitic c=7.68f
+XCwl10 WL10 VSS cparasitic c=7.68f
+XCwl11 WL11 VSS cparasitic c=7.68f
+XCwl12 WL12 VSS cparasitic c=7.68f
+XCwl13 WL13 VSS cparasitic c=7.68f
+XCwl14 WL14 VSS cparasitic c=7.68f
+XCwl15 WL15 VSS cparasitic c=7.68f
+
+* gate loads of the seven slices and data registers left out, from an ac run of one each
+XCload_pre_n PRE_N VSS cparasitic c=63.6f
+XCload_sae SAE VSS cparasitic c=54.4f
+XCload_rsel0_n RSEL0_N VSS cparasitic c=15.2f
+XCload_rsel1_n RSEL1_N VSS cparasitic c=15.2f
+XCload_wsel0 WSEL0 VSS cparasitic c=24.2f
+XCload_wsel1 WSEL1 VSS cparasitic c=24.2f
+XCload_wen WEN VSS cparasitic c=55.1f
+XCload_clk CLK VSS cparasitic c=9.5f
+
+* control lines along the eight slices, as in the macro
+XCpre_n PRE_N VSS cparasitic c=7.7f
+XCrsel0_n RSEL0_N VSS cparasitic c=7.7f
+XCrsel1_n RSEL1_N VSS cparasitic c=7.7f
+XCwsel0 WSEL0 VSS cparasitic c=7.7f
+XCwsel1 WSEL1 VSS cparasitic c=7.7f
+XCwen WEN VSS cparasitic c=7.7f
+XCsae SAE VSS cparasitic c=7.7f
+
+* outputs without a data path are held low
+XMtie_q1 Q1 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ keeps the pin at a level for the bench load
+XMtie_q2 Q2 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ keeps the pin at a level for the bench load
+XMtie_q3 Q3 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ keeps the pin at a level for the bench load
+XMtie_q4 Q4 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ keeps the pin at a level for the bench load
+XMtie_q5 Q5 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ keeps the pin at a level for the bench load
+XMtie_q6 Q6 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ keeps the pin at a level for the bench load
+XMtie_q7 Q7 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ keeps the pin at a level for the bench load
+.ends critical_path

@@ -1,0 +1,174 @@
+"""Reads a macro bench's waveforms and judges what it read against what it wrote."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+from peripherytrim import stimulus
+
+
+class WaveformError(Exception):
+    pass
+
+
+def load_waves(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path} is missing")
+    with path.open() as handle:
+        header = handle.readline().split()
+        if len(header) < 2:
+            raise WaveformError(f"{path} has no header")
+        try:
+            data = numpy.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise WaveformError(f"{path} does not parse: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise WaveformError(f"{path} has {data.shape} values for {len(header)} columns")
+    if not numpy.all(numpy.isfinite(data)):
+        raise WaveformError(f"{path} holds a value that is not finite")
+    return {name.lower(): data[:, index] for index, name in enumerate(header)}
+
+
+def value_at(waves, name, time):
+    return float(numpy.interp(time, waves["time"], waves[name]))
+
+
+def crossing_after(waves, name, level, start, stop):
+    """First time in (start, stop) at which a waveform crosses level, or None."""
+    time = waves["time"]
+    signal = waves[name]
+    window = (time >= start) & (time <= stop)
+    indices = numpy.nonzero(window)[0]
+    if len(indices) < 2:
+        return None
+    above = signal[indices] > level
+    changes = numpy.nonzero(above[1:] != above[:-1])[0]
+    if len(changes) == 0:
+        return None
+    first, second = indices[changes[0]], indices[changes[0] + 1]
+    t0, t1 = time[first], time[second]
+    v0, v1 = signal[first], signal[second]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def read_word(waves, time, vdd):
+    word = 0
+    undecided = 0
+    for bit in range(stimulus.BITS):
+        level = value_at(waves, f"v(q{bit})", time)
+        if level > 0.8 * vdd:
+            word |= 1 << bit
+        elif level > 0.2 * vdd:
+            undecided += 1
+    return word, undecided
+
+
+def judge_reads(waves, sequence, vdd, table=None):
+    """Errors, bits checked and the worst clock-to-Q of the reads that moved Q."""
+    errors = 0
+    bits = 0
+    worst_access = 0.0
+    for cycle, address, expected in stimulus.expected_reads(sequence):
+        edge = stimulus.edge_ns(cycle) * 1e-9
+        strobe = edge + (stimulus.PERIOD_NS - stimulus.STROBE_BEFORE_EDGE_NS) * 1e-9
+        if strobe > waves["time"][-1]:
+            raise WaveformError(f"the run ends before the read of cycle {cycle}")
+        before, _ = read_word(waves, edge, vdd)
+        word, undecided = read_word(waves, strobe, vdd)
+        wrong = bin((word ^ expected) & 0xFF).count("1") + undecided
+        errors += wrong
+        if table is not None:
+            table.append((cycle, address, expected, word, wrong))
+        bits += stimulus.BITS
+        clock = crossing_after(waves, "v(clk)", vdd / 2, edge - 0.2e-9, edge + 0.5e-9)
+        if clock is None:
+            raise WaveformError(f"no clock edge at cycle {cycle}")
+        for bit in range(stimulus.BITS):
+            if ((before ^ expected) >> bit) & 1:
+                q = crossing_after(waves, f"v(q{bit})", vdd / 2, clock, strobe)
+                if q is not None:
+                    worst_access = max(worst_access, q - clock)
+    return errors, bits, worst_access
+
+
+def read_energy(waves, sequence, vdd):
+    """Mean energy from VDD and VDDM over the clock periods of the reads."""
+    time = waves["time"]
+    current = -(waves["i(vvdd)"] + waves["i(vvddm)"])
+    energies = []
+    for cycle, _, _ in stimulus.expected_reads(sequence):
+        start = stimulus.edge_ns(cycle) * 1e-9
+        stop = start + stimulus.PERIOD_NS * 1e-9
+        window = (time >= start) & (time <= stop)
+        if numpy.count_nonzero(window) < 2:
+            raise WaveformError(f"no samples in the read of cycle {cycle}")
+        energies.append(numpy.trapezoid(current[window], time[window]) * vdd)
+    if not energies:
+        raise WaveformError("the sequence has no read")
+    return float(numpy.mean(energies))
+
+
+def wordline_disturb(waves, sequence):
+    """Highest level of any wordline that is not the selected one, over every cycle."""
+    time = waves["time"]
+    worst = 0.0
+    for cycle, access in enumerate(sequence):
+        start = stimulus.edge_ns(cycle) * 1e-9
+        stop = start + stimulus.PERIOD_NS * 1e-9
+        window = (time >= start) & (time <= stop)
+        for row in range(16):
+            if access.enable and row == access.row:
+                continue
+            worst = max(worst, float(numpy.max(waves[f"v(xdut.wl{row})"][window])))
+    return worst
+
+
+SEQUENCES = {
+    "macro": stimulus.macro_sequence,
+    "address": stimulus.address_sequence,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("sequence", choices=sorted(SEQUENCES))
+    parser.add_argument("waves", nargs="?", default=None)
+    parser.add_argument("--vdd", type=float, default=None)
+    parser.add_argument("--table", action="store_true", help="print every read against its write")
+    arguments = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    waves_path = arguments.waves or os.path.join(folder, "waves.txt")
+    vdd = arguments.vdd if arguments.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not numpy.isfinite(vdd) or vdd <= 0:
+        print("readback: no supply voltage given", file=sys.stderr)
+        return 2
+    sequence = SEQUENCES[arguments.sequence]()
+    try:
+        waves = load_waves(waves_path)
+        table = [] if arguments.table else None
+        errors, bits, access = judge_reads(waves, sequence, vdd, table)
+        energy = read_energy(waves, sequence, vdd)
+        disturb = wordline_disturb(waves, sequence) if arguments.sequence == "macro" else None
+    except (WaveformError, KeyError) as error:
+        print(f"readback: {error}", file=sys.stderr)
+        return 1
+    if table is not None:
+        print("cycle  address  written  read  wrong bits")
+        for cycle, address, expected, word, wrong in table:
+            print(f"{cycle:5d}  {address:7d}     0x{expected:02x}  0x{word:02x}  {wrong:10d}")
+    print(f"errors = {errors}")
+    print(f"bits_checked = {bits}")
+    print(f"access_ns = {access * 1e9:.4f}")
+    print(f"read_energy_pj = {energy * 1e12:.4f}")
+    if disturb is not None:
+        print(f"wl_disturb_mv = {disturb * 1e3:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

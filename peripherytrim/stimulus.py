@@ -1,0 +1,262 @@
+"""Access sequences of the macro benches and the ngspice decks that drive them."""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+PERIOD_NS = 3.0
+EDGE_NS = 0.05
+STROBE_BEFORE_EDGE_NS = 0.2
+WORDS = 32
+BITS = 8
+Q_LOAD_FF = 10
+POWER_UP_NS = 0.5
+
+ROOT = Path(__file__).resolve().parent.parent
+GUARD_SOURCE = ROOT / "rtl" / "trim_search_pkg.sv"
+
+
+@dataclass(frozen=True)
+class Access:
+    enable: bool
+    write: bool
+    address: int
+    data: int
+
+    @property
+    def row(self):
+        return self.address >> 1
+
+    @property
+    def reads(self):
+        return self.enable and not self.write
+
+
+IDLE = Access(False, False, 0, 0)
+
+
+def guard():
+    text = GUARD_SOURCE.read_text()
+    match = re.search(r"localparam\s+int\s+unsigned\s+GUARD\s*=\s*(\d+)\s*;", text)
+    if not match:
+        raise ValueError(f"no GUARD in {GUARD_SOURCE}")
+    return int(match.group(1))
+
+
+def lowest_production_code():
+    """Code 0 plus the guard: the fastest code a part can ship at."""
+    code = guard()
+    if not 0 <= code <= 15:
+        raise ValueError(f"guard {code} leaves no production code")
+    return code
+
+
+def checkerboard_word(address, inverse=False):
+    # A0 picks the column inside each pair, so a physical checkerboard is 0x00 or 0xFF a word
+    row, column = address >> 1, address & 1
+    value = 0xFF if (row + column) % 2 else 0x00
+    return value ^ 0xFF if inverse else value
+
+
+def unique_word(address):
+    # odd multiplier mod 256 keeps the even words distinct; the odd word of a pair is the
+    # complement, so reading a pair back to back gives every amplifier opposite data
+    base = (address >> 1) * 75 + 0x2D
+    value = base & 0xFF
+    return value ^ 0xFF if address & 1 else value
+
+
+def macro_sequence():
+    """Checkerboard and its inverse written and read on all 32 words."""
+    sequence = [IDLE]
+    for inverse in (False, True):
+        sequence += [Access(True, True, a, checkerboard_word(a, inverse)) for a in range(WORDS)]
+        sequence += [Access(True, False, a, 0) for a in range(WORDS)]
+    return sequence
+
+
+def address_sequence():
+    """Data unique to each address, all written before any is read."""
+    order = [(7 * a + 3) % WORDS for a in range(WORDS)]
+    sequence = [IDLE]
+    sequence += [Access(True, True, a, unique_word(a)) for a in order]
+    sequence += [Access(True, False, a, 0) for a in range(WORDS)]
+    return sequence
+
+
+def expected_reads(sequence):
+    """(cycle, address, expected word) for every read, from the writes before it."""
+    memory = {}
+    reads = []
+    for cycle, access in enumerate(sequence):
+        if not access.enable:
+            continue
+        if access.write:
+            memory[access.address] = access.data
+        else:
+            if access.address not in memory:
+                raise ValueError(f"cycle {cycle} reads address {access.address} before any write")
+            reads.append((cycle, access.address, memory[access.address]))
+    return reads
+
+
+def edge_ns(cycle):
+    """Rising clock edge of a cycle; inputs change half a period earlier."""
+    return (cycle + 1) * PERIOD_NS
+
+
+def pwl(levels, vdd="vdd"):
+    """PWL points for one input, a level per cycle, changing half a period before each edge."""
+    points = [(0.0, levels[0])]
+    for cycle in range(1, len(levels)):
+        if levels[cycle] != levels[cycle - 1]:
+            start = edge_ns(cycle) - PERIOD_NS / 2
+            points.append((start, levels[cycle - 1]))
+            points.append((start + EDGE_NS, levels[cycle]))
+    text = " ".join(f"{t:.3f}n {{{vdd}*{int(v)}}}" for t, v in points)
+    return text
+
+
+def clock_pwl(cycles):
+    points = ["0n 0"]
+    for cycle in range(cycles):
+        rise = edge_ns(cycle)
+        fall = rise + PERIOD_NS / 2
+        points.append(f"{rise:.3f}n 0 {rise + EDGE_NS:.3f}n {{vdd}}")
+        points.append(f"{fall:.3f}n {{vdd}} {fall + EDGE_NS:.3f}n 0")
+    return " ".join(points)
+
+
+def input_levels(sequence):
+    levels = {"CE": [], "WE": []}
+    for bit in range(5):
+        levels[f"A{bit}"] = []
+    for bit in range(BITS):
+        levels[f"D{bit}"] = []
+    previous = IDLE
+    for access in sequence:
+        current = access if access.enable else previous
+        levels["CE"].append(access.enable)
+        levels["WE"].append(access.enable and access.write)
+        for bit in range(5):
+            levels[f"A{bit}"].append((current.address >> bit) & 1)
+        for bit in range(BITS):
+            levels[f"D{bit}"].append((current.data >> bit) & 1 if current.write else 0)
+        previous = current
+    return levels
+
+
+DRIVER = """\
+.subckt bench_driver IN OUT VDD VSS
+XMn1 mid IN VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMp1 mid IN VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMn2 OUT mid VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMp2 OUT mid VDD VDD sg13_lv_pmos w=4u l=0.13u
+.ends bench_driver
+"""
+
+
+def trim_bits(code):
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+def stimulus_lines(sequence, code, instance="xdut", subckt="peripherytrim", ramp=True):
+    """Sources, bench drivers and the instance of the macro or critical path."""
+    cycles = len(sequence) + 1
+    levels = input_levels(sequence + [IDLE])
+    # supplies ramp up from zero with every node, because the operating point of 256 cells
+    # and the latches does not converge; the state then comes from a real power-up
+    ramp = f"pwl(0 0 {POWER_UP_NS}n {{vdd}})" if ramp else "{vdd}"
+    lines = [f"vvdd vdd 0 {ramp}", f"vvddm vddm 0 {ramp}", f"vvdrv vdrv 0 {ramp}", ""]
+    lines.append(f"vsclk sclk 0 pwl({clock_pwl(cycles)})")
+    lines.append("xdclk sclk clk vdrv 0 bench_driver")
+    for name, values in levels.items():
+        lines.append(f"vs{name.lower()} s{name.lower()} 0 pwl({pwl(values)})")
+        lines.append(f"xd{name.lower()} s{name.lower()} {name.lower()} vdrv 0 bench_driver")
+    for bit, value in enumerate(trim_bits(code)):
+        lines.append(f"vstrim{bit} strim{bit} 0 {{vdd*{value}}}")
+        lines.append(f"xdtrim{bit} strim{bit} trim{bit} vdrv 0 bench_driver")
+    lines.append("")
+    pins = ["clk", "ce", "we"] + [f"a{b}" for b in range(5)] + [f"d{b}" for b in range(BITS)]
+    pins += [f"q{b}" for b in range(BITS)] + [f"trim{b}" for b in range(4)] + ["vdd", "vddm", "0"]
+    lines.append(f"{instance} " + " ".join(pins) + f" {subckt}")
+    for bit in range(BITS):
+        lines.append(f"cq{bit} q{bit} 0 {Q_LOAD_FF}f")
+    return lines
+
+
+def macro_deck(title, sequence, code, extra_save=(), step_ps=5):
+    cycles = len(sequence) + 1
+    stop_ns = edge_ns(cycles) + 0.5
+    wordlines = [f"v(xdut.wl{r})" for r in range(16)]
+    outputs = ["v(clk)"] + [f"v(q{b})" for b in range(BITS)]
+    saved = outputs + wordlines + ["i(vvdd)", "i(vvddm)"] + list(extra_save)
+    lines = [title, ".include ../circuits/peripherytrim.sp", ".include ../circuits/array.sp", ""]
+    lines.append(DRIVER)
+    lines += stimulus_lines(sequence, code)
+    lines += [
+        "",
+        ".option method=gear reltol=1e-4",
+        ".control",
+        "save " + " ".join(saved),
+        f"tran {step_ps}p {stop_ns:.1f}n 0 {step_ps * 4}p uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=6",
+        "wrdata waves.txt " + " ".join(saved),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+LEAKAGE_FROM_NS = 14.0
+LEAKAGE_TO_NS = 20.0
+
+
+def leakage_deck(code):
+    """Whole macro idle with a checkerboard set in the cells, supplies on from the start."""
+    lines = ["peripherytrim leakage bench, array standby current into VDDM",
+             ".include ../circuits/peripherytrim.sp", ".include ../circuits/array.sp", "", DRIVER]
+    lines += stimulus_lines([IDLE] * 6, code, ramp=False)
+    lines.append("")
+    lines.append("* checkerboard set in every cell")
+    for row in range(16):
+        for column in range(16):
+            value = (row + column) % 2
+            cell = f"xdut.xarray.xcell_{row}_{column}"
+            lines.append(f".ic v({cell}.q)={{vdd*{value}}} v({cell}.qb)={{vdd*{1 - value}}}")
+    lines += [
+        "",
+        ".option method=gear reltol=1e-4",
+        ".control",
+        "save i(vvddm)",
+        f"tran 10p {LEAKAGE_TO_NS}n 0 100p uic",
+        f"meas tran ivddm avg i(vvddm) from={LEAKAGE_FROM_NS}n to={LEAKAGE_TO_NS}n",
+        "let array_ua = -ivddm * 1e6",
+        "echo \"array_ua = $&array_ua\"",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+DECKS = {
+    "macro": ("macro bench, checkerboard and inverse on all 32 words", macro_sequence),
+    "address": ("address bench, data unique to each address", address_sequence),
+}
+
+
+def write_decks(folder=ROOT / "benches"):
+    code = lowest_production_code()
+    for name, (title, sequence) in DECKS.items():
+        header = f"* generated by python3 -m peripherytrim.stimulus at the lowest production code {code}, do not edit"
+        deck = macro_deck(f"peripherytrim {title}", sequence(), code)
+        first, rest = deck.split("\n", 1)
+        (Path(folder) / f"{name}.sp").write_text(first + "\n" + header + "\n" + rest)
+    first, rest = leakage_deck(code).split("\n", 1)
+    (Path(folder) / "leakage.sp").write_text(first + "\n" + header.replace("at the lowest", "with the trim at the lowest") + "\n" + rest)
+
+
+if __name__ == "__main__":
+    write_decks()
