@@ -57,6 +57,8 @@ XCwire_out out 0 cparasitic c=10f
 XCwire_out_n out_n 0 cparasitic c=10f
 
 .control
+* the search state lives in the const plot, because a transient makes its own
+* plot and hides vectors made before it; mismatch is kept since only alter is used
 save out out_n vdd
 let lo = -0.064
 let hi = 0.064

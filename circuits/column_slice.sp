@@ -9,20 +9,20 @@ XMpre_blb1 BLB1 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as BL0
 XMeq1 BL1 PRE_N BLB1 VDDM sg13_lv_pmos w=2u l=0.13u $ as column 0
 
 * read mux and bitline isolation
-XMrd_bl0 SA_BL RSEL0_N BL0 VDDM sg13_lv_pmos w=1u l=0.13u $ tracks the bitline with a 20 ps lag into the amplifier input
+XMrd_bl0 SA_BL RSEL0_N BL0 VDDM sg13_lv_pmos w=1u l=0.13u $ amplifier input follows the bitline, selected bitline sees 16 fF of slice (own AC run)
 XMrd_blb0 SA_BLB RSEL0_N BLB0 VDDM sg13_lv_pmos w=1u l=0.13u $ as BL side
 XMrd_bl1 SA_BL RSEL1_N BL1 VDDM sg13_lv_pmos w=1u l=0.13u $ as column 0
 XMrd_blb1 SA_BLB RSEL1_N BLB1 VDDM sg13_lv_pmos w=1u l=0.13u $ as column 0
 
 * amplifier input precharge and equalise
-XMpre_sa_bl SA_BL PRE_N VDDM VDDM sg13_lv_pmos w=0.5u l=0.13u $ input node alone is about 15 fF, restored well inside precharge
+XMpre_sa_bl SA_BL PRE_N VDDM VDDM sg13_lv_pmos w=0.5u l=0.13u $ the mux may be off during precharge, so the isolated input is restored on its own
 XMpre_sa_blb SA_BLB PRE_N VDDM VDDM sg13_lv_pmos w=0.5u l=0.13u $ as BL side
 XMeq_sa SA_BL PRE_N SA_BLB VDDM sg13_lv_pmos w=0.5u l=0.13u $ removes the last read's split
 
 * write driver
 XMdrv_dl_pa DL WEN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ holds the idle data line at VDD
 XMdrv_dl_pb DL WDATA_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ holds the idle data line at VDD
-XMdrv_dl_na DL WEN DRV_DL VSS sg13_lv_nmos w=3u l=0.13u $ stack with the write mux flips the cell at sf in the 250 ps pulse
+XMdrv_dl_na DL WEN DRV_DL VSS sg13_lv_nmos w=3u l=0.13u $ with the write mux flips the cell 85 ps into a 240 ps pulse at sf, 1.08 V, 0 C (own run)
 XMdrv_dl_nb DRV_DL WDATA_N VSS VSS sg13_lv_nmos w=3u l=0.13u $ as above
 XMdrv_dlb_pa DLB WEN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as DL
 XMdrv_dlb_pb DLB WDATA VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as DL
@@ -30,16 +30,16 @@ XMdrv_dlb_na DLB WEN DRV_DLB VSS sg13_lv_nmos w=3u l=0.13u $ as DL
 XMdrv_dlb_nb DRV_DLB WDATA VSS VSS sg13_lv_nmos w=3u l=0.13u $ as DL
 
 * write mux
-XMwr_bl0 BL0 WSEL0 DL VSS sg13_lv_nmos w=1.5u l=0.13u $ write of a cell at sf, 1.08 V, 0 C inside the 250 ps pulse
+XMwr_bl0 BL0 WSEL0 DL VSS sg13_lv_nmos w=1.5u l=0.13u $ write path, see the driver; only 5.5 fF of slice on an unselected bitline
 XMwr_blb0 BLB0 WSEL0 DLB VSS sg13_lv_nmos w=1.5u l=0.13u $ as BL0
 XMwr_bl1 BL1 WSEL1 DL VSS sg13_lv_nmos w=1.5u l=0.13u $ as BL0
 XMwr_blb1 BLB1 WSEL1 DLB VSS sg13_lv_nmos w=1.5u l=0.13u $ as BL0
 
 * sense amplifier tail
-XMtail TAIL SAE VSS VSS sg13_lv_nmos w=4u l=0.13u $ resolves 30 mV in under 100 ps at tt
+XMtail TAIL SAE VSS VSS sg13_lv_nmos w=4u l=0.13u $ wider tails gave no speed, the latch sets it
 
 * input pair, common centroid A B B A
-XMin_bl_a DRAIN_BL SA_BL TAIL VSS sg13_lv_nmos w=2u l=0.25u $ two fingers give 1 um2 a side, 5.5 mV pair sigma at 3.9 mV um
+XMin_bl_a DRAIN_BL SA_BL TAIL VSS sg13_lv_nmos w=2u l=0.25u $ two fingers give 1 um2 a side, 5.5 mV pair sigma at 3.9 mV um; l=0.25u resolved faster than 0.5u and 0.13u
 XMin_blb_a DRAIN_BLB SA_BLB TAIL VSS sg13_lv_nmos w=2u l=0.25u $ as BL side
 XMin_blb_b DRAIN_BLB SA_BLB TAIL VSS sg13_lv_nmos w=2u l=0.25u $ as BL side
 XMin_bl_b DRAIN_BL SA_BL TAIL VSS sg13_lv_nmos w=2u l=0.25u $ as BL side
@@ -47,7 +47,7 @@ XMin_bl_b DRAIN_BL SA_BL TAIL VSS sg13_lv_nmos w=2u l=0.25u $ as BL side
 * latch
 XMlat_n_bl LAT_BL LAT_BLB DRAIN_BL VSS sg13_lv_nmos w=2u l=0.25u $ 0.5 um2, refers to the input at 0.85, so 6.6 mV of pair sigma (own sweep)
 XMlat_n_blb LAT_BLB LAT_BL DRAIN_BLB VSS sg13_lv_nmos w=2u l=0.25u $ as BL side
-XMlat_p_bl LAT_BL LAT_BLB VDD VDD sg13_lv_pmos w=2u l=0.13u $ 0.25 um2, PMOS A_VT 2.2 mV um
+XMlat_p_bl LAT_BL LAT_BLB VDD VDD sg13_lv_pmos w=2u l=0.13u $ 0.26 um2, 10 mV of mismatch moves the offset 2.6 mV (own sweep)
 XMlat_p_blb LAT_BLB LAT_BL VDD VDD sg13_lv_pmos w=2u l=0.13u $ as BL side
 
 * reset
@@ -58,7 +58,7 @@ XMrst_drn_blb DRAIN_BLB SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as BL side
 
 * output buffers
 XMout_p OUT LAT_BL VDD VDD sg13_lv_pmos w=1u l=0.13u $ 12 fF load
-XMout_n OUT LAT_BL VSS VSS sg13_lv_nmos w=2u l=0.13u $ switching threshold below the latch's common-mode dip
+XMout_n OUT LAT_BL VSS VSS sg13_lv_nmos w=2u l=0.13u $ threshold below the 0.58 V floor of the winning latch node, so the losing output stays under 0.07 V
 XMout_n_p OUT_N LAT_BLB VDD VDD sg13_lv_pmos w=1u l=0.13u $ as OUT
 XMout_n_n OUT_N LAT_BLB VSS VSS sg13_lv_nmos w=2u l=0.13u $ as OUT
 
