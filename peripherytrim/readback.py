@@ -128,6 +128,49 @@ def wordline_disturb(waves, sequence):
     return worst
 
 
+def split_at_sense(waves, instance, vdd, start, stop):
+    """Amplifier input differential, BL side minus BLB side, when SAE rises through VDD/2."""
+    sense = crossing_after(waves, f"v({instance}.sae)", vdd / 2, start, stop)
+    if sense is None:
+        raise WaveformError(f"{instance} never raises SAE between {start:.3e} and {stop:.3e} s")
+    return (value_at(waves, f"v({instance}.xslice0.sa_bl)", sense)
+            - value_at(waves, f"v({instance}.xslice0.sa_blb)", sense))
+
+
+def compare_paths(waves, vdd):
+    """Access and split of the critical path against the full array, worst of the reads."""
+    sequence = stimulus.cp_sequence()
+    access_error = 0.0
+    split_error = 0.0
+    figures = []
+    reads = stimulus.expected_reads(sequence)
+    for cycle, _, expected in reads[1:]:
+        edge = stimulus.edge_ns(cycle) * 1e-9
+        stop = edge + (stimulus.PERIOD_NS - stimulus.STROBE_BEFORE_EDGE_NS) * 1e-9
+        clock = crossing_after(waves, "v(clk)", vdd / 2, edge - 0.2e-9, edge + 0.5e-9)
+        if clock is None:
+            raise WaveformError(f"no clock edge at cycle {cycle}")
+        accesses = []
+        splits = []
+        for output, instance in (("v(q0)", "xdut"), ("v(qc0)", "xcp")):
+            final = value_at(waves, output, stop)
+            if (final > vdd / 2) != bool(expected & 1):
+                raise WaveformError(f"{instance} read the wrong value at cycle {cycle}")
+            q = crossing_after(waves, output, vdd / 2, clock, stop)
+            if q is None:
+                raise WaveformError(f"{instance} left Q unchanged at cycle {cycle}")
+            accesses.append(q - clock)
+            splits.append(split_at_sense(waves, instance, vdd, clock, stop))
+        full_access, cp_access = accesses
+        full_split, cp_split = splits
+        if abs(full_split) < 1e-3:
+            raise WaveformError(f"no split in the full array at cycle {cycle}")
+        access_error = max(access_error, 100 * abs(cp_access - full_access) / full_access)
+        split_error = max(split_error, 100 * abs(cp_split - full_split) / abs(full_split))
+        figures.append((full_access, cp_access, full_split, cp_split))
+    return access_error, split_error, figures
+
+
 SEQUENCES = {
     "macro": stimulus.macro_sequence,
     "address": stimulus.address_sequence,
@@ -136,7 +179,7 @@ SEQUENCES = {
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("sequence", choices=sorted(SEQUENCES))
+    parser.add_argument("sequence", choices=sorted(SEQUENCES) + ["cp"])
     parser.add_argument("waves", nargs="?", default=None)
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--table", action="store_true", help="print every read against its write")
@@ -147,6 +190,8 @@ def main(argv=None):
     if not numpy.isfinite(vdd) or vdd <= 0:
         print("readback: no supply voltage given", file=sys.stderr)
         return 2
+    if arguments.sequence == "cp":
+        return main_cp(waves_path, vdd)
     sequence = SEQUENCES[arguments.sequence]()
     try:
         waves = load_waves(waves_path)
@@ -167,6 +212,21 @@ def main(argv=None):
     print(f"read_energy_pj = {energy * 1e12:.4f}")
     if disturb is not None:
         print(f"wl_disturb_mv = {disturb * 1e3:.2f}")
+    return 0
+
+
+def main_cp(waves_path, vdd):
+    try:
+        waves = load_waves(waves_path)
+        access_error, split_error, figures = compare_paths(waves, vdd)
+    except (WaveformError, KeyError) as error:
+        print(f"readback: {error}", file=sys.stderr)
+        return 1
+    for number, (full_access, cp_access, full_split, cp_split) in enumerate(figures):
+        print(f"read {number}: full array {full_access * 1e9:.4f} ns {full_split * 1e3:.2f} mV, "
+              f"critical path {cp_access * 1e9:.4f} ns {cp_split * 1e3:.2f} mV")
+    print(f"error_pct = {access_error:.3f}")
+    print(f"split_error_pct = {split_error:.3f}")
     return 0
 
 

@@ -185,6 +185,55 @@ def stimulus_lines(sequence, code, instance="xdut", subckt="peripherytrim", ramp
     return lines
 
 
+CP_ADDRESS = 30
+CP_NEIGHBOUR = 31
+
+
+def cp_sequence():
+    """Opposite data read back to back through one amplifier, on row 15 and bit 0."""
+    return [
+        IDLE,
+        Access(True, True, CP_ADDRESS, 0xFF),
+        Access(True, True, CP_NEIGHBOUR, 0x00),
+        Access(True, False, CP_NEIGHBOUR, 0),
+        Access(True, False, CP_ADDRESS, 0),
+        Access(True, False, CP_NEIGHBOUR, 0),
+    ]
+
+
+def cp_deck(code):
+    """Full macro and critical path side by side on the same drivers."""
+    sequence = cp_sequence()
+    cycles = len(sequence) + 1
+    stop_ns = edge_ns(cycles) + 0.5
+    lines = ["peripherytrim critical path against the full array",
+             ".include ../circuits/peripherytrim.sp", ".include ../circuits/array.sp",
+             ".include ../circuits/critical_path.sp", "", DRIVER]
+    lines += stimulus_lines(sequence, code)
+    pins = ["clk", "ce", "we"] + [f"a{b}" for b in range(5)] + [f"d{b}" for b in range(BITS)]
+    pins += [f"qc{b}" for b in range(BITS)] + [f"trim{b}" for b in range(4)] + ["vdd", "vddm", "0"]
+    lines.append("xcp " + " ".join(pins) + " critical_path")
+    for bit in range(BITS):
+        lines.append(f"cqc{bit} qc{bit} 0 {Q_LOAD_FF}f")
+    saved = ["v(clk)", "v(q0)", "v(qc0)", "v(xdut.sae)", "v(xcp.sae)"]
+    for instance in ("xdut", "xcp"):
+        saved += [f"v({instance}.xslice0.sa_bl)", f"v({instance}.xslice0.sa_blb)"]
+    lines += [
+        "",
+        ".option method=gear reltol=1e-4",
+        ".control",
+        "save " + " ".join(saved),
+        f"tran 5p {stop_ns:.1f}n 0 50p uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "wrdata waves.txt " + " ".join(saved),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def macro_deck(title, sequence, code, extra_save=(), step_ps=5):
     cycles = len(sequence) + 1
     stop_ns = edge_ns(cycles) + 0.5
@@ -194,12 +243,14 @@ def macro_deck(title, sequence, code, extra_save=(), step_ps=5):
     lines = [title, ".include ../circuits/peripherytrim.sp", ".include ../circuits/array.sp", ""]
     lines.append(DRIVER)
     lines += stimulus_lines(sequence, code)
+    # reltol 1e-3 halves the run against 1e-4 and moved the access of a short run by 2 %,
+    # which the function and energy rows do not hinge on
     lines += [
         "",
-        ".option method=gear reltol=1e-4",
+        ".option method=gear reltol=1e-3",
         ".control",
         "save " + " ".join(saved),
-        f"tran {step_ps}p {stop_ns:.1f}n 0 {step_ps * 4}p uic",
+        f"tran {step_ps}p {stop_ns:.1f}n 0 100p uic",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=6",
@@ -254,6 +305,8 @@ def write_decks(folder=ROOT / "benches"):
         deck = macro_deck(f"peripherytrim {title}", sequence(), code)
         first, rest = deck.split("\n", 1)
         (Path(folder) / f"{name}.sp").write_text(first + "\n" + header + "\n" + rest)
+    first, rest = cp_deck(code).split("\n", 1)
+    (Path(folder) / "cp.sp").write_text(first + "\n" + header.replace("at the lowest", "with the trim at the lowest") + "\n" + rest)
     first, rest = leakage_deck(code).split("\n", 1)
     (Path(folder) / "leakage.sp").write_text(first + "\n" + header.replace("at the lowest", "with the trim at the lowest") + "\n" + rest)
 

@@ -1,0 +1,29 @@
+Design failures
+===============
+
+Macro operating point
+  The operating point of the whole macro did not converge (256 bistable cells and the latches) and left every node at NaN. The benches now ramp the supplies from zero with ``uic``, so the state comes from a real power-up.
+
+Macro run time
+  The address bench took 27.7 minutes on one core at reltol 1e-4 with a 20 ps step cap. The decks now use reltol 1e-3 and a 100 ps cap, which cut a nine-cycle run from 3.5 to 1.5 minutes and moved its access by 2 %.
+
+Delay line fixed part
+  A first cut of four alternating starved stages with series switches had 308 ps of fixed delay and a range of 1.73, because the stages were limited by their slow input edges. The starved stages now have no series switch, the unit gates are driven by WLEN directly, and the last starved stage drives SAE.
+
+Delay line starver ratio
+  A series PMOS switch robbed the starver of headroom and the current ratio reached only 2.2 against 2.9. The starver source now goes to VDD and the input only switches an NMOS that holds the node low.
+
+Delay line reset
+  SAE fell 178 ps after WLEN at ss through a weak NAND. SAE is now reset directly by an NMOS, 132 ps at worst.
+
+Sense amplifier resolution
+  The first latch (1/0.25 devices) took 390 ps. A 2/0.13 latch and two 2/0.25 input fingers a side bring it to about 270 ps from SAE to OUT at 30 mV, still slower than the 70 ps of the plan's budget.
+
+Sense amplifier offset
+  The first offset sigma was 13.1 mV because the latch NMOS mismatch is referred almost one to one to the input. Latch NMOS of 2/0.25 gave 9.8 mV.
+
+Read energy
+  2.60 pJ a read at tt, over the 2 pJ limit. Not fixed yet; the control block (0.9 pJ), the slices (0.58 pJ) and the delay line (0.42 pJ) are the largest shares.
+
+Critical path split
+  The critical path's split at sense enable is 5.96 % off the full array's at tt. Not fixed yet.
