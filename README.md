@@ -30,10 +30,10 @@ Figures from the last run of each bench, all from schematics (no block is drawn 
 | Critical path against full array, split | 5 % max (own goal) | 5.96 %, unmet | tt | schematic, cp bench |
 | Read energy | 2 pJ max | 2.60 pJ, unmet | tt | schematic, seven-cycle run by hand at code 12, not the macro bench |
 | Clock to Q in that run | 4.0 ns max | 1.49 ns | tt | schematic, same run, not the trim bench |
-| Checkerboard and inverse, every corner | 0 errors | not yet run to the end | | macro bench |
+| Checkerboard and inverse, 512 bits, at code 12 | 0 errors | 0 errors at ff, clock to Q 1.06 ns, read energy 3.22 pJ, wordline disturb 21 mV; ss, sf and fs not finished | ff | schematic, macro bench |
 | Access and split at the production code | 4.0 ns, 100 mV | not measured, trim bench not built | | |
 
-CPU time of one run on one core: address bench 27.7 minutes at reltol 1e-4 (the committed deck uses 1e-3, which took 1.5 minutes against 3.5 minutes for nine cycles), cp bench 3.8 minutes, delay bench 53 s, offset bench 25 s a sample, snm bench under 4 s for its four points. The macro bench has not yet finished a corner here.
+CPU time of one run on one core: address bench 27.7 minutes at reltol 1e-4 (the committed deck uses 1e-3, which took 1.5 minutes against 3.5 minutes for nine cycles), cp bench 3.8 minutes, delay bench 53 s, offset bench 25 s a sample, snm bench under 4 s for its four points. The macro bench took about 20 minutes at ff with three other corners running beside it.
 
 What is not met or not built stands in signoff/pending with its reason.
 
