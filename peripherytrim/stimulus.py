@@ -185,6 +185,23 @@ def stimulus_lines(sequence, code, instance="xdut", subckt="peripherytrim", ramp
     return lines
 
 
+def transient_lines(saved, stop_ns, reltol, cap_ps, digits):
+    """Transient from a power-up, with the saved vectors written for the post script."""
+    return [
+        "",
+        f".option method=gear reltol={reltol}",
+        ".control",
+        "save " + " ".join(saved),
+        f"tran 5p {stop_ns:.1f}n 0 {cap_ps}p uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"option numdgt={digits}",
+        "wrdata waves.txt " + " ".join(saved),
+        ".endc",
+        ".end",
+    ]
+
+
 CP_ADDRESS = 30
 CP_NEIGHBOUR = 31
 
@@ -218,46 +235,22 @@ def cp_deck(code):
     saved = ["v(clk)", "v(q0)", "v(qc0)", "v(xdut.sae)", "v(xcp.sae)"]
     for instance in ("xdut", "xcp"):
         saved += [f"v({instance}.xslice0.sa_bl)", f"v({instance}.xslice0.sa_blb)"]
-    lines += [
-        "",
-        ".option method=gear reltol=1e-4",
-        ".control",
-        "save " + " ".join(saved),
-        f"tran 5p {stop_ns:.1f}n 0 50p uic",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        "wrdata waves.txt " + " ".join(saved),
-        ".endc",
-        ".end",
-    ]
+    lines += transient_lines(saved, stop_ns, reltol="1e-4", cap_ps=50, digits=7)
     return "\n".join(lines) + "\n"
 
 
-def macro_deck(title, sequence, code, extra_save=(), step_ps=5):
+def macro_deck(title, sequence, code):
     cycles = len(sequence) + 1
     stop_ns = edge_ns(cycles) + 0.5
     wordlines = [f"v(xdut.wl{r})" for r in range(16)]
     outputs = ["v(clk)"] + [f"v(q{b})" for b in range(BITS)]
-    saved = outputs + wordlines + ["i(vvdd)", "i(vvddm)"] + list(extra_save)
+    saved = outputs + wordlines + ["i(vvdd)", "i(vvddm)"]
     lines = [title, ".include ../circuits/peripherytrim.sp", ".include ../circuits/array.sp", ""]
     lines.append(DRIVER)
     lines += stimulus_lines(sequence, code)
     # reltol 1e-3 halves the run against 1e-4 and moved the access of a short run by 2 %,
     # which the function and energy rows do not hinge on
-    lines += [
-        "",
-        ".option method=gear reltol=1e-3",
-        ".control",
-        "save " + " ".join(saved),
-        f"tran {step_ps}p {stop_ns:.1f}n 0 100p uic",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=6",
-        "wrdata waves.txt " + " ".join(saved),
-        ".endc",
-        ".end",
-    ]
+    lines += transient_lines(saved, stop_ns, reltol="1e-3", cap_ps=100, digits=6)
     return "\n".join(lines) + "\n"
 
 
