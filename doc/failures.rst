@@ -5,7 +5,7 @@ Macro operating point
   The operating point of the whole macro did not converge (256 bistable cells and the latches) and left every node at NaN. The benches now ramp the supplies from zero with ``uic``, so the state comes from a real power-up.
 
 Macro run time
-  The address bench took 27.7 minutes on one core at reltol 1e-4 with a 20 ps step cap. The decks now use reltol 1e-3 and a 100 ps cap, which cut a nine-cycle run from 3.5 to 1.5 minutes and moved its access by 2 %.
+  The address bench took 27.7 minutes on one core at reltol 1e-4 with a 20 ps step cap, past the 20 minutes allowed a corner. The decks now use reltol 1e-3 and a 100 ps cap, which cut a nine-cycle run from 3.5 to 1.5 minutes and moved its access by 2 %.
 
 Delay line fixed part
   A first cut of four alternating starved stages with series switches had 308 ps of fixed delay and a range of 1.73, because the stages were limited by their slow input edges. The starved stages now have no series switch, the unit gates are driven by WLEN directly, and the last starved stage drives SAE.
@@ -23,7 +23,7 @@ Sense amplifier offset
   The first offset sigma was 13.1 mV because the latch NMOS mismatch is referred almost one to one to the input. Latch NMOS of 2/0.25 gave 9.8 mV.
 
 Read energy
-  2.60 pJ a read at tt, over the 2 pJ limit. Not fixed yet; the control block (0.9 pJ), the slices (0.58 pJ) and the delay line (0.42 pJ) are the largest shares.
+  The macro bench gives 2.527 pJ a read at tt, over the 2 pJ limit. Not fixed yet. In a short run by hand with a supply for each block, the control block (0.9 pJ), the slices (0.58 pJ) and the delay line (0.42 pJ) took the largest shares.
 
 Critical path split
   The critical path's split at sense enable is 5.96 % off the full array's at tt. Not fixed yet.

@@ -14,26 +14,26 @@ peripherytrim is a 256-bit single-port SRAM macro for IHP SG13G2 (sg13_lv device
 
 ## Results
 
-Figures from the last run of each bench, all from schematics (no block is drawn yet). The runs were `signoff sim signoff/peripherytrim.toml BENCH --corner C` on this revision unless the row says otherwise.
+Figures from one run of `.ci/run` in a fresh clone of this revision's circuits and benches, that is `signoff run signoff/peripherytrim.toml` on 8 cores (verdict SIGNOFF OPEN). Every figure is from schematics; no block is drawn or extracted yet.
 
 | Figure | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
-| Address-unique pass, bit errors (function_tt) | 0 | 0 of 256 bits | tt | schematic, address bench (run with a stand-in delay line before the delay line landed) |
+| Address-unique pass, bit errors (function_tt) | 0 | 0 of 256 bits | tt | schematic, address bench |
+| Checkerboard and inverse at code 12, bit errors | 0 | 0 of 512 bits at every corner | all five | schematic, macro bench |
 | Read SNM | 150 mV min | 177.2 mV | ff, 1.08 V, 100 C | schematic, snm bench |
-| Trim range | 2.0 min | 2.307 | ff, 1.32 V, 100 C (tt, ss, ff run) | schematic, delay bench |
+| Trim range | 2.0 min | 2.297 | fs, 1.32 V, 100 C | schematic, delay bench |
 | Largest trim step | 15 % max | 11.32 % | ss, 1.08 V, 0 C | schematic, delay bench |
-| Smallest trim step (monotonic) | 0.1 % min | 3.27 % | ff | schematic, delay bench |
-| Delay-line fixed part | about 40 ps (plan) | 59.7 ps at tt, 96 ps at ss | ss | schematic, delay bench |
-| Offset sigma, 30 samples | 15 mV max | 9.83 mV (mean +3.58 mV) | tt | schematic, offset bench |
+| Smallest trim step (monotonic) | 0.1 % min | 3.21 % | fs, 1.08 V, 100 C | schematic, delay bench |
+| Offset sigma, 30 samples | 15 mV max | 9.83 mV | tt | schematic, offset bench |
 | Array standby leakage | 2 uA max | 1.51 uA | ff | schematic, leakage bench |
+| Read energy | 2 pJ max | 2.527 pJ, unmet | tt | schematic, macro bench |
 | Critical path against full array, access | 5 % max | 1.67 % | tt | schematic, cp bench |
 | Critical path against full array, split | 5 % max (own goal) | 5.96 %, unmet | tt | schematic, cp bench |
-| Read energy | 2 pJ max | 2.60 pJ, unmet | tt | schematic, seven-cycle run by hand at code 12, not the macro bench |
-| Clock to Q in that run | 4.0 ns max | 1.49 ns | tt | schematic, same run, not the trim bench |
-| Checkerboard and inverse, 512 bits, at code 12 | 0 errors | 0 errors at ff, clock to Q 1.06 ns, read energy 3.22 pJ, wordline disturb 21 mV; ss, sf and fs not finished | ff | schematic, macro bench |
 | Access and split at the production code | 4.0 ns, 100 mV | not measured, trim bench not built | | |
 
-CPU time of one run on one core: address bench 27.7 minutes at reltol 1e-4 (the committed deck uses 1e-3, which took 1.5 minutes against 3.5 minutes for nine cycles), cp bench 3.8 minutes, delay bench 53 s, offset bench 25 s a sample, snm bench under 4 s for its four points. The macro bench took about 20 minutes at ff with three other corners running beside it.
+The macro bench also prints its worst clock to Q over the reads (1.49 ns at tt, 2.45 ns at ss, 1.06 ns at ff, 1.93 ns at sf, 1.21 ns at fs) and the peak of any unselected wordline (21.4 mV at ff). These are not the access row, which belongs to the trim bench at the production code. Read energy is judged at tt only, and the macro bench printed 3.22 pJ at ff and 3.08 pJ at fs.
+
+Wall time of each bench in that run, with the other benches sharing the 8 cores: macro 19 to 24 minutes a corner, address 12.5 minutes, cp 5 minutes, leakage 1.6 minutes, delay under 1 minute a point, offset about 30 s a sample, snm under 1 s a point. The whole spec check took 28 minutes.
 
 What is not met or not built stands in signoff/pending with its reason.
 
