@@ -27,3 +27,9 @@ Read energy
 
 Critical path split
   The critical path's split at sense enable is 5.96 % off the full array's at tt. Not fixed yet.
+
+Sense amplifier input sag
+  With the read mux open at evaluation, the amplifier input gates dropped from 1.2 V to about 0.56 V, because the channel charge of the large input pair is drawn from about 5 fF of input node. A capacitor on the input or a boost from SAE did not speed resolution, so neither was kept; isolation at SAE leaves the sag in place.
+
+Undecided latch at zero differential
+  With no mismatch and exactly 0 V of input, the latch stayed undecided. The offset search takes an undecided step as not the low-end decision, and its post script rejects an undecided end of the range, so a dead SAE voids the run.
