@@ -73,35 +73,14 @@ XMdrain_blb14 BLB14 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
 XMdrain_bl15 BL15 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
 XMdrain_blb15 BLB15 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
 
-* bitline precharge of the seven slices left out, so row 15 reads into restored bitlines
-XMpre_bl2 BL2 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_blb2 BLB2 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_bl3 BL3 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_blb3 BLB3 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_bl4 BL4 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_blb4 BLB4 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_bl5 BL5 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_blb5 BLB5 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_bl6 BL6 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_blb6 BLB6 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_bl7 BL7 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_blb7 BLB7 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_bl8 BL8 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_blb8 BLB8 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_bl9 BL9 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_blb9 BLB9 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_bl10 BL10 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_blb10 BLB10 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_bl11 BL11 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_blb11 BLB11 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_bl12 BL12 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_blb12 BLB12 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_bl13 BL13 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_blb13 BLB13 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_bl14 BL14 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_blb14 BLB14 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_bl15 BL15 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
-XMpre_blb15 BLB15 PRE_N VDDM VDDM sg13_lv_pmos w=2u l=0.13u $ as the slice's precharge
+* the seven slices without a data path, so SAE, PRE_N, RSEL, WSEL and WEN carry real gates; they write 0 and read row 15
+Xslice1 BL2 BLB2 BL3 BLB3 PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 VSS VDD WEN SAE OUT1 OUT_N1 VDD VDDM VSS column_slice
+Xslice2 BL4 BLB4 BL5 BLB5 PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 VSS VDD WEN SAE OUT2 OUT_N2 VDD VDDM VSS column_slice
+Xslice3 BL6 BLB6 BL7 BLB7 PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 VSS VDD WEN SAE OUT3 OUT_N3 VDD VDDM VSS column_slice
+Xslice4 BL8 BLB8 BL9 BLB9 PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 VSS VDD WEN SAE OUT4 OUT_N4 VDD VDDM VSS column_slice
+Xslice5 BL10 BLB10 BL11 BLB11 PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 VSS VDD WEN SAE OUT5 OUT_N5 VDD VDDM VSS column_slice
+Xslice6 BL12 BLB12 BL13 BLB13 PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 VSS VDD WEN SAE OUT6 OUT_N6 VDD VDDM VSS column_slice
+Xslice7 BL14 BLB14 BL15 BLB15 PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 VSS VDD WEN SAE OUT7 OUT_N7 VDD VDDM VSS column_slice
 
 * gate loads of the 30 access devices left out of rows 0 to 14
 XMwl_load0 VSS WL0 VSS VSS sg13_lv_nmos w=4.5u l=0.25u $ 30 access gates
@@ -170,15 +149,35 @@ XCwl13 WL13 VSS cparasitic c=7.68f
 XCwl14 WL14 VSS cparasitic c=7.68f
 XCwl15 WL15 VSS cparasitic c=7.68f
 
-* gate loads of the seven slices and data registers left out, from an ac run of one each
-XCload_pre_n PRE_N VSS cparasitic c=63.6f
-XCload_sae SAE VSS cparasitic c=54.4f
-XCload_rsel0_n RSEL0_N VSS cparasitic c=15.2f
-XCload_rsel1_n RSEL1_N VSS cparasitic c=15.2f
-XCload_wsel0 WSEL0 VSS cparasitic c=24.2f
-XCload_wsel1 WSEL1 VSS cparasitic c=24.2f
-XCload_wen WEN VSS cparasitic c=55.1f
-XCload_clk CLK VSS cparasitic c=9.5f
+* clock inputs of the seven data registers left out
+XMclk_n1 clk_b1 CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the register's clock inverter
+XMclk_p1 clk_b1 CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the register's clock inverter
+XMclk_bn1 clk_c1 clk_b1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ its second inverter, the first one's load
+XMclk_bp1 clk_c1 clk_b1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ its second inverter, the first one's load
+XMclk_n2 clk_b2 CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the register's clock inverter
+XMclk_p2 clk_b2 CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the register's clock inverter
+XMclk_bn2 clk_c2 clk_b2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ its second inverter, the first one's load
+XMclk_bp2 clk_c2 clk_b2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ its second inverter, the first one's load
+XMclk_n3 clk_b3 CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the register's clock inverter
+XMclk_p3 clk_b3 CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the register's clock inverter
+XMclk_bn3 clk_c3 clk_b3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ its second inverter, the first one's load
+XMclk_bp3 clk_c3 clk_b3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ its second inverter, the first one's load
+XMclk_n4 clk_b4 CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the register's clock inverter
+XMclk_p4 clk_b4 CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the register's clock inverter
+XMclk_bn4 clk_c4 clk_b4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ its second inverter, the first one's load
+XMclk_bp4 clk_c4 clk_b4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ its second inverter, the first one's load
+XMclk_n5 clk_b5 CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the register's clock inverter
+XMclk_p5 clk_b5 CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the register's clock inverter
+XMclk_bn5 clk_c5 clk_b5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ its second inverter, the first one's load
+XMclk_bp5 clk_c5 clk_b5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ its second inverter, the first one's load
+XMclk_n6 clk_b6 CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the register's clock inverter
+XMclk_p6 clk_b6 CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the register's clock inverter
+XMclk_bn6 clk_c6 clk_b6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ its second inverter, the first one's load
+XMclk_bp6 clk_c6 clk_b6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ its second inverter, the first one's load
+XMclk_n7 clk_b7 CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the register's clock inverter
+XMclk_p7 clk_b7 CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the register's clock inverter
+XMclk_bn7 clk_c7 clk_b7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ its second inverter, the first one's load
+XMclk_bp7 clk_c7 clk_b7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ its second inverter, the first one's load
 
 * control lines along the eight slices, as in the macro
 XCpre_n PRE_N VSS cparasitic c=7.7f

@@ -22,6 +22,7 @@ class Access:
     write: bool
     address: int
     data: int
+    code: int | None = None
 
     @property
     def row(self):
@@ -105,12 +106,12 @@ def edge_ns(cycle):
     return (cycle + 1) * PERIOD_NS
 
 
-def pwl(levels, vdd="vdd"):
-    """PWL points for one input, a level per cycle, changing half a period before each edge."""
+def pwl(levels, vdd="vdd", lead_ns=PERIOD_NS / 2):
+    """PWL points for one input, a level per cycle, changing lead_ns before each edge."""
     points = [(0.0, levels[0])]
     for cycle in range(1, len(levels)):
         if levels[cycle] != levels[cycle - 1]:
-            start = edge_ns(cycle) - PERIOD_NS / 2
+            start = edge_ns(cycle) - lead_ns
             points.append((start, levels[cycle - 1]))
             points.append((start + EDGE_NS, levels[cycle]))
     text = " ".join(f"{t:.3f}n {{{vdd}*{int(v)}}}" for t, v in points)
@@ -160,10 +161,23 @@ def trim_bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
+def trim_levels(sequence, code):
+    """Trim pin levels a cycle; an access with a code of its own sets it from its clock edge on."""
+    levels = {f"TRIM{bit}": [] for bit in range(4)}
+    current = code
+    for access in sequence:
+        if access.code is not None:
+            current = access.code
+        for bit, value in enumerate(trim_bits(current)):
+            levels[f"TRIM{bit}"].append(value)
+    return levels
+
+
 def stimulus_lines(sequence, code, instance="xdut", subckt="peripherytrim", ramp=True):
     """Sources, bench drivers and the instance of the macro or critical path."""
     cycles = len(sequence) + 1
     levels = input_levels(sequence + [IDLE])
+    trims = trim_levels(sequence + [IDLE], code)
     # supplies ramp up from zero with every node, because the operating point of 256 cells
     # and the latches does not converge; the state then comes from a real power-up
     ramp = f"pwl(0 0 {POWER_UP_NS}n {{vdd}})" if ramp else "{vdd}"
@@ -173,9 +187,11 @@ def stimulus_lines(sequence, code, instance="xdut", subckt="peripherytrim", ramp
     for name, values in levels.items():
         lines.append(f"vs{name.lower()} s{name.lower()} 0 pwl({pwl(values)})")
         lines.append(f"xd{name.lower()} s{name.lower()} {name.lower()} vdrv 0 bench_driver")
-    for bit, value in enumerate(trim_bits(code)):
-        lines.append(f"vstrim{bit} strim{bit} 0 {{vdd*{value}}}")
-        lines.append(f"xdtrim{bit} strim{bit} trim{bit} vdrv 0 bench_driver")
+    # the trim register is updated by the clock edge that starts the access, which the
+    # previous access has long finished by, so a search step needs no idle cycle
+    for name, values in trims.items():
+        lines.append(f"vs{name.lower()} s{name.lower()} 0 pwl({pwl(values, lead_ns=0)})")
+        lines.append(f"xd{name.lower()} s{name.lower()} {name.lower()} vdrv 0 bench_driver")
     lines.append("")
     pins = ["clk", "ce", "we"] + [f"a{b}" for b in range(5)] + [f"d{b}" for b in range(BITS)]
     pins += [f"q{b}" for b in range(BITS)] + [f"trim{b}" for b in range(4)] + ["vdd", "vddm", "0"]
