@@ -50,7 +50,7 @@ while code >= 0
   alterparam bit2 = $&b2
   alterparam bit3 = $&b3
   reset
-  tran 2p 6n
+  tran 2p 6n 0 5p
   let half = 0.5*v(vdd)[0]
 
   * the second pulse is measured, so every code starts from a settled line

@@ -64,7 +64,7 @@ let lo = -0.064
 let hi = 0.064
 let decision_lo = 0
 let k = 0
-repeat 14
+repeat 11
   setplot const
   if k = 0
     let d = lo
