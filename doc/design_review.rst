@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings of the plan's review and where the project covers them. "Open" means the part that covers it is not built yet and stands in the pending list.
+Findings of the plan's review, and of the review of the first landing, with where the project covers them. "Open" means the part that covers it is not built yet and stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -13,40 +13,76 @@ Findings of the plan's review and where the project covers them. "Open" means th
    * - Checkerboard blind to decoder and bit-order faults
      - serious
      - address bench with data unique to each address, pairs of complements read back to back
-     - address bench (function_tt, met at tt); planted predecoder fault open
+     - address bench (function_tt, met at tt); planted fault predecoder_swap, pa1 and pb1 swapped at the row gates, fails function_tt
    * - Sense-amplifier inputs keep the last split
      - serious
      - the amplifier inputs have their own precharge and equaliser on PRE_N; the read mux is off in writes
-     - cp bench reads opposite data back to back; residual differential of the trim bench open
+     - cp bench reads opposite data back to back; trim bench prints residual_mv, the input differential when WLEN rises, over every read of the search and of the production reads
    * - Fixed part of the delay line against range and split window
      - serious
      - both edges starved, last starved stage drives SAE
-     - delay bench prints fixed_ps (59.7 ps at tt); splits at codes 0 and 15 open with the trim bench
+     - delay bench prints fixed_ps; trim bench prints split_code0_mv and split_code15_mv at every corner
    * - Trim search has no reject outcome
      - serious
      - reject when code 15 fails or the last passing code plus the guard exceeds 15
-     - open, with the SystemVerilog search and the trim bench
+     - trim bench prints reject, with unit tests of both reject cases; the SystemVerilog search and its bench are open
    * - Nominal search never fails, so the row is judged at the guard
      - serious
-     - guard of 12 in the search package, from the 100 mV floor
-     - open, with the trim bench
+     - guard of 12 in the search package, an estimate until the model exists
+     - trim bench at every corner (access and split rows); the guard from the model is open
    * - Offset budget and offset bench
      - serious
      - input pair of two 2/0.25 fingers a side, latch NMOS 2/0.25; the search fails unless its ends decide opposite
-     - offset bench, 30 samples (9.83 mV sigma); tests of the unbracketed search
+     - offset bench, 30 samples; tests of the unbracketed search
    * - Critical path blind to bitline errors
      - serious
      - the cp bench prints the split error too, held to 5 % by the project's own row
-     - cp bench (5.96 %, unmet); planted drain-load fault open
+     - cp bench (critical_path_split); planted fault critical_path_drain_loads fails it
    * - CI time of the full macro
      - serious
      - macro decks at a 3 ns period, 100 ps step cap, reltol 1e-3, few saved nodes
      - CPU times in the README
    * - Production code measured at the wrong condition
      - minor
-     - the search runs at 1.20 V and 27 C, reads at the corner
-     - open, with the trim bench
+     - the search runs at 1.20 V and 27 C at the corner's process, the production code is read at the corner
+     - trim bench at every corner, with a unit test in which a read leaves Q unchanged and fails
    * - Writes at the corners tested only at code 15, the longest write pulse
      - serious
      - the macro and address benches run at the lowest production code, code 0 plus the guard read from the search package
      - macro bench at every corner
+   * - The trim window is dead: code 0 gives 190 to 242 mV of split
+     - serious
+     - open: the delay line is to drive SAE and the isolation edge itself and the window is to be re-centred
+     - trim bench prints the split at every code of the search and at codes 0 and 15 at every corner; the rows on them are open
+   * - The critical path under-loads SAE, RSEL and PRE_N
+     - serious
+     - the seven slices without a data path are real column_slice instances on the critical path's bitlines, so every control line carries the slice's own gates
+     - cp bench, split error 0.71 % at tt (was 5.96 %); planted fault critical_path_drain_loads
+   * - Isolation follows SAE in the macro but not in the offset bench
+     - serious
+     - open
+     - open
+   * - Read energy 2.53 pJ, with the delay line on after it has fired
+     - serious
+     - open
+     - macro bench read_energy row, unmet and pending
+   * - Stage budget two to three times over
+     - minor
+     - open
+     - open
+   * - Gating reads ahead of the starved stage stops every write
+     - serious
+     - open, with the delay line's rebuild
+     - open
+   * - An SAE driver inside the delay line can pull the range below 2:1
+     - serious
+     - open, with the delay line's rebuild
+     - delay bench range row
+   * - The isolation edge had no source in the revised block table
+     - serious
+     - open, with the delay line's rebuild
+     - open
+   * - The macro bench's CPU time against a 2-core CI
+     - moderate
+     - the delay bench caps its step at 5 ps and the offset search takes 11 steps, each halving the CPU time of its bench with the same figures
+     - CPU time of every bench in the README

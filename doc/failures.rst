@@ -26,10 +26,13 @@ Read energy
   The macro bench gives 2.527 pJ a read at tt, over the 2 pJ limit. Not fixed yet. In a short run by hand with a supply for each block, the control block (0.9 pJ), the slices (0.58 pJ) and the delay line (0.42 pJ) took the largest shares.
 
 Critical path split
-  The critical path's split at sense enable is 5.96 % off the full array's at tt. Not fixed yet.
+  The critical path's split at sense enable was 5.96 % off the full array's at tt, because lumped capacitors stood in for the seven slices without a data path and carried less charge than their gates, so SAE and the isolation edge came early. The seven slices are now real column_slice instances on the critical path's bitlines, and the split error is 0.71 %.
 
 Sense amplifier input sag
   With the read mux open at evaluation, the amplifier input gates dropped from 1.2 V to about 0.56 V, because the channel charge of the large input pair is drawn from about 5 fF of input node. A capacitor on the input or a boost from SAE did not speed resolution, so neither was kept; isolation at SAE leaves the sag in place.
 
 Undecided latch at zero differential
   With no mismatch and exactly 0 V of input, the latch stayed undecided. The offset search takes an undecided step as not the low-end decision, and its post script rejects an undecided end of the range, so a dead SAE voids the run.
+
+Dead trim window
+  The trim bench's search at tt never fails: code 0 still gives 238 mV of split at 1.20 V and 27 C, and code 15 gives 515 mV, so every part ships at code 0 plus the guard. The SAE path through the control block adds about 190 ps after the delay line, and the bitline slope is near 1.8 mV/ps. Not fixed yet.
