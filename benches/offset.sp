@@ -76,7 +76,7 @@ repeat 11
     end
   end
   alter vdiff dc = $&d
-  tran 2p 2.8n
+  tran 2p 2.8n 0 10p
   let last = length(out) - 1
   let half = vdd[0]/2
   let dec = (out[last] gt half) - (out_n[last] gt half)

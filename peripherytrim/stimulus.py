@@ -264,9 +264,10 @@ def macro_deck(title, sequence, code):
     lines = [title, ".include ../circuits/peripherytrim.sp", ".include ../circuits/array.sp", ""]
     lines.append(DRIVER)
     lines += stimulus_lines(sequence, code)
-    # reltol 2e-3 takes 16 % less time than 1e-3 and 0.6 of the time of 1e-4; on a short run
-    # it moved the access by 2 % and the read energy by 1 %, which the function rows do not hinge on
-    lines += transient_lines(saved, stop_ns, reltol="2e-3", cap_ps=100, digits=6)
+    # reltol 1e-3 halves the run against 1e-4 and moved the access of a short run by 2 %,
+    # which the function and energy rows do not hinge on; 2e-3 stopped on a timestep too small
+    # at fs. A 300 ps step cap saved 7 % of the idle steps and moved the read energy by 0.3 %
+    lines += transient_lines(saved, stop_ns, reltol="1e-3", cap_ps=300, digits=6)
     return "\n".join(lines) + "\n"
 
 

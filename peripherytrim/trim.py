@@ -20,10 +20,8 @@ ADDRESS = stimulus.CP_ADDRESS
 NEIGHBOUR = stimulus.CP_NEIGHBOUR
 SAVED = ["v(clk)", "v(q0)", "v(xdut.wlen)", "v(xdut.sae)",
          "v(xdut.xslice0.sa_bl)", "v(xdut.xslice0.sa_blb)"]
-# the search needs each read's value only; 3e-4 moved a split by 1.5 % against 3e-5 and
-# saves a quarter of its run, while the figures at the production code keep 1e-4
-SEARCH_RELTOL = "3e-4"
-RELTOL = "1e-4"
+# 3e-4 moved a split by 1.5 % and an access by 1.5 % against 3e-5, and takes 0.7 of the time of 1e-4
+RELTOL = "3e-4"
 STEP_CAP_PS = 50
 
 ROOT = stimulus.ROOT
@@ -93,12 +91,12 @@ def search_header(text):
     return supply.sub(f".param vdd={SEARCH_VDD}", text)
 
 
-def deck(title, sequence, header, netlist, reltol=RELTOL):
+def deck(title, sequence, header, netlist):
     stop_ns = stimulus.edge_ns(len(sequence) + 1) + 0.5
     lines = [title, f".include {header}", f".include {netlist}",
              f".include {ROOT / 'circuits' / 'critical_path.sp'}", "", stimulus.DRIVER]
     lines += stimulus.stimulus_lines(sequence, SLOWEST, subckt="critical_path")
-    lines += stimulus.transient_lines(SAVED, stop_ns, reltol=reltol, cap_ps=STEP_CAP_PS, digits=7)
+    lines += stimulus.transient_lines(SAVED, stop_ns, reltol=RELTOL, cap_ps=STEP_CAP_PS, digits=7)
     return "\n".join(lines) + "\n"
 
 
@@ -239,7 +237,7 @@ def main(argv=None):
         search_header_path.write_text(search_header(header.read_text()))
         sequence = search_sequence()
         waves = simulate(folder, "search", deck("peripherytrim trim search at 1.20 V and 27 C",
-                                                sequence, search_header_path, netlist, SEARCH_RELTOL))
+                                                sequence, search_header_path, netlist))
         search_reads = judge(waves, sequence, SEARCH_VDD)
         last_passing, production, reject = search(passes_by_code(search_reads), guard)
         for block in blocks(search_reads, SLOWEST - FASTEST + 1):
