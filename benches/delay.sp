@@ -7,7 +7,7 @@ delay line trim sweep, codes 15 to 0
 vdd vdd 0 {vdd}
 
 * wlen driver
-vwlen wlen_in 0 pwl(0 0 0.2n 0 0.25n {vdd} 1.7n {vdd} 1.75n 0 3.2n 0 3.25n {vdd} 4.7n {vdd} 4.75n 0)
+vwlen wlen_in 0 pwl(0 0 0.2n 0 0.25n {vdd} 1.2n {vdd} 1.25n 0 2.2n 0 2.25n {vdd} 3.2n {vdd} 3.25n 0)
 XMNW1 wlen_b wlen_in 0 0 sg13_lv_nmos w=1u l=0.13u $ bench driver
 XMPW1 wlen_b wlen_in vdd vdd sg13_lv_pmos w=2u l=0.13u $ bench driver
 XMNW2 wlen wlen_b 0 0 sg13_lv_nmos w=2u l=0.13u $ bench driver, like the control block output
@@ -50,7 +50,7 @@ while code >= 0
   alterparam bit2 = $&b2
   alterparam bit3 = $&b3
   reset
-  tran 2p 6n 0 5p
+  tran 2p 4n 0 5p
   let half = 0.5*v(vdd)[0]
 
   * the second pulse is measured, so every code starts from a settled line

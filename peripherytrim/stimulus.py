@@ -251,7 +251,8 @@ def cp_deck(code):
     saved = ["v(clk)", "v(q0)", "v(qc0)", "v(xdut.sae)", "v(xcp.sae)"]
     for instance in ("xdut", "xcp"):
         saved += [f"v({instance}.xslice0.sa_bl)", f"v({instance}.xslice0.sa_blb)"]
-    lines += transient_lines(saved, stop_ns, reltol="1e-4", cap_ps=50, digits=7)
+    # 3e-4, as in the trim decks, because both netlists share the solver's error
+    lines += transient_lines(saved, stop_ns, reltol="3e-4", cap_ps=50, digits=7)
     return "\n".join(lines) + "\n"
 
 
@@ -265,9 +266,9 @@ def macro_deck(title, sequence, code):
     lines.append(DRIVER)
     lines += stimulus_lines(sequence, code)
     # reltol 1e-3 halves the run against 1e-4 and moved the access of a short run by 2 %,
-    # which the function and energy rows do not hinge on; 2e-3 stopped on a timestep too small
-    # at fs. A 300 ps step cap saved 7 % of the idle steps and moved the read energy by 0.3 %
-    lines += transient_lines(saved, stop_ns, reltol="1e-3", cap_ps=300, digits=6)
+    # which the function and energy rows do not hinge on. Reltol 2e-3 or a 300 ps step cap
+    # stopped on a timestep too small in the clock driver at some corners
+    lines += transient_lines(saved, stop_ns, reltol="1e-3", cap_ps=100, digits=6)
     return "\n".join(lines) + "\n"
 
 

@@ -240,7 +240,8 @@ def main(argv=None):
                                                 sequence, search_header_path, netlist))
         search_reads = judge(waves, sequence, SEARCH_VDD)
         last_passing, production, reject = search(passes_by_code(search_reads), guard)
-        for block in blocks(search_reads, SLOWEST - FASTEST + 1):
+        search_blocks = blocks(search_reads, SLOWEST - FASTEST + 1)
+        for block in search_blocks:
             print(f"search_split_code{block[0].code}_mv = {1e3 * smallest_split(block):.2f}")
         print(f"last_passing_code = {-1 if last_passing is None else last_passing}")
         print(f"reject = {int(reject)}")
@@ -250,17 +251,23 @@ def main(argv=None):
             return 0
         print(f"code = {production}")
 
-        sequence = corner_sequence(production)
-        waves = simulate(folder, "corner", deck("peripherytrim reads at the production code",
-                                                sequence, header, netlist))
-        corner_reads = judge(waves, sequence, vdd)
-        slowest, fastest, chosen = blocks(corner_reads, 3)
+        temperature = float(environment("SIGNOFF_TEMP"))
+        by_code = {block[0].code: block for block in search_blocks}
+        if vdd == SEARCH_VDD and temperature == SEARCH_TEMP and production != SLOWEST:
+            # at the production test condition the search's own blocks are the corner's reads,
+            # except the first block, whose first read starts from an unknown Q
+            slowest, fastest, chosen = (by_code[code] for code in (SLOWEST, FASTEST, production))
+        else:
+            sequence = corner_sequence(production)
+            waves = simulate(folder, "corner", deck("peripherytrim reads at the production code",
+                                                    sequence, header, netlist))
+            slowest, fastest, chosen = blocks(judge(waves, sequence, vdd), 3)
         access, split = production_figures(chosen)
         print(f"access_ns = {access * 1e9:.4f}")
         print(f"split_mv = {split * 1e3:.2f}")
         print(f"split_code0_mv = {1e3 * smallest_split(fastest):.2f}")
         print(f"split_code15_mv = {1e3 * smallest_split(slowest):.2f}")
-        print(f"residual_mv = {1e3 * worst_residual(search_reads + corner_reads):.2f}")
+        print(f"residual_mv = {1e3 * worst_residual(search_reads + slowest + fastest + chosen):.2f}")
     except (TrimError, readback.WaveformError, KeyError, ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
