@@ -50,7 +50,7 @@ while code >= 0
   alterparam bit2 = $&b2
   alterparam bit3 = $&b3
   reset
-  tran 2p 4n 0 5p
+  tran 2p 4n 0 10p
   let half = 0.5*v(vdd)[0]
 
   * the second pulse is measured, so every code starts from a settled line

@@ -84,5 +84,5 @@ Findings of the plan's review, and of the review of the first landing, with wher
      - open
    * - The macro bench's CPU time against a 2-core CI
      - moderate
-     - the delay and offset decks cap their steps at 5 and 10 ps, the delay deck runs 4 ns a code and the offset search takes 11 steps, with the same figures in less than half the time; the trim and cp decks run at reltol 3e-4
+     - the delay and offset decks cap their steps at 10 ps, the delay deck runs 4 ns a code and the offset search takes 11 steps; the trim and cp decks run at reltol 3e-4, and the trim bench reuses its search at tt
      - CPU time of every bench in the README

@@ -68,7 +68,13 @@ def search_sequence():
 
 
 def corner_sequence(production):
-    return code_sequence([SLOWEST, FASTEST, production])
+    """Reads at the slowest and the fastest code of data written once, then the production block."""
+    sequence = [IDLE, Access(True, True, ADDRESS, 0xFF, SLOWEST), Access(True, True, NEIGHBOUR, 0x00)]
+    sequence += [Access(True, False, ADDRESS, 0), Access(True, False, NEIGHBOUR, 0)]
+    sequence += [Access(True, False, ADDRESS, 0, FASTEST), Access(True, False, NEIGHBOUR, 0)]
+    sequence += [Access(True, True, ADDRESS, 0x00, production), Access(True, True, NEIGHBOUR, 0xFF)]
+    sequence += [Access(True, False, NEIGHBOUR, 0), Access(True, False, ADDRESS, 0)]
+    return sequence
 
 
 def cycle_codes(sequence, start):

@@ -62,6 +62,16 @@ def test_blocks_read_opposite_data_back_to_back_and_flip_every_cell():
         assert all(data[n] != data[n + 1] for n in range(len(data) - 1))
 
 
+def test_corner_reads_alternate_and_production_writes_flip():
+    sequence = trim.corner_sequence(7)
+    reads = [expected for _, _, expected in stimulus.expected_reads(sequence)]
+    assert reads == [0xFF, 0x00, 0xFF, 0x00, 0xFF, 0x00]
+    writes = [(access.address, access.data) for access in sequence if access.enable and access.write]
+    assert writes == [(30, 0xFF), (31, 0x00), (30, 0x00), (31, 0xFF)]
+    codes = trim.cycle_codes(sequence, trim.SLOWEST)
+    assert [codes[cycle] for cycle, _, _ in stimulus.expected_reads(sequence)] == [15, 15, 0, 0, 7, 7]
+
+
 def test_codes_follow_the_blocks():
     sequence = trim.search_sequence()
     codes = trim.cycle_codes(sequence, trim.SLOWEST)
