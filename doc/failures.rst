@@ -5,7 +5,10 @@ Macro operating point
   The operating point of the whole macro did not converge (256 bistable cells and the latches) and left every node at NaN. The benches now ramp the supplies from zero with ``uic``, so the state comes from a real power-up.
 
 Macro run time
-  The address bench took 27.7 minutes on one core at reltol 1e-4 with a 20 ps step cap, past the 20 minutes allowed a corner. The decks now use reltol 1e-3 and a 100 ps cap, which cut a nine-cycle run from 3.5 to 1.5 minutes and moved its access by 2 %. With the trim bench added, a whole CI run took 188 CPU-minutes, over the 180 allowed, although the delay bench already capped its step at 5 ps and the offset search took 11 steps, each halving its bench. Reltol 2e-3 in the macro and address decks took 16 % less time on a short run, but the macro bench at fs then stopped on a timestep too small at 382 ns, so it was dropped. A 300 ps step cap in the macro deck stopped the same way at ss, sf and fs, so the macro and address decks stay at reltol 1e-3 and 100 ps. The time was found elsewhere: the offset deck caps its step at 10 ps (sigma 9.88 against 9.86 mV, in 0.4 of the time), the delay deck runs 4 ns a code instead of 6 with a 10 ps step cap (range moved by 0.4 %), the trim and cp decks run at reltol 3e-4, the trim bench reads codes 15 and 0 at the corner from data written once, and at tt it takes the corner's reads from its search, which already runs at that condition. A single WLEN pulse a code was tried in the delay deck and dropped, because the first pulse after the operating point came 6 ps off the settled one.
+  The address bench took 27.7 minutes on one core at reltol 1e-4 with a 20 ps step cap, past the 20 minutes allowed a corner. The decks now use reltol 1e-3 and a 100 ps cap, which cut a nine-cycle run from 3.5 to 1.5 minutes and moved its access by 2 %.
+
+CI time with the trim bench
+  With the trim bench added, a whole CI run took 188 CPU-minutes, over the 180 allowed, although the delay bench already capped its step at 5 ps and the offset search took 11 steps, each halving its bench. Reltol 2e-3 in the macro and address decks took 16 % less time on a short run, but the macro bench at fs then stopped on a timestep too small at 382 ns, so it was dropped. A 300 ps step cap in the macro deck stopped the same way at ss, sf and fs, so the macro and address decks stay at reltol 1e-3 and 100 ps. The time was found elsewhere: the offset deck caps its step at 10 ps (sigma 9.88 against 9.86 mV, in 0.4 of the time), the delay deck runs 4 ns a code instead of 6 with a 10 ps step cap (range moved by 0.4 %), the trim and cp decks run at reltol 3e-4, the trim bench reads codes 15 and 0 at the corner from data written once, and at tt it takes the corner's reads from its search, which already runs at that condition. A single WLEN pulse a code was tried in the delay deck and dropped, because the first pulse after the operating point came 6 ps off the settled one.
 
 Delay line fixed part
   A first cut of four alternating starved stages with series switches had 308 ps of fixed delay and a range of 1.73, because the stages were limited by their slow input edges. The starved stages now have no series switch, the unit gates are driven by WLEN directly, and the last starved stage drives SAE.
