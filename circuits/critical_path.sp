@@ -73,7 +73,8 @@ XMdrain_blb14 BLB14 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
 XMdrain_bl15 BL15 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
 XMdrain_blb15 BLB15 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
 
-* the seven slices without a data path, so SAE, PRE_N, RSEL, WSEL and WEN carry real gates; they write 0 and read row 15
+* the seven slices without a data path, real so that SAE, PRE_N, RSEL, WSEL and WEN carry their gates
+* they write 0 into row 15 and read it back
 Xslice1 BL2 BLB2 BL3 BLB3 PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 VSS VDD WEN SAE OUT1 OUT_N1 VDD VDDM VSS column_slice
 Xslice2 BL4 BLB4 BL5 BLB5 PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 VSS VDD WEN SAE OUT2 OUT_N2 VDD VDDM VSS column_slice
 Xslice3 BL6 BLB6 BL7 BLB7 PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 VSS VDD WEN SAE OUT3 OUT_N3 VDD VDDM VSS column_slice
