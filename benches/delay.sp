@@ -27,16 +27,42 @@ XMPT2 trim2 trim2_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ bench driver
 XMNT3 trim3 trim3_b 0 0 sg13_lv_nmos w=0.3u l=0.13u $ bench driver
 XMPT3 trim3 trim3_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ bench driver
 
-xdut wlen sae trim0 trim1 trim2 trim3 vdd 0 delay_line
+* read enable from the control block
+vread read_b 0 0
+XMNR read read_b 0 0 sg13_lv_nmos w=1u l=0.13u $ bench driver, like the control block output
+XMPR read read_b vdd vdd sg13_lv_pmos w=2u l=0.13u $ bench driver, like the control block output
 
-* control block input on sae
-XMNL sae_b sae 0 0 sg13_lv_nmos w=1u l=0.13u $ control block input
-XMPL sae_b sae vdd vdd sg13_lv_pmos w=2u l=0.13u $ control block input
-XCL sae 0 cparasitic c=5f
+xdut wlen read trim0 trim1 trim2 trim3 done sae rsel_en vdd 0 delay_line
+
+* sense enable load, the gates of eight slices and their wire
+.subckt slice_sae SAE VDD VSS
+XMtail VSS SAE VSS VSS sg13_lv_nmos w=4u l=0.13u $ the slice's tail
+XMrst1 VDD SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ the slice's latch and drain resets
+XMrst2 VDD SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMrst3 VDD SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMrst4 VDD SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+.ends slice_sae
+xsae0 sae vdd 0 slice_sae
+xsae1 sae vdd 0 slice_sae
+xsae2 sae vdd 0 slice_sae
+xsae3 sae vdd 0 slice_sae
+xsae4 sae vdd 0 slice_sae
+xsae5 sae vdd 0 slice_sae
+xsae6 sae vdd 0 slice_sae
+xsae7 sae vdd 0 slice_sae
+XCsae sae 0 cparasitic c=7.7f
+
+* control block inputs on the isolation enable and DONE
+XMNE0 0 rsel_en 0 0 sg13_lv_nmos w=0.3u l=0.5u $ column 0 mux gate
+XMPE0 vdd rsel_en vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ column 0 mux gate
+XMNE1 0 rsel_en 0 0 sg13_lv_nmos w=0.3u l=0.5u $ column 1 mux gate
+XMPE1 vdd rsel_en vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ column 1 mux gate
+XMND done_b done 0 0 sg13_lv_nmos w=0.6u l=0.13u $ reset gate
+XMPD done_b done vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ reset gate
 
 .control
 set num_threads=1
-save wlen sae vdd
+save wlen sae rsel_en done vdd
 let delay = vector(16)
 let reset = vector(16)
 let code = 15

@@ -1,4 +1,4 @@
-.subckt control CLK CE WE A0 A1 A2 A3 A4 RA0 RA1 RA2 RA3 WLEN DWL PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 WEN SAE SAE_INT VDD VSS
+.subckt control CLK CE WE A0 A1 A2 A3 A4 RA0 RA1 RA2 RA3 WLEN READ DWL DONE RSEL_EN PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 WEN VDD VSS
 
 * input registers
 Xfce CE CLK RST act act_n VDD VSS flop
@@ -26,17 +26,15 @@ XMwgp2 wlen_n d4 VDD VDD sg13_lv_pmos w=1u l=0.13u $ nand2 pull-up
 XMwln WLEN wlen_n VSS VSS sg13_lv_nmos w=2u l=0.13u $ 16 row nand3 gates, dummy row and delay line, about 40 fF
 XMwlp WLEN wlen_n VDD VDD sg13_lv_pmos w=4u l=0.13u $ 16 row nand3 gates, dummy row and delay line, about 40 fF
 
-* end of cycle two gates after the delay line fires
-XMsin sae_int_n SAE_INT VSS VSS sg13_lv_nmos w=1u l=0.13u $ the delay line's load, as in its bench
-XMsip sae_int_n SAE_INT VDD VDD sg13_lv_pmos w=2u l=0.13u $ the delay line's load, as in its bench
-XMrsn RST sae_int_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ resets the access register
-XMrsp RST sae_int_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ resets the access register
+* end of cycle two gates after the delay line's last node
+XMsin done_n DONE VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ one reset gate
+XMsip done_n DONE VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ one reset gate
+XMrsn RST done_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ resets the access register
+XMrsp RST done_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ resets the access register
 
-* sense enable on reads only
-XMsan1 SAE sae_int_n VSS VSS sg13_lv_nmos w=1u l=0.13u $ nor2 pull-down
-XMsan2 SAE wel VSS VSS sg13_lv_nmos w=1u l=0.13u $ writes hold SAE low so Q keeps the last read
-XMsap1 SAE sae_int_n sap VDD sg13_lv_pmos w=6u l=0.13u $ nor2 series pull-up, eight amplifier clocks and wire, about 60 fF
-XMsap2 sap wel VDD VDD sg13_lv_pmos w=6u l=0.13u $ nor2 series pull-up
+* read enable for the sense and isolation gates
+XMrdn READ wel VSS VSS sg13_lv_nmos w=1u l=0.13u $ two nand2 inputs in the delay line, about 8 fF
+XMrdp READ wel VDD VDD sg13_lv_pmos w=2u l=0.13u $ two nand2 inputs in the delay line, about 8 fF
 
 * precharge held off until the dummy wordline has fallen
 XMbn1 busy_n act VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ nor2 pull-down
@@ -46,7 +44,7 @@ XMbp2 bp DWL VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ nor2 series pull-up
 XMprn PRE_N busy_n VSS VSS sg13_lv_nmos w=2u l=0.13u $ eight slices of precharge gates, about 60 fF
 XMprp PRE_N busy_n VDD VDD sg13_lv_pmos w=4u l=0.13u $ eight slices of precharge gates, about 60 fF
 
-* read mux of the selected column, open from the start of a read until sense
+* read mux of the selected column
 XMc0n1 rdc0 wel VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ nor2, column 0 read
 XMc0n2 rdc0 col VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ nor2, column 0 read
 XMc0p1 rdc0 wel c0p VDD sg13_lv_pmos w=0.8u l=0.13u $ nor2 series pull-up
@@ -55,18 +53,29 @@ XMc1n1 rdc1 wel VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ nor2, column 1 read
 XMc1n2 rdc1 col_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ nor2, column 1 read
 XMc1p1 rdc1 wel c1p VDD sg13_lv_pmos w=0.8u l=0.13u $ nor2 series pull-up
 XMc1p2 c1p col_n VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ nor2 series pull-up
-XMr0n1 RSEL0_N act r0s1 VSS sg13_lv_nmos w=1.5u l=0.13u $ nand3, sixteen mux gates and wire, about 30 fF
-XMr0n2 r0s1 rdc0 r0s2 VSS sg13_lv_nmos w=1.5u l=0.13u $ nand3 stack
-XMr0n3 r0s2 sae_int_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ nand3 stack
-XMr0p1 RSEL0_N act VDD VDD sg13_lv_pmos w=1u l=0.13u $ nand3 pull-up
-XMr0p2 RSEL0_N rdc0 VDD VDD sg13_lv_pmos w=1u l=0.13u $ nand3 pull-up
-XMr0p3 RSEL0_N sae_int_n VDD VDD sg13_lv_pmos w=1u l=0.13u $ isolation edge, turns the mux off at sense
-XMr1n1 RSEL1_N act r1s1 VSS sg13_lv_nmos w=1.5u l=0.13u $ nand3, sixteen mux gates and wire, about 30 fF
-XMr1n2 r1s1 rdc1 r1s2 VSS sg13_lv_nmos w=1.5u l=0.13u $ nand3 stack
-XMr1n3 r1s2 sae_int_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ nand3 stack
-XMr1p1 RSEL1_N act VDD VDD sg13_lv_pmos w=1u l=0.13u $ nand3 pull-up
-XMr1p2 RSEL1_N rdc1 VDD VDD sg13_lv_pmos w=1u l=0.13u $ nand3 pull-up
-XMr1p3 RSEL1_N sae_int_n VDD VDD sg13_lv_pmos w=1u l=0.13u $ isolation edge, turns the mux off at sense
+
+* opening path, on until WLEN rises
+XMopn opening WLEN VSS VSS sg13_lv_nmos w=1u l=0.13u $ two mux pull-downs
+XMopp opening WLEN VDD VDD sg13_lv_pmos w=2u l=0.13u $ two mux pull-downs
+
+* mux gates, opened before WLEN and closed by the delay line's RSEL_EN
+* the strong pull-down through opening ends when WLEN rises, so only the weak RSEL_EN device holds the
+* mux open while the bitline develops and the isolation edge meets little contention. opening has no
+* matching pull-up because act falls before WLEN does.
+XMr0n1 RSEL0_N act r0s1 VSS sg13_lv_nmos w=3u l=0.13u $ sixteen mux gates and wire, about 40 fF
+XMr0n2 r0s1 rdc0 r0s2 VSS sg13_lv_nmos w=3u l=0.13u $ stack
+XMr0n3 r0s2 opening VSS VSS sg13_lv_nmos w=3u l=0.13u $ opens the mux within 150 ps at ss
+XMr0n4 r0s2 RSEL_EN VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ holds the mux open
+XMr0p1 RSEL0_N act VDD VDD sg13_lv_pmos w=1u l=0.13u $ idle pull-up
+XMr0p2 RSEL0_N rdc0 VDD VDD sg13_lv_pmos w=1u l=0.13u $ unselected pull-up
+XMr0p3 RSEL0_N RSEL_EN VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8 $ isolation edge, wider than the sense driver for its load so the mux closes first
+XMr1n1 RSEL1_N act r1s1 VSS sg13_lv_nmos w=3u l=0.13u $ sixteen mux gates and wire, about 40 fF
+XMr1n2 r1s1 rdc1 r1s2 VSS sg13_lv_nmos w=3u l=0.13u $ stack
+XMr1n3 r1s2 opening VSS VSS sg13_lv_nmos w=3u l=0.13u $ opens the mux within 150 ps at ss
+XMr1n4 r1s2 RSEL_EN VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ holds the mux open
+XMr1p1 RSEL1_N act VDD VDD sg13_lv_pmos w=1u l=0.13u $ idle pull-up
+XMr1p2 RSEL1_N rdc1 VDD VDD sg13_lv_pmos w=1u l=0.13u $ unselected pull-up
+XMr1p3 RSEL1_N RSEL_EN VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8 $ isolation edge, wider than the sense driver for its load so the mux closes first
 
 * write driver and write mux, held until the dummy wordline has fallen
 XMwen1 wen_n PRE_N wes VSS sg13_lv_nmos w=0.6u l=0.13u $ nand2 of busy and write

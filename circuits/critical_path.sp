@@ -1,8 +1,8 @@
 .subckt critical_path CLK CE WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 TRIM0 TRIM1 TRIM2 TRIM3 VDD VDDM VSS
 
-Xcontrol CLK CE WE A0 A1 A2 A3 A4 RA0 RA1 RA2 RA3 WLEN DWL PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 WEN SAE SAE_INT VDD VSS control
+Xcontrol CLK CE WE A0 A1 A2 A3 A4 RA0 RA1 RA2 RA3 WLEN READ DWL DONE RSEL_EN PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 WEN VDD VSS control
 Xdecoder RA0 RA1 RA2 RA3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 DWL VDD VSS row_decoder
-Xdelay WLEN SAE_INT TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS delay_line
+Xdelay WLEN READ TRIM0 TRIM1 TRIM2 TRIM3 DONE SAE RSEL_EN VDD VSS delay_line
 Xslice0 BL0 BLB0 BL1 BLB1 PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 WDATA0 WDATA_N0 WEN SAE OUT0 OUT_N0 VDD VDDM VSS column_slice
 Xio0 D0 WDATA0 WDATA_N0 OUT0 OUT_N0 Q0 CLK VDD VSS data_io
 

@@ -137,14 +137,51 @@ def split_at_sense(waves, instance, vdd, start, stop):
             - value_at(waves, f"v({instance}.xslice0.sa_blb)", sense))
 
 
+def stage_times(waves, vdd, clock, stop, address):
+    """Stage delays of one read of the full array, and how far isolation leads sense enable."""
+    def crossing(name, start):
+        edge = crossing_after(waves, name, vdd / 2, start, stop)
+        if edge is None:
+            raise WaveformError(f"{name} does not cross VDD/2 in the read after {clock:.3e} s")
+        return edge
+
+    enable = crossing("v(xdut.wlen)", clock)
+    wordline = crossing(f"v(xdut.wl{address >> 1})", enable)
+    sense = crossing("v(xdut.sae)", clock)
+    output = crossing("v(q0)", clock)
+    select = f"v(xdut.rsel{address & 1}_n)"
+    # the selected mux gate falls to open the column, then rises to isolate it
+    opened = crossing(select, clock)
+    isolated = crossing(select, opened + 1e-12)
+    if value_at(waves, select, opened - 1e-12) < vdd / 2 or value_at(waves, select, isolated + 1e-12) < vdd / 2:
+        raise WaveformError(f"{select} does not fall and rise in the read after {clock:.3e} s")
+    return {
+        "clk_to_wlen_ps": enable - clock,
+        "wlen_to_wl_ps": wordline - enable,
+        "wl_to_sae_ps": sense - wordline,
+        "sae_to_q_ps": output - sense,
+        "isolation_to_sae_ps": sense - isolated,
+    }
+
+
+def worst_stages(stages):
+    """Slowest of each stage, and the smallest lead of isolation over sense enable."""
+    if not stages:
+        raise WaveformError("no read to take stage times from")
+    worst = {name: max(stage[name] for stage in stages) for name in stages[0]}
+    worst["isolation_to_sae_ps"] = min(stage["isolation_to_sae_ps"] for stage in stages)
+    return worst
+
+
 def compare_paths(waves, vdd):
     """Access and split of the critical path against the full array, worst of the reads."""
     sequence = stimulus.cp_sequence()
     access_error = 0.0
     split_error = 0.0
     figures = []
+    stages = []
     reads = stimulus.expected_reads(sequence)
-    for cycle, _, expected in reads[1:]:
+    for cycle, address, expected in reads[1:]:
         edge = stimulus.edge_ns(cycle) * 1e-9
         stop = edge + (stimulus.PERIOD_NS - stimulus.STROBE_BEFORE_EDGE_NS) * 1e-9
         clock = crossing_after(waves, "v(clk)", vdd / 2, edge - 0.2e-9, edge + 0.5e-9)
@@ -162,13 +199,38 @@ def compare_paths(waves, vdd):
             accesses.append(q - clock)
             splits.append(split_at_sense(waves, instance, vdd, clock, stop))
         full_access, cp_access = accesses
+        stages.append(stage_times(waves, vdd, clock, stop, address))
         full_split, cp_split = splits
         if abs(full_split) < 1e-3:
             raise WaveformError(f"no split in the full array at cycle {cycle}")
         access_error = max(access_error, 100 * abs(cp_access - full_access) / full_access)
         split_error = max(split_error, 100 * abs(cp_split - full_split) / abs(full_split))
         figures.append((full_access, cp_access, full_split, cp_split))
-    return access_error, split_error, figures
+    return access_error, split_error, figures, worst_stages(stages)
+
+
+def judge_writes(waves, sequence, vdd):
+    """Accesses in which WLEN did not rise and fall, and wrong bits of bit 0 at the reads."""
+    missed = 0
+    wrong = 0
+    reads = {cycle: expected for cycle, _, expected in stimulus.expected_reads(sequence)}
+    for cycle, access in enumerate(sequence):
+        if not access.enable:
+            continue
+        edge = stimulus.edge_ns(cycle) * 1e-9
+        stop = edge + stimulus.PERIOD_NS * 1e-9
+        if stop > waves["time"][-1]:
+            raise WaveformError(f"the run ends before the end of cycle {cycle}")
+        rise = crossing_after(waves, "v(xdut.wlen)", vdd / 2, edge, stop)
+        fall = None if rise is None else crossing_after(waves, "v(xdut.wlen)", vdd / 2, rise + 1e-12, stop)
+        if rise is None or fall is None or value_at(waves, "v(xdut.wlen)", stop) > vdd / 2:
+            missed += 1
+        if cycle in reads:
+            strobe = stop - stimulus.STROBE_BEFORE_EDGE_NS * 1e-9
+            level = value_at(waves, "v(q0)", strobe)
+            right = level > 0.8 * vdd if reads[cycle] & 1 else level < 0.2 * vdd
+            wrong += 0 if right else 1
+    return missed, wrong
 
 
 SEQUENCES = {
@@ -179,7 +241,7 @@ SEQUENCES = {
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("sequence", choices=sorted(SEQUENCES) + ["cp"])
+    parser.add_argument("sequence", choices=sorted(SEQUENCES) + ["cp", "writes"])
     parser.add_argument("waves", nargs="?", default=None)
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--table", action="store_true", help="print every read against its write")
@@ -192,6 +254,8 @@ def main(argv=None):
         return 2
     if arguments.sequence == "cp":
         return main_cp(waves_path, vdd)
+    if arguments.sequence == "writes":
+        return main_writes(waves_path, vdd)
     sequence = SEQUENCES[arguments.sequence]()
     try:
         waves = load_waves(waves_path)
@@ -215,10 +279,22 @@ def main(argv=None):
     return 0
 
 
+def main_writes(waves_path, vdd):
+    try:
+        missed, wrong = judge_writes(load_waves(waves_path), stimulus.writes_sequence(), vdd)
+    except (WaveformError, KeyError) as error:
+        print(f"readback: {error}", file=sys.stderr)
+        return 1
+    print(f"wlen_missed = {missed}")
+    print(f"wrong_bits = {wrong}")
+    print(f"failures = {missed + wrong}")
+    return 0
+
+
 def main_cp(waves_path, vdd):
     try:
         waves = load_waves(waves_path)
-        access_error, split_error, figures = compare_paths(waves, vdd)
+        access_error, split_error, figures, stages = compare_paths(waves, vdd)
     except (WaveformError, KeyError) as error:
         print(f"readback: {error}", file=sys.stderr)
         return 1
@@ -227,6 +303,8 @@ def main_cp(waves_path, vdd):
               f"critical path {cp_access * 1e9:.4f} ns {cp_split * 1e3:.2f} mV")
     print(f"error_pct = {access_error:.3f}")
     print(f"split_error_pct = {split_error:.3f}")
+    for name, value in stages.items():
+        print(f"{name} = {value * 1e12:.1f}")
     return 0
 
 
