@@ -9,7 +9,7 @@ Xfa2 A2 CLK VSS RA1 ra1_unused VDD VSS flop
 Xfa3 A3 CLK VSS RA2 ra2_unused VDD VSS flop
 Xfa4 A4 CLK VSS RA3 ra3_unused VDD VSS flop
 
-* WLEN waits for the predecoders, falls with act
+* WLEN waits for the predecoders
 XMd1n d1 act VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ delay stage, one fo1 inverter
 XMd1p d1 act VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ delay stage
 XMd2n d2 d1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ delay stage
@@ -19,16 +19,20 @@ XMd3p d3 d2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ delay stage
 XMd4n d4 d3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ delay stage
 XMd4p d4 d3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ delay stage
 
-XMwgn1 wlen_n act wgs VSS sg13_lv_nmos w=1u l=0.13u $ nand2, act nearest the output for a fast fall
-XMwgn2 wgs d4 VSS VSS sg13_lv_nmos w=1u l=0.13u $ nand2 stack
-XMwgp1 wlen_n act VDD VDD sg13_lv_pmos w=1u l=0.13u $ nand2 pull-up
-XMwgp2 wlen_n d4 VDD VDD sg13_lv_pmos w=1u l=0.13u $ nand2 pull-up
+* WLEN ends two gates after DONE, so the wordline pulse is the delay line's delay plus a fixed extension.
+* act falls through the access register's reset before the delay line's node is restored and DONE falls.
+XMwgn1 wlen_n done_n wgs VSS sg13_lv_nmos w=1.5u l=0.13u $ nand3, done_n nearest the output for the end of cycle
+XMwgn2 wgs act wgt VSS sg13_lv_nmos w=1.5u l=0.13u $ nand3 stack
+XMwgn3 wgt d4 VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ nand3 stack
+XMwgp1 wlen_n act VDD VDD sg13_lv_pmos w=1u l=0.13u $ nand3 pull-up
+XMwgp2 wlen_n d4 VDD VDD sg13_lv_pmos w=1u l=0.13u $ nand3 pull-up
+XMwgp3 wlen_n done_n VDD VDD sg13_lv_pmos w=2u l=0.13u $ nand3 pull-up, the end of cycle
 XMwln WLEN wlen_n VSS VSS sg13_lv_nmos w=2u l=0.13u $ 16 row nand3 gates, dummy row and delay line, about 40 fF
 XMwlp WLEN wlen_n VDD VDD sg13_lv_pmos w=4u l=0.13u $ 16 row nand3 gates, dummy row and delay line, about 40 fF
 
 * end of cycle two gates after the delay line's last node
-XMsin done_n DONE VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ one reset gate
-XMsip done_n DONE VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ one reset gate
+XMsin done_n DONE VSS VSS sg13_lv_nmos w=1u l=0.13u $ reset gate and the WLEN gate
+XMsip done_n DONE VDD VDD sg13_lv_pmos w=2u l=0.13u $ reset gate and the WLEN gate
 XMrsn RST done_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ resets the access register
 XMrsp RST done_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ resets the access register
 

@@ -113,6 +113,25 @@ def read_energy(waves, sequence, vdd):
     return float(numpy.mean(energies))
 
 
+def energy_by_supply(waves, sequence, vdd):
+    """Mean energy a read from each supply source, named by the source's current vector."""
+    time = waves["time"]
+    sources = [name for name in waves if name.startswith("i(")]
+    if not sources:
+        raise WaveformError("no supply current is saved")
+    energies = {name[2:-1]: [] for name in sources}
+    for cycle, _, _ in stimulus.expected_reads(sequence):
+        start = stimulus.edge_ns(cycle) * 1e-9
+        window = (time >= start) & (time <= start + stimulus.PERIOD_NS * 1e-9)
+        if numpy.count_nonzero(window) < 2:
+            raise WaveformError(f"no samples in the read of cycle {cycle}")
+        for name in sources:
+            energies[name[2:-1]].append(-numpy.trapezoid(waves[name][window], time[window]) * vdd)
+    if not stimulus.expected_reads(sequence):
+        raise WaveformError("the sequence has no read")
+    return {name: float(numpy.mean(values)) for name, values in energies.items()}
+
+
 def wordline_disturb(waves, sequence):
     """Highest level of any wordline that is not the selected one, over every cycle."""
     time = waves["time"]
@@ -221,9 +240,11 @@ def judge_writes(waves, sequence, vdd):
         stop = edge + stimulus.PERIOD_NS * 1e-9
         if stop > waves["time"][-1]:
             raise WaveformError(f"the run ends before the end of cycle {cycle}")
-        rise = crossing_after(waves, "v(xdut.wlen)", vdd / 2, edge, stop)
-        fall = None if rise is None else crossing_after(waves, "v(xdut.wlen)", vdd / 2, rise + 1e-12, stop)
-        if rise is None or fall is None or value_at(waves, "v(xdut.wlen)", stop) > vdd / 2:
+        window = (waves["time"] >= edge) & (waves["time"] <= stop)
+        high = waves["v(xdut.wlen)"][window] > vdd / 2
+        pulses = int(numpy.count_nonzero(high[1:] & ~high[:-1]))
+        # exactly one WLEN pulse, ended within the cycle
+        if pulses != 1 or high[0] or high[-1]:
             missed += 1
         if cycle in reads:
             strobe = stop - stimulus.STROBE_BEFORE_EDGE_NS * 1e-9
@@ -241,7 +262,7 @@ SEQUENCES = {
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("sequence", choices=sorted(SEQUENCES) + ["cp", "writes"])
+    parser.add_argument("sequence", choices=sorted(SEQUENCES) + ["cp", "writes", "energy"])
     parser.add_argument("waves", nargs="?", default=None)
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--table", action="store_true", help="print every read against its write")
@@ -256,6 +277,8 @@ def main(argv=None):
         return main_cp(waves_path, vdd)
     if arguments.sequence == "writes":
         return main_writes(waves_path, vdd)
+    if arguments.sequence == "energy":
+        return main_energy(waves_path, vdd)
     sequence = SEQUENCES[arguments.sequence]()
     try:
         waves = load_waves(waves_path)
@@ -276,6 +299,23 @@ def main(argv=None):
     print(f"read_energy_pj = {energy * 1e12:.4f}")
     if disturb is not None:
         print(f"wl_disturb_mv = {disturb * 1e3:.2f}")
+    return 0
+
+
+def main_energy(waves_path, vdd):
+    sequence = stimulus.energy_sequence()
+    try:
+        waves = load_waves(waves_path)
+        errors, bits, _ = judge_reads(waves, sequence, vdd)
+        energies = energy_by_supply(waves, sequence, vdd)
+    except (WaveformError, KeyError) as error:
+        print(f"readback: {error}", file=sys.stderr)
+        return 1
+    print(f"errors = {errors}")
+    print(f"bits_checked = {bits}")
+    for source, energy in sorted(energies.items()):
+        print(f"{source.removeprefix('v')}_pj = {energy * 1e12:.4f}")
+    print(f"total_pj = {sum(energies.values()) * 1e12:.4f}")
     return 0
 
 

@@ -91,3 +91,93 @@ def test_unique_words_are_unique_and_pairs_opposite():
     assert len(set(words)) == stimulus.WORDS
     for address in range(0, stimulus.WORDS, 2):
         assert words[address] ^ words[address + 1] == 0xFF
+
+
+def pulse(time, rise, fall, vdd=VDD, edge=50e-12):
+    """High from rise to fall with linear edges, crossing VDD/2 at rise and at fall."""
+    up = numpy.clip((time - rise) / edge + 0.5, 0, 1)
+    down = numpy.clip((time - fall) / edge + 0.5, 0, 1)
+    return vdd * (up - down)
+
+
+def stage_waves(clock=0.1e-9, enable=0.6e-9, wordline=0.75e-9, isolation=0.95e-9, sense=1.0e-9, output=1.3e-9):
+    waves = ramp_waves(3e-9)
+    time = waves["time"]
+    waves["v(clk)"] = pulse(time, clock, 1.6e-9)
+    waves["v(xdut.wlen)"] = pulse(time, enable, 1.8e-9)
+    waves["v(xdut.wl15)"] = pulse(time, wordline, 1.9e-9)
+    waves["v(xdut.sae)"] = pulse(time, sense, 2.0e-9)
+    waves["v(q0)"] = pulse(time, output, 3.5e-9)
+    # the selected mux gate opens at 0.3 ns and closes at the isolation edge
+    waves["v(xdut.rsel0_n)"] = VDD - pulse(time, 0.3e-9, isolation)
+    waves["v(xdut.rsel1_n)"] = numpy.full_like(time, VDD)
+    return waves
+
+
+def test_stage_times_known_answer():
+    stages = readback.stage_times(stage_waves(), VDD, 0.1e-9, 2.9e-9, 30)
+    assert stages["clk_to_wlen_ps"] == pytest.approx(500e-12, abs=2e-12)
+    assert stages["wlen_to_wl_ps"] == pytest.approx(150e-12, abs=2e-12)
+    assert stages["wl_to_sae_ps"] == pytest.approx(250e-12, abs=2e-12)
+    assert stages["sae_to_q_ps"] == pytest.approx(300e-12, abs=2e-12)
+    assert stages["isolation_to_sae_ps"] == pytest.approx(50e-12, abs=2e-12)
+
+
+def test_isolation_after_sense_is_negative():
+    stages = readback.stage_times(stage_waves(isolation=1.08e-9), VDD, 0.1e-9, 2.9e-9, 30)
+    assert stages["isolation_to_sae_ps"] == pytest.approx(-80e-12, abs=2e-12)
+
+
+def test_worst_stages_in_both_orders():
+    early = {"clk_to_wlen_ps": 1.0, "wlen_to_wl_ps": 5.0, "isolation_to_sae_ps": 3.0}
+    late = {"clk_to_wlen_ps": 2.0, "wlen_to_wl_ps": 4.0, "isolation_to_sae_ps": -1.0}
+    for stages in ([early, late], [late, early]):
+        worst = readback.worst_stages(stages)
+        assert worst == {"clk_to_wlen_ps": 2.0, "wlen_to_wl_ps": 5.0, "isolation_to_sae_ps": -1.0}
+
+
+def test_stage_times_fail_on_a_mux_that_never_closes():
+    waves = stage_waves()
+    waves["v(xdut.rsel0_n)"] = VDD - pulse(waves["time"], 0.3e-9, 5e-9)
+    with pytest.raises(readback.WaveformError):
+        readback.stage_times(waves, VDD, 0.1e-9, 2.9e-9, 30)
+
+
+def writes_waves(fall_in_every_cycle=True, q_level=VDD):
+    sequence = stimulus.writes_sequence()
+    waves = ramp_waves(stimulus.edge_ns(len(sequence) + 1) * 1e-9, 5e-12)
+    time = waves["time"]
+    enable = numpy.zeros_like(time)
+    for cycle, access in enumerate(sequence):
+        if access.enable:
+            edge = stimulus.edge_ns(cycle) * 1e-9
+            fall = edge + 1.2e-9 if fall_in_every_cycle or cycle != 2 else edge + 4e-9
+            enable = numpy.maximum(enable, pulse(time, edge + 0.6e-9, fall))
+    waves["v(xdut.wlen)"] = numpy.clip(enable, 0, VDD)
+    waves["v(q0)"] = numpy.full_like(time, q_level)
+    return sequence, waves
+
+
+def test_writes_pass_with_wlen_falling_and_q_right():
+    sequence, waves = writes_waves()
+    assert readback.judge_writes(waves, sequence, VDD) == (0, 0)
+
+
+def test_writes_fail_when_wlen_stays_high():
+    sequence, waves = writes_waves(fall_in_every_cycle=False)
+    missed, _ = readback.judge_writes(waves, sequence, VDD)
+    assert missed >= 1
+
+
+def test_writes_fail_on_a_wrong_read():
+    sequence, waves = writes_waves(q_level=0.0)
+    assert readback.judge_writes(waves, sequence, VDD) == (0, 1)
+
+
+def test_writes_fail_on_a_second_wlen_pulse():
+    sequence, waves = writes_waves()
+    time = waves["time"]
+    edge = stimulus.edge_ns(2) * 1e-9
+    waves["v(xdut.wlen)"] = numpy.clip(waves["v(xdut.wlen)"] + pulse(time, edge + 1.5e-9, edge + 1.8e-9), 0, VDD)
+    missed, _ = readback.judge_writes(waves, sequence, VDD)
+    assert missed == 1
