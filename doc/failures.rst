@@ -25,9 +25,6 @@ Sense amplifier resolution
 Sense amplifier offset
   The first offset sigma was 13.1 mV because the latch NMOS mismatch is referred almost one to one to the input. Latch NMOS of 2/0.25 gave 9.8 mV.
 
-Read energy
-  The macro bench gives 2.527 pJ a read at tt, over the 2 pJ limit. Not fixed yet. In a short run by hand with a supply for each block, the control block (0.9 pJ), the slices (0.58 pJ) and the delay line (0.42 pJ) took the largest shares.
-
 Critical path split
   The critical path's split at sense enable was 5.96 % off the full array's at tt, because lumped capacitors stood in for the seven slices without a data path and carried less charge than their gates, so SAE and the isolation edge came early. The seven slices are now real column_slice instances on the critical path's bitlines, and the split error is 0.71 %.
 
@@ -38,4 +35,22 @@ Undecided latch at zero differential
   With no mismatch and exactly 0 V of input, the latch stayed undecided. The offset search takes an undecided step as not the low-end decision, and its post script rejects an undecided end of the range, so a dead SAE voids the run.
 
 Dead trim window
-  The trim bench's search at tt never fails: code 0 still gives 238 mV of split at 1.20 V and 27 C, and code 15 gives 515 mV, so every part ships at code 0 plus the guard. The SAE path through the control block adds about 190 ps after the delay line, and the bitline slope is near 1.8 mV/ps. Not fixed yet.
+  The trim bench's search at tt never failed: code 0 still gave 238 mV of split at 1.20 V and 27 C, because the SAE path through the control block added about 190 ps after the delay line, and the bitline slope is near 1.8 mV/ps. SAE now comes from the delay line's own node through one gate, and code 0 gives 30.7 to 37.6 mV at the five corners.
+
+Mirrored sense timing
+  With SAE moved into the delay line, a mirrored starved edge followed by a NAND2 and an inverter into the eight amplifier tails added about 100 ps after the last starved node, so the fixed part reached about 120 ps and the range fell to 2.0 at tt. The units now discharge the line's node directly, as the selected cells discharge their bitlines, and SAE comes from that node through one NOR2 at a fanout near 2. The fixed part is 55 to 128 ps and the range 2.36 to 2.44 over the corners and their supply and temperature ends.
+
+Three-gate sense path
+  A sharp inverter on the slow node, followed by the NAND2 and inverter, gave clean edges but a fixed part of 124 ps and a range of 2.07 at tt, so it was dropped.
+
+Isolation after sense enable
+  With the mux gate driven by a NAND3 whose NMOS sat on the slow node, the mux closed 75 ps after SAE at code 12 and up to 160 ps after it at code 15, because the NMOS stayed on while the node fell slowly and the wide pull-up coupled the gate below ground. The mux is now opened by a strong path that ends when WLEN rises, held open by a weak device, and closed by a 32 um pull-up, so it closes 29 ps before SAE at code 0 and 64 ps before it at code 15 at tt.
+
+Slow sense-enable reset
+  At ss, 1.08 V, SAE had not fallen 750 ps after WLEN, because the node's restore device (4 um) and the SAE reset device (2 um) were small against the sense driver's load. The reset device is now 4 um and SAE falls within 360 ps at ss, 1.08 V.
+
+Cycle longer than the period at ss
+  At ss, 1.08 V and 100 C, a read at code 15 held WLEN high until 2.87 ns after the clock, because WLEN only fell once the access register had been reset, and the next access found WLEN still high. WLEN now falls two gates after DONE, and the access register's reset follows.
+
+Read energy
+  The macro bench gave 2.527 pJ a read at tt, over the 2 pJ limit. A bench with a supply for each block then gave 2.41 pJ at code 12: the control block 0.68 pJ (precharge enable 0.22, input registers 0.15, mux gates 0.13, WLEN 0.13), the delay line 0.62 pJ, the amplifiers' reset 0.38 pJ, the bitline restore 0.28 pJ, the amplifier output buffers 0.13 pJ, data_io 0.12 pJ and the decoder 0.10 pJ. The units now stop at DONE and the precharge devices are sized for the measured bitline.
