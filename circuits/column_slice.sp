@@ -61,17 +61,4 @@ XMout_p OUT LAT_BL VDD VDD sg13_lv_pmos w=1u l=0.13u $ 12 fF load
 XMout_n OUT LAT_BL VSS VSS sg13_lv_nmos w=2u l=0.13u $ threshold below the 0.58 V floor of the winning latch node, so the losing output stays under 0.07 V
 XMout_n_p OUT_N LAT_BLB VDD VDD sg13_lv_pmos w=1u l=0.13u $ as OUT
 XMout_n_n OUT_N LAT_BLB VSS VSS sg13_lv_nmos w=2u l=0.13u $ as OUT
-
-* wire loads
-XCsa_bl SA_BL VSS cparasitic c=2f
-XCsa_blb SA_BLB VSS cparasitic c=2f
-XCdl DL VSS cparasitic c=2f
-XCdlb DLB VSS cparasitic c=2f
-XClat_bl LAT_BL VSS cparasitic c=0.5f
-XClat_blb LAT_BLB VSS cparasitic c=0.5f
-XCdrain_bl DRAIN_BL VSS cparasitic c=0.3f
-XCdrain_blb DRAIN_BLB VSS cparasitic c=0.3f
-XCtail TAIL VSS cparasitic c=0.3f
-XCout OUT VSS cparasitic c=1f
-XCout_n OUT_N VSS cparasitic c=1f
 .ends
