@@ -93,9 +93,9 @@ class Drawing:
 
     # vias and wires
 
-    def via1(self, x, y):
+    def via1(self, x, y, half_width=0.145):
         self.square(VIA1, x, y, 0.19)
-        self.box(METAL1, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        self.box(METAL1, x - half_width, y - 0.145, x + half_width, y + 0.145)
         self.box(METAL2, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
 
     def via2(self, x, y):
@@ -139,16 +139,16 @@ class Drawing:
 
     def up(self, device, i, y):
         x = device.strip(i)
-        self.box(METAL1, x - 0.08, device.y, x + 0.08, y)
+        self.box(METAL1, x - 0.08, device.y1 if y > device.y1 else device.y, x + 0.08, y)
         return x
 
     def gate_at(self, device, j, y):
         x = device.gate(j)
-        self.box(GATPOLY, x - device.l / 2, device.y, x + device.l / 2, y)
+        self.box(GATPOLY, x - device.l / 2, device.y1 if y > device.y1 else device.y, x + device.l / 2, y)
         self.contact(x, y)
         return x
 
-    def stack(self, x, y, layers):
+    def stack(self, x, y, layers, across=()):
         # pads big enough for the minimum area of Metal2 and above
         vias = {METAL1: VIA1, METAL2: VIA2, METAL3: VIA3}
         for lower, upper in zip(layers, layers[1:]):
@@ -156,6 +156,8 @@ class Drawing:
             for layer in (lower, upper):
                 if layer == METAL1:
                     self.square(layer, x, y, 0.29)
+                elif layer in across:
+                    self.box(layer, x - 0.365, y - WIRE / 2, x + 0.365, y + WIRE / 2)
                 else:
                     self.box(layer, x - WIRE / 2, y - 0.365, x + WIRE / 2, y + 0.365)
 
@@ -239,38 +241,42 @@ def column_slice(sizes):
     d.line(wsel1[1], 0, width)
     d.label(METAL3, "WSEL1", 0.2, wsel1[1])
 
-    # write driver
+    # write driver, pmos beside the nmos on the same gates
     vss_rail = wb.y - 0.5
     d.tap(0.3, width - 0.3, vss_rail, substrate=True)
-    dn = d.mos("nmos", 12.0, 0.13, 4, left, vss_rail - 0.5 - 2.34)
+    dn = d.mos("nmos", 12.0, 0.13, 4, 1.47, vss_rail - 0.75 - 2.34)
+    dp = d.mos("pmos", 2.0, 0.13, 4, 0.35, dn.y)
     for i, net in ((0, "DL"), (4, "DLB")):
         columns[net].append(d.strip_to(dn, i, x_of[net]))
     d.via1(supply, vss_rail)
     d.track(supply, vss_rail, d.strip_to(dn, 2, supply))
+    link = (dp.x1 + dn.x) / 2
+    for pmos, nmos in ((1, 0), (3, 4)):
+        y0, y1 = sorted((dp.strip(pmos), dn.strip(nmos)))
+        d.box(METAL1, dp.x1, dp.strip(pmos) - 0.08, link + 0.08, dp.strip(pmos) + 0.08)
+        d.box(METAL1, link - 0.08, dn.strip(nmos) - 0.08, dn.x, dn.strip(nmos) + 0.08)
+        d.box(METAL1, link - 0.08, y0 - 0.08, link + 0.08, y1 + 0.08)
+    for j in range(4):
+        d.box(GATPOLY, dp.x1, dp.gate(j) - 0.065, dn.x, dp.gate(j) + 0.065)
     vdd_well = dn.y - 0.31
-    dp = d.mos("pmos", 2.0, 0.13, 4, left, vdd_well - 0.31 - 0.1 - 2.34)
-    for i, net in ((1, "DL"), (3, "DLB")):
-        columns[net].append(d.strip_to(dp, i, x_of[net]))
-    vdd_rail = dp.y - 0.55
+    vdd_rail = vdd_well - 0.39
     d.tap(0.3, width - 0.3, vdd_rail, substrate=False)
-    d.via1(supply, vdd_rail)
-    d.track(supply, vdd_rail, *[d.strip_to(dp, i, supply) for i in (0, 2, 4)])
-    wen = [d.gate_to(dn, 0, gate_a), d.gate_to(dn, 3, gate_a), d.gate_to(dp, 0, gate_a), d.gate_to(dp, 3, gate_a)]
+    d.via1(0.6, vdd_rail)
+    d.track(0.6, vdd_rail, *[d.strip_to(dp, i, 0.6) for i in (0, 2, 4)])
+    d.box(NWELL, 0, dn.y1 + 0.31, dp.x1 + 0.31, vdd_well)
+    wen = [d.gate_to(dn, 0, gate_a), d.gate_to(dn, 3, gate_a)]
     d.track(gate_a, *wen)
     d.via2(gate_a, wen[1])
     d.line(wen[1], 0, width)
     d.label(METAL3, "WEN", 0.2, wen[1])
-    wdata_n = [d.gate_to(dn, 1, gate_b), d.gate_to(dp, 1, gate_b)]
-    wdata = [d.gate_to(dn, 2, gate_c), d.gate_to(dp, 2, gate_c)]
-    d.track(gate_b, *wdata_n)
-    d.track(gate_c, *wdata)
-    d.stack(gate_b, wdata_n[1], (METAL2, METAL3, METAL4))
-    d.stack(gate_c, wdata[1], (METAL2, METAL3, METAL4))
-    d.box(PSD, 0, dp.y1 + 0.18, dp.x1 + 0.3, dp.y - 0.18)
+    wdata_n = d.gate_to(dn, 1, gate_b)
+    wdata = d.gate_to(dn, 2, gate_c)
+    for x, y in ((gate_b, wdata_n), (gate_c, wdata)):
+        d.stack(x, y, (METAL2, METAL3, METAL4), across=(METAL3,))
 
     # amplifier inputs move to the sense amplifier's columns
     xc = width / 2
-    jog = dp.y - 0.2
+    jog = dn.y - 0.3
     for net, x in (("SA_BL", xc - 1.5), ("SA_BLB", xc + 1.5)):
         columns[net].append(jog)
         d.via2(x_of[net], jog)
@@ -288,14 +294,14 @@ def column_slice(sizes):
 
     sa = sense_amplifier(d, xc, vdd_rail - 0.63, width, jog)
     d.box(NWELL, 0, vdd_well, width, sa["well"])
-    for x, y, net in ((gate_b, wdata_n[1], "WDATA_N"), (gate_c, wdata[1], "WDATA")):
+    for x, y, net in ((gate_b, wdata_n, "WDATA_N"), (gate_c, wdata, "WDATA")):
         d.box(METAL4, x - WIRE / 2, sa["bottom"], x + WIRE / 2, y)
         d.label(METAL4, net, x, sa["bottom"] + 0.1)
 
-    # one substrate tie net: the driver's rail reaches the amplifier's over Metal2
-    d.via1(0.95, vss_rail)
-    d.via1(0.95, sa["vss"])
-    d.track(0.95, vss_rail, sa["vss"], *sa["vss_via"])
+    # one substrate tie net: the driver's rail reaches the amplifier's over Metal4
+    for y in (vss_rail, sa["vss"]):
+        d.stack(supply, y, (METAL1, METAL2, METAL3, METAL4))
+    d.box(METAL4, supply - WIRE / 2, sa["vss"], supply + WIRE / 2, vss_rail)
     d.label(METAL1, "VSS", 0.5, sa["vss"])
     return d, sa["bottom"]
 
@@ -405,18 +411,16 @@ def sense_amplifier(d, xc, top, width, feed):
         d.box(METAL1, min(xc, x_feed) - 0.145, y - 0.145, max(xc, x_feed) + 0.145, y + 0.145)
         d.via1(x_feed, y)
         d.track(x_feed, feed, y)
-    tail_bar = b2 - 0.45
-    tail_gate = tail_bar - 0.45
-    tail = d.mos("nmos", 4.0, 0.13, 2, xc - 0.66, tail_gate - 0.35 - 2.0, rotated=False)
+    tail_gate = b2 - 0.5
+    tail = d.mos("nmos", 4.0, 0.13, 4, xc - 1.17, tail_gate - 0.35 - 1.0, rotated=False)
     for i in (1, 3):
         x = pair.strip(i)
         d.via1(x, pair.y + 0.3)
-        d.track(x, pair.y + 0.3, tail_bar)
-    d.box(METAL2, pair.strip(1) - WIRE / 2, tail_bar - WIRE / 2, pair.strip(3) + WIRE / 2, tail_bar + WIRE / 2)
-    d.via1(xc, tail.y1 - 0.3)
-    d.track(xc, tail_bar, tail.y1 - 0.3)
-    xs = [d.gate_at(tail, j, tail_gate) for j in (0, 1)]
-    d.box(GATPOLY, xs[0], tail_gate - 0.065, xs[1], tail_gate + 0.065)
+        d.via1(x, tail.y + 0.5, half_width=0.105)
+        d.track(x, pair.y + 0.3, tail.y + 0.5)
+    d.box(METAL2, pair.strip(1), pair.y + 0.2, pair.strip(3), pair.y + 0.4)
+    xs = [d.gate_at(tail, j, tail_gate) for j in range(4)]
+    d.box(GATPOLY, xs[0], tail_gate - 0.065, xs[-1], tail_gate + 0.065)
     d.box(METAL1, xs[0] - 0.155, tail_gate - 0.145, xc + 1.5 + 0.145, tail_gate + 0.145)
     d.stack(xc + 1.5, tail_gate, (METAL1, METAL2, METAL3))
     d.line(tail_gate, 0, width)
@@ -427,16 +431,15 @@ def sense_amplifier(d, xc, top, width, feed):
     # VSS rail and well ties
     vss = tail.y - 0.55
     d.tap(0.3, width - 0.3, vss, substrate=True)
-    for i in (0, 2):
-        d.box(METAL1, tail.strip(i) - 0.08, vss, tail.strip(i) + 0.08, tail.y)
+    for i in (0, 2, 4):
+        d.up(tail, i, vss)
     for dummy in (dummy_a, dummy_b):
         d.box(METAL1, dummy.strip(0) - 0.08, vss, dummy.strip(1) + 0.08, dummy.y - 0.6)
     bottom = vss - 0.4
     for net, (x, y) in bottom_rows.items():
         d.track(x, bottom + 0.145, y)
         d.label(METAL2, net, x, bottom + 0.1)
-    d.via1(on_a.strip(1), on_a.y1 - 0.25)
-    return {"well": lp.y - 0.31, "vss": vss, "bottom": bottom, "vss_via": [on_a.y1 - 0.25]}
+    return {"well": lp.y - 0.31, "vss": vss, "bottom": bottom}
 
 
 def main():
