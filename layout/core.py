@@ -123,9 +123,18 @@ class Drawing:
         self.via1(x, y)
         return y
 
-    def gate_to(self, device, j, x):
+    def gate_to(self, device, j, x, dodge=None):
         y = device.gate(j)
-        self.box(GATPOLY, device.x1, y - device.l / 2, x, y + device.l / 2)
+        half = device.l / 2
+        if dodge:
+            x0, x1 = dodge
+            self.box(GATPOLY, device.x1, y - half, x0 + half, y + half)
+            self.box(GATPOLY, x0 - half, y - 0.1 - half, x1 + half, y - 0.1 + half)
+            self.box(GATPOLY, x0 - half, y - 0.1 - half, x0 + half, y + half)
+            self.box(GATPOLY, x1 - half, y - 0.1 - half, x1 + half, y + half)
+            self.box(GATPOLY, x1 - half, y - half, x, y + half)
+        else:
+            self.box(GATPOLY, device.x1, y - half, x, y + half)
         self.contact(x, y)
         self.via1(x, y)
         return y
@@ -187,11 +196,12 @@ def column_slice(sizes):
     vddm_rail = -0.4
     d.tap(0.3, width - 0.3, vddm_rail, substrate=False)
     p1 = d.mos("pmos", 7.2, 0.13, 6, left, -1.0 - 3.36)
-    p2 = d.mos("pmos", 1.5, 0.13, 3, left, p1.y - 0.21 - 1.83)
-    vddm = [d.strip_to(p1, i, supply) for i in (0, 3, 6)] + [d.strip_to(p2, i, supply) for i in (0, 3)]
+    p2 = d.mos("pmos", 1.5, 0.13, 3, 2.3, p1.strip(3) - 0.15)
+    vddm = [d.strip_to(p1, i, supply) for i in (0, 3, 6)]
     d.via1(supply, vddm_rail)
     d.track(supply, vddm_rail, *vddm)
-    pre = [d.gate_to(p1, j, gate_a) for j in range(6)] + [d.gate_to(p2, j, gate_a) for j in range(3)]
+    # the input precharge shares the upper three gates; the next gate steps down past its diffusion
+    pre = [d.gate_to(p1, j, gate_a, dodge=(2.05, 3.05) if j == 2 else None) for j in range(6)]
     d.track(gate_a, *pre)
     columns = {"BL0": [], "BLB0": [], "BL1": [], "BLB1": [], "SA_BL": [], "SA_BLB": [], "DL": [], "DLB": []}
     x_of = {"BL0": bl0, "BLB0": blb0, "BL1": bl1, "BLB1": blb1, "SA_BL": sa_bl, "SA_BLB": sa_blb, "DL": dl, "DLB": dlb}
@@ -199,13 +209,13 @@ def column_slice(sizes):
         columns[net].append(d.strip_to(p1, i, x_of[net]))
     for i, net in ((1, "SA_BL"), (2, "SA_BLB")):
         columns[net].append(d.strip_to(p2, i, x_of[net]))
-    pre_n = pre[6]
+    pre_n = pre[3]
     d.via2(gate_a, pre_n)
     d.line(pre_n, 0, width)
     d.label(METAL3, "PRE_N", 0.2, pre_n)
 
     # read mux
-    ra = d.mos("pmos", 2.0, 0.13, 2, left, p2.y - 0.21 - 1.32)
+    ra = d.mos("pmos", 2.0, 0.13, 2, left, p1.y - 0.21 - 1.32)
     rb = d.mos("pmos", 2.0, 0.13, 2, left, ra.y - 0.21 - 1.32)
     for device, nets in ((ra, ("BL0", "SA_BL", "BL1")), (rb, ("BLB0", "SA_BLB", "BLB1"))):
         for i, net in enumerate(nets):
@@ -222,7 +232,7 @@ def column_slice(sizes):
     d.label(METAL3, "RSEL1_N", 0.2, rsel1[1])
     vddm_well = rb.y - 0.31
     d.box(NWELL, 0, 0, width, vddm_well)
-    d.box(PSD, 0.3 - 0.3, p1.y1 + 0.18, p1.x1 + 0.3, rb.y - 0.18)
+    d.box(PSD, 0, p1.y1 + 0.18, p2.x1 + 0.3, rb.y - 0.18)
 
     # write mux
     wa = d.mos("nmos", 3.0, 0.13, 2, left, vddm_well - 0.31 - 1.32 - 0.1)
