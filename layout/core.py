@@ -22,9 +22,7 @@ NWELL = (31, 0)
 SUBSTRATE = (40, 0)
 PIN_TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
 
-PITCH = 0.5
 WIRE = 0.2
-HALF_VIA = 0.095
 
 
 def cell_name(kind, w, l, ng):
@@ -70,6 +68,7 @@ class Drawing:
         self.cell = gdstk.Cell(name)
         self.sizes = sizes
         self.devices = []
+        self.bottom = 0.0
 
     def box(self, layer, x0, y0, x1, y1):
         self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
@@ -90,6 +89,11 @@ class Drawing:
                 self.cell.add(gdstk.Reference(cell, (device.x1, device.y), rotation=math.pi / 2))
             else:
                 self.cell.add(gdstk.Reference(cell, (device.x, device.y)))
+        # drawn downwards from the top edge at y = 0
+        for polygon in self.cell.polygons:
+            polygon.translate(0, -self.bottom)
+        for item in self.cell.references + self.cell.labels:
+            item.origin = (item.origin[0], item.origin[1] - self.bottom)
 
     # vias and wires
 
@@ -146,7 +150,7 @@ class Drawing:
 
     # device terminals, upright devices
 
-    def up(self, device, i, y):
+    def extend(self, device, i, y):
         x = device.strip(i)
         self.box(METAL1, x - 0.08, device.y1 if y > device.y1 else device.y, x + 0.08, y)
         return x
@@ -185,288 +189,282 @@ class Drawing:
 
 
 def column_slice(sizes):
-    d = Drawing("column_slice", sizes)
+    drawing = Drawing("column_slice", sizes)
     width = 7.1
-    bl0, blb0, bl1, blb1 = 0.45, 0.95, 1.45, 1.95
-    sa_bl, sa_blb, dl, dlb, supply = 2.55, 3.05, 3.55, 4.05, 4.55
-    gate_a, gate_b, gate_c = 5.05, 5.55, 6.05
-    left = 0.3
+    axis = width / 2
+    left = 0.31
+    track_x = {"BL0": 0.45, "BLB0": 0.95, "BL1": 1.45, "BLB1": 1.95, "SA_BL": 2.55, "SA_BLB": 3.05, "DL": 3.55, "DLB": 4.05}
+    track_ys = {net: [] for net in track_x}
+    supply = 4.55
+    gate_near, gate_mid, gate_far = 5.05, 5.55, 6.05
 
     # bitline precharge and equaliser, amplifier input precharge
     vddm_rail = -0.4
-    d.tap(0.3, width - 0.3, vddm_rail, substrate=False)
-    p1 = d.mos("pmos", 7.2, 0.13, 6, left, -1.0 - 3.36)
-    p2 = d.mos("pmos", 1.5, 0.13, 3, 2.3, p1.strip(3) - 0.15)
-    vddm = [d.strip_to(p1, i, supply) for i in (0, 3, 6)]
-    d.via1(supply, vddm_rail)
-    d.track(supply, vddm_rail, *vddm)
+    drawing.tap(0.3, width - 0.3, vddm_rail, substrate=False)
+    bitline_pre = drawing.mos("pmos", 7.2, 0.13, 6, left, -1.0 - 3.36)
+    input_pre = drawing.mos("pmos", 1.5, 0.13, 3, 2.3, bitline_pre.strip(3) - 0.15)
+    vddm = [drawing.strip_to(bitline_pre, i, supply) for i in (0, 3, 6)]
+    drawing.via1(supply, vddm_rail)
+    drawing.track(supply, vddm_rail, *vddm)
     # the input precharge shares the upper three gates; the next gate steps down past its diffusion
-    pre = [d.gate_to(p1, j, gate_a, dodge=(2.05, 3.05) if j == 2 else None) for j in range(6)]
-    d.track(gate_a, *pre)
-    columns = {"BL0": [], "BLB0": [], "BL1": [], "BLB1": [], "SA_BL": [], "SA_BLB": [], "DL": [], "DLB": []}
-    x_of = {"BL0": bl0, "BLB0": blb0, "BL1": bl1, "BLB1": blb1, "SA_BL": sa_bl, "SA_BLB": sa_blb, "DL": dl, "DLB": dlb}
+    pre = [drawing.gate_to(bitline_pre, j, gate_near, dodge=(2.05, 3.05) if j == 2 else None) for j in range(6)]
+    drawing.track(gate_near, *pre)
     for i, net in ((1, "BL0"), (2, "BLB0"), (4, "BL1"), (5, "BLB1")):
-        columns[net].append(d.strip_to(p1, i, x_of[net]))
+        track_ys[net].append(drawing.strip_to(bitline_pre, i, track_x[net]))
     for i, net in ((1, "SA_BL"), (2, "SA_BLB")):
-        columns[net].append(d.strip_to(p2, i, x_of[net]))
-    pre_n = pre[3]
-    d.via2(gate_a, pre_n)
-    d.line(pre_n, 0, width)
-    d.label(METAL3, "PRE_N", 0.2, pre_n)
+        track_ys[net].append(drawing.strip_to(input_pre, i, track_x[net]))
+    drawing.via2(gate_near, pre[3])
+    drawing.line(pre[3], 0, width)
+    drawing.label(METAL3, "PRE_N", 0.2, pre[3])
 
     # read mux
-    ra = d.mos("pmos", 2.0, 0.13, 2, left, p1.y - 0.21 - 1.32)
-    rb = d.mos("pmos", 2.0, 0.13, 2, left, ra.y - 0.21 - 1.32)
-    for device, nets in ((ra, ("BL0", "SA_BL", "BL1")), (rb, ("BLB0", "SA_BLB", "BLB1"))):
+    read_bl = drawing.mos("pmos", 2.0, 0.13, 2, left, bitline_pre.y - 0.21 - 1.32)
+    read_blb = drawing.mos("pmos", 2.0, 0.13, 2, left, read_bl.y - 0.21 - 1.32)
+    for device, nets in ((read_bl, ("BL0", "SA_BL", "BL1")), (read_blb, ("BLB0", "SA_BLB", "BLB1"))):
         for i, net in enumerate(nets):
-            columns[net].append(d.strip_to(device, i, x_of[net]))
-    rsel0 = [d.gate_to(ra, 0, gate_a), d.gate_to(rb, 0, gate_a)]
-    rsel1 = [d.gate_to(ra, 1, gate_b), d.gate_to(rb, 1, gate_b)]
-    d.track(gate_a, *rsel0)
-    d.track(gate_b, *rsel1)
-    d.via2(gate_a, rsel0[0])
-    d.line(rsel0[0], 0, width)
-    d.label(METAL3, "RSEL0_N", 0.2, rsel0[0])
-    d.via2(gate_b, rsel1[1])
-    d.line(rsel1[1], 0, width)
-    d.label(METAL3, "RSEL1_N", 0.2, rsel1[1])
-    vddm_well = rb.y - 0.31
-    d.box(NWELL, 0, 0, width, vddm_well)
-    d.box(PSD, 0, p1.y1 + 0.18, p2.x1 + 0.3, rb.y - 0.18)
+            track_ys[net].append(drawing.strip_to(device, i, track_x[net]))
+    rsel0 = [drawing.gate_to(read_bl, 0, gate_near), drawing.gate_to(read_blb, 0, gate_near)]
+    rsel1 = [drawing.gate_to(read_bl, 1, gate_mid), drawing.gate_to(read_blb, 1, gate_mid)]
+    drawing.track(gate_near, *rsel0)
+    drawing.track(gate_mid, *rsel1)
+    drawing.via2(gate_near, rsel0[0])
+    drawing.line(rsel0[0], 0, width)
+    drawing.label(METAL3, "RSEL0_N", 0.2, rsel0[0])
+    drawing.via2(gate_mid, rsel1[1])
+    drawing.line(rsel1[1], 0, width)
+    drawing.label(METAL3, "RSEL1_N", 0.2, rsel1[1])
+    vddm_well = read_blb.y - 0.31
+    drawing.box(NWELL, 0, 0, width, vddm_well)
+    drawing.box(PSD, 0, bitline_pre.y1 + 0.18, input_pre.x1 + 0.3, read_blb.y - 0.18)
 
     # write mux
-    wa = d.mos("nmos", 3.0, 0.13, 2, left, vddm_well - 0.31 - 1.32 - 0.1)
-    wb = d.mos("nmos", 3.0, 0.13, 2, left, wa.y - 0.21 - 1.32)
-    for device, nets in ((wa, ("BL0", "DL", "BL1")), (wb, ("BLB0", "DLB", "BLB1"))):
+    write_bl = drawing.mos("nmos", 3.0, 0.13, 2, left, vddm_well - 0.31 - 1.32 - 0.1)
+    write_blb = drawing.mos("nmos", 3.0, 0.13, 2, left, write_bl.y - 0.21 - 1.32)
+    for device, nets in ((write_bl, ("BL0", "DL", "BL1")), (write_blb, ("BLB0", "DLB", "BLB1"))):
         for i, net in enumerate(nets):
-            columns[net].append(d.strip_to(device, i, x_of[net]))
-    wsel0 = [d.gate_to(wa, 0, gate_a), d.gate_to(wb, 0, gate_a)]
-    wsel1 = [d.gate_to(wa, 1, gate_b), d.gate_to(wb, 1, gate_b)]
-    d.track(gate_a, *wsel0)
-    d.track(gate_b, *wsel1)
-    d.via2(gate_a, wsel0[0])
-    d.line(wsel0[0], 0, width)
-    d.label(METAL3, "WSEL0", 0.2, wsel0[0])
-    d.via2(gate_b, wsel1[1])
-    d.line(wsel1[1], 0, width)
-    d.label(METAL3, "WSEL1", 0.2, wsel1[1])
+            track_ys[net].append(drawing.strip_to(device, i, track_x[net]))
+    wsel0 = [drawing.gate_to(write_bl, 0, gate_near), drawing.gate_to(write_blb, 0, gate_near)]
+    wsel1 = [drawing.gate_to(write_bl, 1, gate_mid), drawing.gate_to(write_blb, 1, gate_mid)]
+    drawing.track(gate_near, *wsel0)
+    drawing.track(gate_mid, *wsel1)
+    drawing.via2(gate_near, wsel0[0])
+    drawing.line(wsel0[0], 0, width)
+    drawing.label(METAL3, "WSEL0", 0.2, wsel0[0])
+    drawing.via2(gate_mid, wsel1[1])
+    drawing.line(wsel1[1], 0, width)
+    drawing.label(METAL3, "WSEL1", 0.2, wsel1[1])
 
     # write driver, pmos beside the nmos on the same gates
-    vss_rail = wb.y - 0.5
-    d.tap(0.3, width - 0.3, vss_rail, substrate=True)
-    dn = d.mos("nmos", 12.0, 0.13, 4, 1.47, vss_rail - 0.75 - 2.34)
-    dp = d.mos("pmos", 2.0, 0.13, 4, 0.35, dn.y)
+    vss_rail = write_blb.y - 0.5
+    drawing.tap(0.3, width - 0.3, vss_rail, substrate=True)
+    driver_n = drawing.mos("nmos", 12.0, 0.13, 4, 1.47, vss_rail - 0.75 - 2.34)
+    driver_p = drawing.mos("pmos", 2.0, 0.13, 4, 0.35, driver_n.y)
     for i, net in ((0, "DL"), (4, "DLB")):
-        columns[net].append(d.strip_to(dn, i, x_of[net]))
-    d.via1(supply, vss_rail)
-    d.track(supply, vss_rail, d.strip_to(dn, 2, supply))
-    link = (dp.x1 + dn.x) / 2
+        track_ys[net].append(drawing.strip_to(driver_n, i, track_x[net]))
+    drawing.via1(supply, vss_rail)
+    drawing.track(supply, vss_rail, drawing.strip_to(driver_n, 2, supply))
+    link = (driver_p.x1 + driver_n.x) / 2
     for pmos, nmos in ((1, 0), (3, 4)):
-        y0, y1 = sorted((dp.strip(pmos), dn.strip(nmos)))
-        d.box(METAL1, dp.x1, dp.strip(pmos) - 0.08, link + 0.08, dp.strip(pmos) + 0.08)
-        d.box(METAL1, link - 0.08, dn.strip(nmos) - 0.08, dn.x, dn.strip(nmos) + 0.08)
-        d.box(METAL1, link - 0.08, y0 - 0.08, link + 0.08, y1 + 0.08)
+        low, high = sorted((driver_p.strip(pmos), driver_n.strip(nmos)))
+        drawing.box(METAL1, driver_p.x1, driver_p.strip(pmos) - 0.08, link + 0.08, driver_p.strip(pmos) + 0.08)
+        drawing.box(METAL1, link - 0.08, driver_n.strip(nmos) - 0.08, driver_n.x, driver_n.strip(nmos) + 0.08)
+        drawing.box(METAL1, link - 0.08, low - 0.08, link + 0.08, high + 0.08)
     for j in range(4):
-        d.box(GATPOLY, dp.x1, dp.gate(j) - 0.065, dn.x, dp.gate(j) + 0.065)
-    vdd_well = dn.y - 0.31
+        drawing.box(GATPOLY, driver_p.x1, driver_p.gate(j) - 0.065, driver_n.x, driver_p.gate(j) + 0.065)
+    vdd_well = driver_n.y - 0.31
     vdd_rail = vdd_well - 0.39
-    d.tap(0.3, width - 0.3, vdd_rail, substrate=False)
-    d.via1(0.6, vdd_rail)
-    d.track(0.6, vdd_rail, *[d.strip_to(dp, i, 0.6) for i in (0, 2, 4)])
-    d.box(NWELL, 0, dn.y1 + 0.31, dp.x1 + 0.31, vdd_well)
-    wen = [d.gate_to(dn, 0, gate_a), d.gate_to(dn, 3, gate_a)]
-    d.track(gate_a, *wen)
-    d.via2(gate_a, wen[1])
-    d.line(wen[1], 0, width)
-    d.label(METAL3, "WEN", 0.2, wen[1])
-    wdata_n = d.gate_to(dn, 1, gate_b)
-    wdata = d.gate_to(dn, 2, gate_c)
-    for x, y in ((gate_b, wdata_n), (gate_c, wdata)):
-        d.stack(x, y, (METAL2, METAL3, METAL4), across=(METAL3,))
+    drawing.tap(0.3, width - 0.3, vdd_rail, substrate=False)
+    drawing.via1(0.6, vdd_rail)
+    drawing.track(0.6, vdd_rail, *[drawing.strip_to(driver_p, i, 0.6) for i in (0, 2, 4)])
+    drawing.box(NWELL, 0, driver_n.y1 + 0.31, driver_p.x1 + 0.31, vdd_well)
+    wen = [drawing.gate_to(driver_n, 0, gate_near), drawing.gate_to(driver_n, 3, gate_near)]
+    drawing.track(gate_near, *wen)
+    drawing.via2(gate_near, wen[1])
+    drawing.line(wen[1], 0, width)
+    drawing.label(METAL3, "WEN", 0.2, wen[1])
+    wdata_n = drawing.gate_to(driver_n, 1, gate_mid)
+    wdata = drawing.gate_to(driver_n, 2, gate_far)
+    for x, y in ((gate_mid, wdata_n), (gate_far, wdata)):
+        drawing.stack(x, y, (METAL2, METAL3, METAL4), across=(METAL3,))
 
     # amplifier inputs move to the sense amplifier's columns
-    xc = width / 2
-    jog = dn.y - 0.3
-    for net, x in (("SA_BL", xc - 1.5), ("SA_BLB", xc + 1.5)):
-        columns[net].append(jog)
-        d.via2(x_of[net], jog)
-        d.via2(x, jog)
-        d.line(jog, x_of[net], x)
+    jog = driver_n.y - 0.3
+    for net, x in (("SA_BL", axis - 1.5), ("SA_BLB", axis + 1.5)):
+        track_ys[net].append(jog)
+        drawing.via2(track_x[net], jog)
+        drawing.via2(x, jog)
+        drawing.line(jog, track_x[net], x)
 
-    # long columns
-    for net, ys in columns.items():
+    # long tracks
+    for net, ys in track_ys.items():
         top = -0.145 if net.startswith("BL") else max(ys)
-        d.track(x_of[net], top, *ys)
+        drawing.track(track_x[net], top, *ys)
         if net.startswith("BL"):
-            d.label(METAL2, net, x_of[net], -0.1)
-    d.label(METAL1, "VDDM", 0.5, vddm_rail)
-    d.label(METAL1, "VDD", 0.5, vdd_rail)
+            drawing.label(METAL2, net, track_x[net], -0.1)
+    drawing.label(METAL1, "VDDM", 0.5, vddm_rail)
+    drawing.label(METAL1, "VDD", 0.5, vdd_rail)
 
-    sa = sense_amplifier(d, xc, vdd_rail - 0.63, width, jog)
-    d.box(NWELL, 0, vdd_well, width, sa["well"])
-    for x, y, net in ((gate_b, wdata_n, "WDATA_N"), (gate_c, wdata, "WDATA")):
-        d.box(METAL4, x - WIRE / 2, sa["bottom"], x + WIRE / 2, y)
-        d.label(METAL4, net, x, sa["bottom"] + 0.1)
+    amplifier = sense_amplifier(drawing, axis, vdd_rail - 0.63, width, jog)
+    drawing.box(NWELL, 0, vdd_well, width, amplifier["well"])
+    for x, y, net in ((gate_mid, wdata_n, "WDATA_N"), (gate_far, wdata, "WDATA")):
+        drawing.box(METAL4, x - WIRE / 2, drawing.bottom, x + WIRE / 2, y)
+        drawing.label(METAL4, net, x, drawing.bottom + 0.1)
 
     # one substrate tie net: the driver's rail reaches the amplifier's over Metal4
-    for y in (vss_rail, sa["vss"]):
-        d.stack(supply, y, (METAL1, METAL2, METAL3, METAL4))
-    d.box(METAL4, supply - WIRE / 2, sa["vss"], supply + WIRE / 2, vss_rail)
-    d.label(METAL1, "VSS", 0.5, sa["vss"])
-    return d, sa["bottom"]
+    for y in (vss_rail, amplifier["vss"]):
+        drawing.stack(supply, y, (METAL1, METAL2, METAL3, METAL4))
+    drawing.box(METAL4, supply - WIRE / 2, amplifier["vss"], supply + WIRE / 2, vss_rail)
+    drawing.label(METAL1, "VSS", 0.5, amplifier["vss"])
+    return drawing
 
 
-def sense_amplifier(d, xc, top, width, feed):
+def sense_amplifier(drawing, axis, top, width, feed):
     # reset, latch and output pmos, tops in line under the VDD rail
-    op_a = d.mos("pmos", 1.0, 0.13, 1, xc - 3.21, top - 1.0, rotated=False)
-    rst_a = d.mos("pmos", 1.0, 0.13, 2, xc - 2.19, top - 0.5, rotated=False)
-    lp = d.mos("pmos", 4.0, 0.13, 2, xc - 0.66, top - 2.0, rotated=False)
-    rst_b = d.mos("pmos", 1.0, 0.13, 2, xc + 0.87, top - 0.5, rotated=False)
-    op_b = d.mos("pmos", 1.0, 0.13, 1, xc + 2.40, top - 1.0, rotated=False)
+    out_pmos = drawing.mos("pmos", 1.0, 0.13, 1, axis - 3.21, top - 1.0, rotated=False)
+    reset_bl = drawing.mos("pmos", 1.0, 0.13, 2, axis - 2.19, top - 0.5, rotated=False)
+    latch_p = drawing.mos("pmos", 4.0, 0.13, 2, axis - 0.66, top - 2.0, rotated=False)
+    reset_blb = drawing.mos("pmos", 1.0, 0.13, 2, axis + 0.87, top - 0.5, rotated=False)
+    out_n_pmos = drawing.mos("pmos", 1.0, 0.13, 1, axis + 2.40, top - 1.0, rotated=False)
     rail = top + 0.63
-    for device, i in ((op_a, 1), (rst_a, 1), (lp, 1), (rst_b, 1), (op_b, 0)):
-        d.up(device, i, rail)
-    for outer, inner in (((rst_a, 2), (lp, 0)), ((rst_b, 0), (lp, 2))):
-        x0, x1 = sorted((d.up(*outer, top + 0.25), d.up(*inner, top + 0.25)))
-        d.box(METAL1, x0 - 0.08, top + 0.07, x1 + 0.08, top + 0.25)
+    for device, i in ((out_pmos, 1), (reset_bl, 1), (latch_p, 1), (reset_blb, 1), (out_n_pmos, 0)):
+        drawing.extend(device, i, rail)
+    for outer, inner in (((reset_bl, 2), (latch_p, 0)), ((reset_blb, 0), (latch_p, 2))):
+        x0, x1 = sorted((drawing.extend(*outer, top + 0.25), drawing.extend(*inner, top + 0.25)))
+        drawing.box(METAL1, x0 - 0.08, top + 0.07, x1 + 0.08, top + 0.25)
 
     # reset gates
-    sae = top - 0.85
-    for device, stack_x in ((rst_a, xc - 1.02), (rst_b, xc + 1.02)):
-        xs = [d.gate_at(device, j, sae) for j in (0, 1)]
-        d.box(METAL1, min(xs + [stack_x]) - 0.145, sae - 0.145, max(xs + [stack_x]) + 0.145, sae + 0.145)
-        d.stack(stack_x, sae, (METAL1, METAL2, METAL3))
-    d.line(sae, 0, width)
-    d.label(METAL3, "SAE", 0.2, sae)
+    sae_row = top - 0.85
+    for device, stack_x in ((reset_bl, axis - 1.02), (reset_blb, axis + 1.02)):
+        xs = [drawing.gate_at(device, j, sae_row) for j in (0, 1)]
+        drawing.box(METAL1, min(xs + [stack_x]) - 0.145, sae_row - 0.145, max(xs + [stack_x]) + 0.145, sae_row + 0.145)
+        drawing.stack(stack_x, sae_row, (METAL1, METAL2, METAL3))
+    drawing.line(sae_row, 0, width)
+    drawing.label(METAL3, "SAE", 0.2, sae_row)
 
     # latch and output nmos
-    y1 = lp.y - 0.35
-    y2 = y1 - 0.5
-    knee = y2 - 0.4
-    c_top = knee - 0.2
-    on_a = d.mos("nmos", 2.0, 0.13, 1, xc - 3.21, c_top - 2.0, rotated=False)
-    ln_a = d.mos("nmos", 2.0, 0.25, 1, xc - 1.29, c_top - 2.0, rotated=False)
-    ln_b = d.mos("nmos", 2.0, 0.25, 1, xc + 0.36, c_top - 2.0, rotated=False)
-    on_b = d.mos("nmos", 2.0, 0.13, 1, xc + 2.40, c_top - 2.0, rotated=False)
+    cross_blb = latch_p.y - 0.35
+    cross_bl = cross_blb - 0.5
+    knee = cross_bl - 0.4
+    latch_top = knee - 0.2
+    out_nmos = drawing.mos("nmos", 2.0, 0.13, 1, axis - 3.21, latch_top - 2.0, rotated=False)
+    latch_n_bl = drawing.mos("nmos", 2.0, 0.25, 1, axis - 1.29, latch_top - 2.0, rotated=False)
+    latch_n_blb = drawing.mos("nmos", 2.0, 0.25, 1, axis + 0.36, latch_top - 2.0, rotated=False)
+    out_n_nmos = drawing.mos("nmos", 2.0, 0.13, 1, axis + 2.40, latch_top - 2.0, rotated=False)
 
     # cross coupling: each pmos gate bends over to the nmos gate of its side
-    for pmos_gate, nmos_gate, y in ((0, ln_a, y1), (1, ln_b, y2)):
-        x = lp.gate(pmos_gate)
-        xn = nmos_gate.gate(0)
-        d.box(GATPOLY, x - 0.065, lp.y, x + 0.065, knee - 0.065)
-        d.box(GATPOLY, min(x, xn) - 0.065, knee - 0.065, max(x, xn) + 0.065, knee + 0.065)
-        d.box(GATPOLY, xn - 0.125, nmos_gate.y1, xn + 0.125, knee + 0.065)
-        d.contact(x, y)
-    for pmos, nmos, y in ((op_a, on_a, y2), (op_b, on_b, y1)):
+    for pmos_gate, nmos, y in ((0, latch_n_bl, cross_blb), (1, latch_n_blb, cross_bl)):
+        x = latch_p.gate(pmos_gate)
+        xn = nmos.gate(0)
+        drawing.box(GATPOLY, x - 0.065, latch_p.y, x + 0.065, knee - 0.065)
+        drawing.box(GATPOLY, min(x, xn) - 0.065, knee - 0.065, max(x, xn) + 0.065, knee + 0.065)
+        drawing.box(GATPOLY, xn - 0.125, nmos.y1, xn + 0.125, knee + 0.065)
+        drawing.contact(x, y)
+    for pmos, nmos, y in ((out_pmos, out_nmos, cross_bl), (out_n_pmos, out_n_nmos, cross_blb)):
         x = pmos.gate(0)
-        d.box(GATPOLY, x - 0.065, nmos.y1, x + 0.065, pmos.y)
-        d.contact(x, y)
-    for y, x0, x1, column in ((y2, op_a.gate(0), lp.gate(1), lp.strip(0)), (y1, lp.gate(0), op_b.gate(0), lp.strip(2))):
-        d.box(METAL1, x0 - 0.155, y - 0.155, x1 + 0.155, y + 0.155)
-        d.via1(column, y)
-        d.via1(column, lp.y + 0.25)
-        d.via1(column, ln_a.y1 - 0.25)
-        d.track(column, lp.y + 0.25, ln_a.y1 - 0.25)
+        drawing.box(GATPOLY, x - 0.065, nmos.y1, x + 0.065, pmos.y)
+        drawing.contact(x, y)
+    for y, x0, x1, column in ((cross_bl, out_pmos.gate(0), latch_p.gate(1), latch_p.strip(0)),
+                              (cross_blb, latch_p.gate(0), out_n_pmos.gate(0), latch_p.strip(2))):
+        drawing.box(METAL1, x0 - 0.155, y - 0.155, x1 + 0.155, y + 0.155)
+        drawing.via1(column, y)
+        drawing.via1(column, latch_p.y + 0.25)
+        drawing.via1(column, latch_n_bl.y1 - 0.25)
+        drawing.track(column, latch_p.y + 0.25, latch_n_bl.y1 - 0.25)
 
     # outputs
-    bottom_rows = {}
-    for pmos, nmos, i, j, net in ((op_a, on_a, 0, 0, "OUT"), (op_b, on_b, 1, 1, "OUT_N")):
+    outputs = {}
+    for pmos, nmos, i, net in ((out_pmos, out_nmos, 0, "OUT"), (out_n_pmos, out_n_nmos, 1, "OUT_N")):
         x = pmos.strip(i)
-        d.via1(x, pmos.y + 0.25)
-        d.via1(x, nmos.y1 - 0.25)
-        bottom_rows[net] = (x, pmos.y + 0.25)
+        drawing.via1(x, pmos.y + 0.25)
+        drawing.via1(x, nmos.y1 - 0.25)
+        outputs[net] = (x, pmos.y + 0.25)
 
     # drains of the input pair and latch
-    c2 = ln_a.y - 0.3
-    c1 = c2 - 0.45
-    b_top = c1 - 0.35
-    pair = d.mos("nmos", 8.0, 0.25, 4, xc - 1.41, b_top - 2.0, rotated=False)
-    dummy_a = d.mos("nmos", 2.0, 0.25, 1, xc - 2.76, b_top - 2.0, rotated=False)
-    dummy_b = d.mos("nmos", 2.0, 0.25, 1, xc + 1.83, b_top - 2.0, rotated=False)
-    drain_bl = rst_a.strip(0)
-    d.via1(drain_bl, rst_a.y + 0.25)
-    d.via1(drain_bl, c1)
-    d.track(drain_bl, rst_a.y + 0.25, c1)
-    d.box(METAL1, drain_bl - 0.145, c1 - 0.08, pair.strip(4) + 0.08, c1 + 0.08)
-    for device, i in ((ln_a, 0), (pair, 0), (pair, 4)):
-        d.box(METAL1, device.strip(i) - 0.08, c1, device.strip(i) + 0.08, device.y if device is ln_a else device.y1)
-    drain_blb = rst_b.strip(2)
-    d.via1(drain_blb, rst_b.y + 0.25)
-    d.via1(drain_blb, c2)
-    d.track(drain_blb, rst_b.y + 0.25, c2)
-    d.box(METAL1, ln_b.strip(1) - 0.08, c2, ln_b.strip(1) + 0.08, ln_b.y)
-    d.box(METAL1, pair.strip(2) - 0.145, c2 - 0.08, drain_blb, c2 + 0.08)
-    d.via1(pair.strip(2), c2)
-    d.via1(pair.strip(2), pair.y1 - 0.3)
-    d.track(pair.strip(2), c2, pair.y1 - 0.3)
+    drain_blb_row = latch_n_bl.y - 0.3
+    drain_bl_row = drain_blb_row - 0.45
+    pair_top = drain_bl_row - 0.35
+    pair = drawing.mos("nmos", 8.0, 0.25, 4, axis - 1.41, pair_top - 2.0, rotated=False)
+    dummy_left = drawing.mos("nmos", 2.0, 0.25, 1, axis - 2.76, pair_top - 2.0, rotated=False)
+    dummy_right = drawing.mos("nmos", 2.0, 0.25, 1, axis + 1.83, pair_top - 2.0, rotated=False)
+    drain_bl = reset_bl.strip(0)
+    drawing.via1(drain_bl, reset_bl.y + 0.25)
+    drawing.via1(drain_bl, drain_bl_row)
+    drawing.track(drain_bl, reset_bl.y + 0.25, drain_bl_row)
+    drawing.box(METAL1, drain_bl - 0.145, drain_bl_row - 0.08, pair.strip(4) + 0.08, drain_bl_row + 0.08)
+    for device, i in ((latch_n_bl, 0), (pair, 0), (pair, 4)):
+        drawing.extend(device, i, drain_bl_row)
+    drain_blb = reset_blb.strip(2)
+    drawing.via1(drain_blb, reset_blb.y + 0.25)
+    drawing.via1(drain_blb, drain_blb_row)
+    drawing.track(drain_blb, reset_blb.y + 0.25, drain_blb_row)
+    drawing.extend(latch_n_blb, 1, drain_blb_row)
+    drawing.box(METAL1, pair.strip(2) - 0.145, drain_blb_row - 0.08, drain_blb, drain_blb_row + 0.08)
+    drawing.via1(pair.strip(2), drain_blb_row)
+    drawing.via1(pair.strip(2), pair.y1 - 0.3)
+    drawing.track(pair.strip(2), drain_blb_row, pair.y1 - 0.3)
 
     # output nmos sources reach the dummies, which tie gate, source and drain to VSS
-    for on, i, dummy in ((on_a, 1, dummy_a), (on_b, 0, dummy_b)):
-        x = on.strip(i)
+    for nmos, i, dummy in ((out_nmos, 1, dummy_left), (out_n_nmos, 0, dummy_right)):
+        x = nmos.strip(i)
         xs = (dummy.strip(0), dummy.strip(1))
         near = min(xs, key=lambda v: abs(v - x))
-        d.box(METAL1, min(x, near) - 0.08, dummy.y1 - 0.1, max(x, near) + 0.08, on.y)
-        d.gate_at(dummy, 0, dummy.y - 0.35)
-        d.box(METAL1, xs[0] - 0.08, dummy.y + 0.01, xs[1] + 0.08, dummy.y - 0.6)
+        drawing.box(METAL1, min(x, near) - 0.08, dummy.y1 - 0.1, max(x, near) + 0.08, nmos.y)
+        drawing.gate_at(dummy, 0, dummy.y - 0.35)
+        drawing.box(METAL1, xs[0] - 0.08, dummy.y + 0.01, xs[1] + 0.08, dummy.y - 0.6)
 
     # input pair gates, tail
-    b1 = pair.y - 0.35
-    b2 = b1 - 0.5
-    for gates, y, x_feed in (((1, 2), b1, xc + 1.5), ((0, 3), b2, xc - 1.5)):
+    input_blb_row = pair.y - 0.35
+    input_bl_row = input_blb_row - 0.5
+    for gates, y, x_feed in (((1, 2), input_blb_row, axis + 1.5), ((0, 3), input_bl_row, axis - 1.5)):
         xs = [pair.gate(j) for j in gates]
         for x in xs:
-            d.box(GATPOLY, x - 0.125, y, x + 0.125, pair.y)
-        d.box(GATPOLY, xs[0] - 0.125, y - 0.15, xs[1] + 0.125, y + 0.15)
-        d.contact(xc, y)
-        d.box(METAL1, min(xc, x_feed) - 0.145, y - 0.145, max(xc, x_feed) + 0.145, y + 0.145)
-        d.via1(x_feed, y)
-        d.track(x_feed, feed, y)
-    tail_gate = b2 - 0.5
-    tail = d.mos("nmos", 4.0, 0.13, 4, xc - 1.17, tail_gate - 0.35 - 1.0, rotated=False)
+            drawing.box(GATPOLY, x - 0.125, y, x + 0.125, pair.y)
+        drawing.box(GATPOLY, xs[0] - 0.125, y - 0.15, xs[1] + 0.125, y + 0.15)
+        drawing.contact(axis, y)
+        drawing.box(METAL1, min(axis, x_feed) - 0.145, y - 0.145, max(axis, x_feed) + 0.145, y + 0.145)
+        drawing.via1(x_feed, y)
+        drawing.track(x_feed, feed, y)
+    tail_row = input_bl_row - 0.5
+    tail = drawing.mos("nmos", 4.0, 0.13, 4, axis - 1.17, tail_row - 0.35 - 1.0, rotated=False)
     for i in (1, 3):
         x = pair.strip(i)
-        d.via1(x, pair.y + 0.3)
-        d.via1(x, tail.y + 0.5, half_width=0.105)
-        d.track(x, pair.y + 0.3, tail.y + 0.5)
-    d.box(METAL2, pair.strip(1), pair.y + 0.2, pair.strip(3), pair.y + 0.4)
-    xs = [d.gate_at(tail, j, tail_gate) for j in range(4)]
-    d.box(GATPOLY, xs[0], tail_gate - 0.065, xs[-1], tail_gate + 0.065)
-    d.box(METAL1, xs[0] - 0.155, tail_gate - 0.145, xc + 1.5 + 0.145, tail_gate + 0.145)
-    d.stack(xc + 1.5, tail_gate, (METAL1, METAL2, METAL3))
-    d.line(tail_gate, 0, width)
-    d.via2(xc + 2.55, sae)
-    d.via2(xc + 2.55, tail_gate)
-    d.track(xc + 2.55, sae, tail_gate)
+        drawing.via1(x, pair.y + 0.3)
+        drawing.via1(x, tail.y + 0.5, half_width=0.105)
+        drawing.track(x, pair.y + 0.3, tail.y + 0.5)
+    drawing.box(METAL2, pair.strip(1), pair.y + 0.2, pair.strip(3), pair.y + 0.4)
+    xs = [drawing.gate_at(tail, j, tail_row) for j in range(4)]
+    drawing.box(GATPOLY, xs[0], tail_row - 0.065, xs[-1], tail_row + 0.065)
+    drawing.box(METAL1, xs[0] - 0.155, tail_row - 0.145, axis + 1.5 + 0.145, tail_row + 0.145)
+    drawing.stack(axis + 1.5, tail_row, (METAL1, METAL2, METAL3))
+    drawing.line(tail_row, 0, width)
+    drawing.via2(axis + 2.55, sae_row)
+    drawing.via2(axis + 2.55, tail_row)
+    drawing.track(axis + 2.55, sae_row, tail_row)
 
     # VSS rail and well ties
     vss = tail.y - 0.55
-    d.tap(0.3, width - 0.3, vss, substrate=True)
+    drawing.tap(0.3, width - 0.3, vss, substrate=True)
     for i in (0, 2, 4):
-        d.up(tail, i, vss)
-    for dummy in (dummy_a, dummy_b):
-        d.box(METAL1, dummy.strip(0) - 0.08, vss, dummy.strip(1) + 0.08, dummy.y - 0.6)
-    bottom = vss - 0.4
-    for net, (x, y) in bottom_rows.items():
-        d.track(x, bottom + 0.145, y)
-        d.label(METAL2, net, x, bottom + 0.1)
-    return {"well": lp.y - 0.31, "vss": vss, "bottom": bottom}
+        drawing.extend(tail, i, vss)
+    for dummy in (dummy_left, dummy_right):
+        drawing.box(METAL1, dummy.strip(0) - 0.08, vss, dummy.strip(1) + 0.08, dummy.y - 0.6)
+    drawing.bottom = vss - 0.4
+    for net, (x, y) in outputs.items():
+        drawing.track(x, drawing.bottom + 0.145, y)
+        drawing.label(METAL2, net, x, drawing.bottom + 0.1)
+    return {"well": latch_p.y - 0.31, "vss": vss}
 
 
 def main():
     os.makedirs(BUILD, exist_ok=True)
     sizes = set()
-    drawing, bottom = column_slice(sizes)
+    drawings = [draw(sizes) for draw in (column_slice,)]
     cells = device_cells(sizes, os.path.join(BUILD, "devices.gds"))
-    drawing.place(cells)
-    for polygon in drawing.cell.polygons:
-        polygon.translate(0, -bottom)
-    for reference in drawing.cell.references:
-        reference.origin = (reference.origin[0], reference.origin[1] - bottom)
-    for label in drawing.cell.labels:
-        label.origin = (label.origin[0], label.origin[1] - bottom)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(drawing.cell, *drawing.cell.dependencies(True))
-    library.write_gds(os.path.join(BUILD, "column_slice.gds"))
+    for drawing in drawings:
+        drawing.place(cells)
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(drawing.cell, *drawing.cell.dependencies(True))
+        library.write_gds(os.path.join(BUILD, f"{drawing.cell.name}.gds"))
 
 
 if __name__ == "__main__":
