@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/peripherytrim.toml
+CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all tables circuits benches test unit signoff demo clean
+.PHONY: all tables circuits benches layout layout-png test unit signoff demo clean
 
 all: circuits benches
 
@@ -15,11 +16,17 @@ circuits:
 benches:
 	$(PYTHON) -m peripherytrim.stimulus
 
+layout:
+	$(PYTHON) layout/core.py
+
+layout-png: layout
+	$(PYTHON) layout/render.py build/layout/column_slice.gds doc/column_slice.png
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	signoff run $(CONFIG)
+signoff: all layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff
 
