@@ -39,3 +39,12 @@ Undecided latch at zero differential
 
 Dead trim window
   The trim bench's search at tt never fails: code 0 still gives 238 mV of split at 1.20 V and 27 C, and code 15 gives 515 mV, so every part ships at code 0 plus the guard. The SAE path through the control block adds about 190 ps after the delay line, and the bitline slope is near 1.8 mV/ps. Not fixed yet.
+
+Column slice amplifier input short
+  The first drawing of the column slice failed LVS with SA_BLB and DRAIN_BLB on one net: the amplifier's SA_BLB feed came down in Metal2 across the Metal2 jog that took DRAIN_BLB from the reset pmos to the middle of the input pair. That jog is now Metal1, under the feed.
+
+Column slice first DRC
+  The first DRC run found the NWell of the outer output pmos 0.02 um past the cell's edge, GatPoly notches where the input pair's gate bars met their contacts and where a latch-crossing knee ran 0.085 um under its contact, a DRAIN_BL via 0.155 um above a dummy's strip, Metal2 to Metal4 spacing at the square pads of stacked vias, and too little Metal3 in a 0.4 um jog. The cell is now 7.1 um wide, the gate bars are 0.3 um tall, the knee sits 0.4 um below its contact, the DRAIN_BL row is 0.05 um higher, stacked-via pads are 0.2 um wide along their track, and the jog is 0.5 um.
+
+Column slice tail fingers
+  With the tail drawn as four fingers, each half of the input pair reached only its own tail strip, and LVS found TAIL split in two. A Metal2 bar across the pair's two TAIL strips joins them.

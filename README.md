@@ -75,13 +75,18 @@ Simulate the macro writing and reading at typical, printing what it read against
 
     make demo
 
-Run the tests, then the whole sign-off:
+Draw the column slice into build/layout/column_slice.gds with the kit's device cells, and render doc/column_slice.png from it:
+
+    make layout
+    make layout-png
+
+Run the tests, then the whole sign-off, every configuration in signoff/ in turn:
 
     make test
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines; only its last line SIGNOFF PASS counts as signed off. signoff/peripherytrim.limits.toml is an unchanged copy of the locked limits, and signoff/peripherytrim.toml adds the blocks and benches.
+The project needs `signoff`, the sign-off command installed on the design machines; only its last line SIGNOFF PASS counts as signed off. signoff/peripherytrim.limits.toml is an unchanged copy of the locked limits, and signoff/peripherytrim.toml adds the blocks and benches. signoff/column_slice.toml signs off the drawn column slice alone: DRC, LVS, extraction and the offset row on the extracted netlist, with the planted layout fault.
 
 ## Layout of the repository
 
@@ -93,4 +98,5 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | sizing/ | sizing/tables.py and the gm/ID, FO4 and read-stack tables it generates |
 | rtl/ | the trim guard package of the SystemVerilog search |
 | tests/ | pytest tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review table and failure log |
+| layout/ | the gdstk script that draws the column slice, and its picture renderer |
+| doc/ | design review table, failure log and the column slice picture |
