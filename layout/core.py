@@ -119,6 +119,11 @@ class Drawing:
     def label(self, layer, text, x, y):
         self.cell.add(gdstk.Label(text, (x, y), layer=PIN_TEXT[layer][0], texttype=PIN_TEXT[layer][1]))
 
+    def control(self, net, x, y, width):
+        self.via2(x, y)
+        self.line(y, 0, width)
+        self.label(METAL3, net, 0.2, y)
+
     # device terminals, rotated devices
 
     def strip_to(self, device, i, x):
@@ -198,6 +203,20 @@ def column_slice(sizes):
     supply = 4.55
     gate_near, gate_mid, gate_far = 5.05, 5.55, 6.05
 
+    def mux(kind, w, top, inner, selects):
+        devices = []
+        for side in ("", "B"):
+            device = drawing.mos(kind, w, 0.13, 2, left, top - 1.32)
+            for i, net in enumerate((f"BL{side}0", inner + side, f"BL{side}1")):
+                track_ys[net].append(drawing.strip_to(device, i, track_x[net]))
+            devices.append(device)
+            top = device.y - 0.21
+        for j, (net, x) in enumerate(zip(selects, (gate_near, gate_mid))):
+            ys = [drawing.gate_to(device, j, x) for device in devices]
+            drawing.track(x, *ys)
+            drawing.control(net, x, ys[j], width)
+        return devices[-1]
+
     # bitline precharge and equaliser, amplifier input precharge
     vddm_rail = -0.4
     drawing.tap(0.3, width - 0.3, vddm_rail, substrate=False)
@@ -213,46 +232,16 @@ def column_slice(sizes):
         track_ys[net].append(drawing.strip_to(bitline_pre, i, track_x[net]))
     for i, net in ((1, "SA_BL"), (2, "SA_BLB")):
         track_ys[net].append(drawing.strip_to(input_pre, i, track_x[net]))
-    drawing.via2(gate_near, pre[3])
-    drawing.line(pre[3], 0, width)
-    drawing.label(METAL3, "PRE_N", 0.2, pre[3])
+    drawing.control("PRE_N", gate_near, pre[3], width)
 
     # read mux
-    read_bl = drawing.mos("pmos", 2.0, 0.13, 2, left, bitline_pre.y - 0.21 - 1.32)
-    read_blb = drawing.mos("pmos", 2.0, 0.13, 2, left, read_bl.y - 0.21 - 1.32)
-    for device, nets in ((read_bl, ("BL0", "SA_BL", "BL1")), (read_blb, ("BLB0", "SA_BLB", "BLB1"))):
-        for i, net in enumerate(nets):
-            track_ys[net].append(drawing.strip_to(device, i, track_x[net]))
-    rsel0 = [drawing.gate_to(read_bl, 0, gate_near), drawing.gate_to(read_blb, 0, gate_near)]
-    rsel1 = [drawing.gate_to(read_bl, 1, gate_mid), drawing.gate_to(read_blb, 1, gate_mid)]
-    drawing.track(gate_near, *rsel0)
-    drawing.track(gate_mid, *rsel1)
-    drawing.via2(gate_near, rsel0[0])
-    drawing.line(rsel0[0], 0, width)
-    drawing.label(METAL3, "RSEL0_N", 0.2, rsel0[0])
-    drawing.via2(gate_mid, rsel1[1])
-    drawing.line(rsel1[1], 0, width)
-    drawing.label(METAL3, "RSEL1_N", 0.2, rsel1[1])
+    read_blb = mux("pmos", 2.0, bitline_pre.y - 0.21, "SA_BL", ("RSEL0_N", "RSEL1_N"))
     vddm_well = read_blb.y - 0.31
     drawing.box(NWELL, 0, 0, width, vddm_well)
     drawing.box(PSD, 0, bitline_pre.y1 + 0.18, input_pre.x1 + 0.3, read_blb.y - 0.18)
 
     # write mux
-    write_bl = drawing.mos("nmos", 3.0, 0.13, 2, left, vddm_well - 0.31 - 1.32 - 0.1)
-    write_blb = drawing.mos("nmos", 3.0, 0.13, 2, left, write_bl.y - 0.21 - 1.32)
-    for device, nets in ((write_bl, ("BL0", "DL", "BL1")), (write_blb, ("BLB0", "DLB", "BLB1"))):
-        for i, net in enumerate(nets):
-            track_ys[net].append(drawing.strip_to(device, i, track_x[net]))
-    wsel0 = [drawing.gate_to(write_bl, 0, gate_near), drawing.gate_to(write_blb, 0, gate_near)]
-    wsel1 = [drawing.gate_to(write_bl, 1, gate_mid), drawing.gate_to(write_blb, 1, gate_mid)]
-    drawing.track(gate_near, *wsel0)
-    drawing.track(gate_mid, *wsel1)
-    drawing.via2(gate_near, wsel0[0])
-    drawing.line(wsel0[0], 0, width)
-    drawing.label(METAL3, "WSEL0", 0.2, wsel0[0])
-    drawing.via2(gate_mid, wsel1[1])
-    drawing.line(wsel1[1], 0, width)
-    drawing.label(METAL3, "WSEL1", 0.2, wsel1[1])
+    write_blb = mux("nmos", 3.0, vddm_well - 0.41, "DL", ("WSEL0", "WSEL1"))
 
     # write driver, pmos beside the nmos on the same gates
     vss_rail = write_blb.y - 0.5
@@ -279,9 +268,7 @@ def column_slice(sizes):
     drawing.box(NWELL, 0, driver_n.y1 + 0.31, driver_p.x1 + 0.31, vdd_well)
     wen = [drawing.gate_to(driver_n, 0, gate_near), drawing.gate_to(driver_n, 3, gate_near)]
     drawing.track(gate_near, *wen)
-    drawing.via2(gate_near, wen[1])
-    drawing.line(wen[1], 0, width)
-    drawing.label(METAL3, "WEN", 0.2, wen[1])
+    drawing.control("WEN", gate_near, wen[1], width)
     wdata_n = drawing.gate_to(driver_n, 1, gate_mid)
     wdata = drawing.gate_to(driver_n, 2, gate_far)
     for x, y in ((gate_mid, wdata_n), (gate_far, wdata)):
@@ -410,7 +397,6 @@ def sense_amplifier(drawing, axis, top, width, feed):
         near = min(xs, key=lambda v: abs(v - x))
         drawing.box(METAL1, min(x, near) - 0.08, dummy.y1 - 0.1, max(x, near) + 0.08, nmos.y)
         drawing.gate_at(dummy, 0, dummy.y - 0.35)
-        drawing.box(METAL1, xs[0] - 0.08, dummy.y + 0.01, xs[1] + 0.08, dummy.y - 0.6)
 
     # input pair gates, tail
     input_blb_row = pair.y - 0.35
@@ -447,7 +433,7 @@ def sense_amplifier(drawing, axis, top, width, feed):
     for i in (0, 2, 4):
         drawing.extend(tail, i, vss)
     for dummy in (dummy_left, dummy_right):
-        drawing.box(METAL1, dummy.strip(0) - 0.08, vss, dummy.strip(1) + 0.08, dummy.y - 0.6)
+        drawing.box(METAL1, dummy.strip(0) - 0.08, vss, dummy.strip(1) + 0.08, dummy.y + 0.01)
     drawing.bottom = vss - 0.4
     for net, (x, y) in outputs.items():
         drawing.track(x, drawing.bottom + 0.145, y)
