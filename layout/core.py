@@ -181,9 +181,11 @@ class Drawing:
 
     # taps and wells
 
-    def tap(self, x0, x1, y, substrate):
+    def tap(self, width, y, substrate):
+        # the rail runs to both edges so that abutted slices share it
+        x0, x1 = 0.3, width - 0.3
         self.box(ACTIV, x0, y - 0.15, x1, y + 0.15)
-        self.box(METAL1, x0, y - 0.15, x1, y + 0.15)
+        self.box(METAL1, 0, y - 0.15, width, y + 0.15)
         count = int((x1 - x0 - 0.14 + 0.2) / 0.36)
         start = (x0 + x1) / 2 - (count - 1) * 0.18
         for k in range(count):
@@ -219,7 +221,7 @@ def column_slice(sizes):
 
     # bitline precharge and equaliser, amplifier input precharge
     vddm_rail = -0.4
-    drawing.tap(0.3, width - 0.3, vddm_rail, substrate=False)
+    drawing.tap(width, vddm_rail, substrate=False)
     bitline_pre = drawing.mos("pmos", 7.2, 0.13, 6, left, -1.0 - 3.36)
     input_pre = drawing.mos("pmos", 1.5, 0.13, 3, 2.3, bitline_pre.strip(3) - 0.15)
     vddm = [drawing.strip_to(bitline_pre, i, supply) for i in (0, 3, 6)]
@@ -245,7 +247,7 @@ def column_slice(sizes):
 
     # write driver, pmos beside the nmos on the same gates
     vss_rail = write_blb.y - 0.5
-    drawing.tap(0.3, width - 0.3, vss_rail, substrate=True)
+    drawing.tap(width, vss_rail, substrate=True)
     driver_n = drawing.mos("nmos", 12.0, 0.13, 4, 1.47, vss_rail - 0.75 - 2.34)
     driver_p = drawing.mos("pmos", 2.0, 0.13, 4, 0.35, driver_n.y)
     for i, net in ((0, "DL"), (4, "DLB")):
@@ -262,7 +264,7 @@ def column_slice(sizes):
         drawing.box(GATPOLY, driver_p.x1, driver_p.gate(j) - 0.065, driver_n.x, driver_p.gate(j) + 0.065)
     vdd_well = driver_n.y - 0.31
     vdd_rail = vdd_well - 0.39
-    drawing.tap(0.3, width - 0.3, vdd_rail, substrate=False)
+    drawing.tap(width, vdd_rail, substrate=False)
     drawing.via1(0.6, vdd_rail)
     drawing.track(0.6, vdd_rail, *[drawing.strip_to(driver_p, i, 0.6) for i in (0, 2, 4)])
     drawing.box(NWELL, 0, driver_n.y1 + 0.31, driver_p.x1 + 0.31, vdd_well)
@@ -429,7 +431,7 @@ def sense_amplifier(drawing, axis, top, width, feed):
 
     # VSS rail and well ties
     vss = tail.y - 0.55
-    drawing.tap(0.3, width - 0.3, vss, substrate=True)
+    drawing.tap(width, vss, substrate=True)
     for i in (0, 2, 4):
         drawing.extend(tail, i, vss)
     for dummy in (dummy_left, dummy_right):
