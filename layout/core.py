@@ -32,6 +32,7 @@ def cell_name(kind, w, l, ng):
 def device_cells(sizes, path):
     sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
     import klayout.db as db
+    # importing the kit's library registers its SG13_dev PCells with KLayout
     import sg13g2_pycell_lib  # noqa: F401
 
     layout = db.Layout()
