@@ -54,3 +54,12 @@ Cycle longer than the period at ss
 
 Read energy
   The macro bench gave 2.527 pJ a read at tt, over the 2 pJ limit. A bench with a supply for each block then gave 2.41 pJ at code 12: the control block 0.68 pJ (precharge enable 0.22, input registers 0.15, mux gates 0.13, WLEN 0.13), the delay line 0.62 pJ, the amplifiers' reset 0.38 pJ, the bitline restore 0.28 pJ, the amplifier output buffers 0.13 pJ, data_io 0.12 pJ and the decoder 0.10 pJ. The units now stop at DONE and the precharge devices are sized for the measured bitline.
+
+Column slice amplifier input short
+  The first drawing of the column slice failed LVS with SA_BLB and DRAIN_BLB on one net: the amplifier's SA_BLB feed came down in Metal2 across the Metal2 jog that took DRAIN_BLB from the reset pmos to the middle of the input pair. That jog is now Metal1, under the feed.
+
+Column slice first DRC
+  The first DRC run found the NWell of the outer output pmos 0.02 um past the cell's edge, GatPoly notches where the input pair's gate bars met their contacts and where a latch-crossing knee ran 0.085 um under its contact, a DRAIN_BL via 0.155 um above a dummy's strip, Metal2 to Metal4 spacing at the square pads of stacked vias, and too little Metal3 in a 0.4 um jog. The cell is now 7.1 um wide, the gate bars are 0.3 um tall, the knee sits 0.4 um below its contact, the DRAIN_BL row is 0.05 um higher, stacked-via pads are 0.2 um wide along their track, and the jog is 0.5 um.
+
+Column slice tail fingers
+  With the tail drawn as four fingers, each half of the input pair reached only its own tail strip, and LVS found TAIL split in two. A Metal2 bar across the pair's two TAIL strips joins them.

@@ -1,0 +1,460 @@
+import math
+import os
+import sys
+
+import gdstk
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+BUILD = "build/layout"
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+NWELL = (31, 0)
+SUBSTRATE = (40, 0)
+PIN_TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
+
+WIRE = 0.2
+
+
+def cell_name(kind, w, l, ng):
+    return f"{kind}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
+
+
+def device_cells(sizes, path):
+    sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+    import klayout.db as db
+    # importing the kit's library registers its SG13_dev PCells with KLayout
+    import sg13g2_pycell_lib  # noqa: F401
+
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    for kind, w, l, ng in sorted(sizes):
+        pcell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)})
+        layout.create_cell(cell_name(kind, w, l, ng)).copy_tree(pcell)
+        layout.delete_cell(pcell.cell_index())
+    layout.write(path)
+    return {cell.name: cell for cell in gdstk.read_gds(path).cells}
+
+
+class Mos:
+    def __init__(self, kind, w, l, ng, x, y, rotated):
+        self.kind, self.w, self.l, self.ng = kind, w, l, ng
+        self.finger = round(w / ng, 3)
+        self.pitch = 0.38 + l
+        self.size = round(0.3 + ng * self.pitch, 3)
+        self.x, self.y, self.rotated = x, y, rotated
+        if rotated:
+            self.x1, self.y1 = x + self.finger, y + self.size
+        else:
+            self.x1, self.y1 = x + self.size, y + self.finger
+
+    def strip(self, i):
+        return (self.y if self.rotated else self.x) + 0.15 + i * self.pitch
+
+    def gate(self, j):
+        return self.strip(j) + self.pitch / 2
+
+
+class Drawing:
+    def __init__(self, name, sizes):
+        self.cell = gdstk.Cell(name)
+        self.sizes = sizes
+        self.devices = []
+        self.bottom = 0.0
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, side):
+        self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+    def mos(self, kind, w, l, ng, x, y, rotated=True):
+        device = Mos(kind, w, l, ng, x, y, rotated)
+        self.sizes.add((kind, w, l, ng))
+        self.devices.append(device)
+        return device
+
+    def place(self, cells):
+        for device in self.devices:
+            cell = cells[cell_name(device.kind, device.w, device.l, device.ng)]
+            if device.rotated:
+                self.cell.add(gdstk.Reference(cell, (device.x1, device.y), rotation=math.pi / 2))
+            else:
+                self.cell.add(gdstk.Reference(cell, (device.x, device.y)))
+        # drawn downwards from the top edge at y = 0
+        for polygon in self.cell.polygons:
+            polygon.translate(0, -self.bottom)
+        for item in self.cell.references + self.cell.labels:
+            item.origin = (item.origin[0], item.origin[1] - self.bottom)
+
+    # vias and wires
+
+    def via1(self, x, y, half_width=0.145):
+        self.square(VIA1, x, y, 0.19)
+        self.box(METAL1, x - half_width, y - 0.145, x + half_width, y + 0.145)
+        self.box(METAL2, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, 0.19)
+        self.box(METAL2, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+        self.box(METAL3, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+
+    def track(self, x, *ys, layer=METAL2):
+        low, high = min(ys) - 0.145, max(ys) + 0.145
+        if high - low < 0.72:
+            low, high = (low + high) / 2 - 0.36, (low + high) / 2 + 0.36
+        self.box(layer, x - WIRE / 2, low, x + WIRE / 2, high)
+
+    def line(self, y, x0, x1, layer=METAL3):
+        self.box(layer, x0, y - WIRE / 2, x1, y + WIRE / 2)
+
+    def label(self, layer, text, x, y):
+        self.cell.add(gdstk.Label(text, (x, y), layer=PIN_TEXT[layer][0], texttype=PIN_TEXT[layer][1]))
+
+    def control(self, net, x, y, width):
+        self.via2(x, y)
+        self.line(y, 0, width)
+        self.label(METAL3, net, 0.2, y)
+
+    # device terminals, rotated devices
+
+    def strip_to(self, device, i, x):
+        y = device.strip(i)
+        self.box(METAL1, min(device.x, x - 0.145), y - 0.08, max(device.x1, x + 0.145), y + 0.08)
+        self.via1(x, y)
+        return y
+
+    def gate_to(self, device, j, x, dodge=None):
+        y = device.gate(j)
+        half = device.l / 2
+        if dodge:
+            x0, x1 = dodge
+            self.box(GATPOLY, device.x1, y - half, x0 + half, y + half)
+            self.box(GATPOLY, x0 - half, y - 0.1 - half, x1 + half, y - 0.1 + half)
+            self.box(GATPOLY, x0 - half, y - 0.1 - half, x0 + half, y + half)
+            self.box(GATPOLY, x1 - half, y - 0.1 - half, x1 + half, y + half)
+            self.box(GATPOLY, x1 - half, y - half, x, y + half)
+        else:
+            self.box(GATPOLY, device.x1, y - half, x, y + half)
+        self.contact(x, y)
+        self.via1(x, y)
+        return y
+
+    def contact(self, x, y):
+        self.square(GATPOLY, x, y, 0.3)
+        self.square(CONT, x, y, 0.16)
+        self.square(METAL1, x, y, 0.31)
+
+    # device terminals, upright devices
+
+    def extend(self, device, i, y):
+        x = device.strip(i)
+        self.box(METAL1, x - 0.08, device.y1 if y > device.y1 else device.y, x + 0.08, y)
+        return x
+
+    def gate_at(self, device, j, y):
+        x = device.gate(j)
+        self.box(GATPOLY, x - device.l / 2, device.y1 if y > device.y1 else device.y, x + device.l / 2, y)
+        self.contact(x, y)
+        return x
+
+    def stack(self, x, y, layers, across=()):
+        # pads big enough for the minimum area of Metal2 and above
+        vias = {METAL1: VIA1, METAL2: VIA2, METAL3: VIA3}
+        for lower, upper in zip(layers, layers[1:]):
+            self.square(vias[lower], x, y, 0.19)
+            for layer in (lower, upper):
+                if layer == METAL1:
+                    self.square(layer, x, y, 0.29)
+                elif layer in across:
+                    self.box(layer, x - 0.365, y - WIRE / 2, x + 0.365, y + WIRE / 2)
+                else:
+                    self.box(layer, x - WIRE / 2, y - 0.365, x + WIRE / 2, y + 0.365)
+
+    # taps and wells
+
+    def tap(self, width, y, substrate):
+        # the rail runs to both edges so that abutted slices share it
+        x0, x1 = 0.3, width - 0.3
+        self.box(ACTIV, x0, y - 0.15, x1, y + 0.15)
+        self.box(METAL1, 0, y - 0.15, width, y + 0.15)
+        count = int((x1 - x0 - 0.14 + 0.2) / 0.36)
+        start = (x0 + x1) / 2 - (count - 1) * 0.18
+        for k in range(count):
+            self.square(CONT, start + k * 0.36, y, 0.16)
+        if substrate:
+            self.box(PSD, x0 - 0.03, y - 0.18, x1 + 0.03, y + 0.18)
+            self.box(SUBSTRATE, x0, y - 0.15, x1, y + 0.15)
+
+
+def column_slice(sizes):
+    drawing = Drawing("column_slice", sizes)
+    width = 7.1
+    axis = width / 2
+    left = 0.31
+    track_x = {"BL0": 0.45, "BLB0": 0.95, "BL1": 1.45, "BLB1": 1.95, "SA_BL": 2.55, "SA_BLB": 3.05, "DL": 3.55, "DLB": 4.05}
+    track_ys = {net: [] for net in track_x}
+    supply = 4.55
+    gate_near, gate_mid, gate_far = 5.05, 5.55, 6.05
+
+    def mux(kind, w, top, inner, selects):
+        devices = []
+        for side in ("", "B"):
+            device = drawing.mos(kind, w, 0.13, 2, left, top - 1.32)
+            for i, net in enumerate((f"BL{side}0", inner + side, f"BL{side}1")):
+                track_ys[net].append(drawing.strip_to(device, i, track_x[net]))
+            devices.append(device)
+            top = device.y - 0.21
+        for j, (net, x) in enumerate(zip(selects, (gate_near, gate_mid))):
+            ys = [drawing.gate_to(device, j, x) for device in devices]
+            drawing.track(x, *ys)
+            drawing.control(net, x, ys[j], width)
+        return devices[-1]
+
+    # bitline precharge and equaliser, amplifier input precharge
+    vddm_rail = -0.4
+    drawing.tap(width, vddm_rail, substrate=False)
+    bitline_pre = drawing.mos("pmos", 3.6, 0.13, 6, left, -1.0 - 3.36)
+    input_pre = drawing.mos("pmos", 1.5, 0.13, 3, 2.3, bitline_pre.strip(3) - 0.15)
+    vddm = [drawing.strip_to(bitline_pre, i, supply) for i in (0, 3, 6)]
+    drawing.via1(supply, vddm_rail)
+    drawing.track(supply, vddm_rail, *vddm)
+    # the input precharge shares the upper three gates; the next gate steps down past its diffusion
+    pre = [drawing.gate_to(bitline_pre, j, gate_near, dodge=(2.05, 3.05) if j == 2 else None) for j in range(6)]
+    drawing.track(gate_near, *pre)
+    for i, net in ((1, "BL0"), (2, "BLB0"), (4, "BL1"), (5, "BLB1")):
+        track_ys[net].append(drawing.strip_to(bitline_pre, i, track_x[net]))
+    for i, net in ((1, "SA_BL"), (2, "SA_BLB")):
+        track_ys[net].append(drawing.strip_to(input_pre, i, track_x[net]))
+    drawing.control("PRE_N", gate_near, pre[3], width)
+
+    # read mux
+    read_blb = mux("pmos", 2.0, bitline_pre.y - 0.21, "SA_BL", ("RSEL0_N", "RSEL1_N"))
+    vddm_well = read_blb.y - 0.31
+    drawing.box(NWELL, 0, 0, width, vddm_well)
+    drawing.box(PSD, 0, bitline_pre.y1 + 0.18, input_pre.x1 + 0.3, read_blb.y - 0.18)
+
+    # write mux
+    write_blb = mux("nmos", 3.0, vddm_well - 0.41, "DL", ("WSEL0", "WSEL1"))
+
+    # write driver, pmos beside the nmos on the same gates
+    vss_rail = write_blb.y - 0.5
+    drawing.tap(width, vss_rail, substrate=True)
+    driver_n = drawing.mos("nmos", 12.0, 0.13, 4, 1.47, vss_rail - 0.75 - 2.34)
+    driver_p = drawing.mos("pmos", 2.0, 0.13, 4, 0.35, driver_n.y)
+    for i, net in ((0, "DL"), (4, "DLB")):
+        track_ys[net].append(drawing.strip_to(driver_n, i, track_x[net]))
+    drawing.via1(supply, vss_rail)
+    drawing.track(supply, vss_rail, drawing.strip_to(driver_n, 2, supply))
+    link = (driver_p.x1 + driver_n.x) / 2
+    for pmos, nmos in ((1, 0), (3, 4)):
+        low, high = sorted((driver_p.strip(pmos), driver_n.strip(nmos)))
+        drawing.box(METAL1, driver_p.x1, driver_p.strip(pmos) - 0.08, link + 0.08, driver_p.strip(pmos) + 0.08)
+        drawing.box(METAL1, link - 0.08, driver_n.strip(nmos) - 0.08, driver_n.x, driver_n.strip(nmos) + 0.08)
+        drawing.box(METAL1, link - 0.08, low - 0.08, link + 0.08, high + 0.08)
+    for j in range(4):
+        drawing.box(GATPOLY, driver_p.x1, driver_p.gate(j) - 0.065, driver_n.x, driver_p.gate(j) + 0.065)
+    vdd_well = driver_n.y - 0.31
+    vdd_rail = vdd_well - 0.39
+    drawing.tap(width, vdd_rail, substrate=False)
+    drawing.via1(0.6, vdd_rail)
+    drawing.track(0.6, vdd_rail, *[drawing.strip_to(driver_p, i, 0.6) for i in (0, 2, 4)])
+    drawing.box(NWELL, 0, driver_n.y1 + 0.31, driver_p.x1 + 0.31, vdd_well)
+    wen = [drawing.gate_to(driver_n, 0, gate_near), drawing.gate_to(driver_n, 3, gate_near)]
+    drawing.track(gate_near, *wen)
+    drawing.control("WEN", gate_near, wen[1], width)
+    wdata_n = drawing.gate_to(driver_n, 1, gate_mid)
+    wdata = drawing.gate_to(driver_n, 2, gate_far)
+    for x, y in ((gate_mid, wdata_n), (gate_far, wdata)):
+        drawing.stack(x, y, (METAL2, METAL3, METAL4), across=(METAL3,))
+
+    # amplifier inputs move to the sense amplifier's columns
+    jog = driver_n.y - 0.3
+    for net, x in (("SA_BL", axis - 1.5), ("SA_BLB", axis + 1.5)):
+        track_ys[net].append(jog)
+        drawing.via2(track_x[net], jog)
+        drawing.via2(x, jog)
+        drawing.line(jog, track_x[net], x)
+
+    # long tracks
+    for net, ys in track_ys.items():
+        top = -0.145 if net.startswith("BL") else max(ys)
+        drawing.track(track_x[net], top, *ys)
+        if net.startswith("BL"):
+            drawing.label(METAL2, net, track_x[net], -0.1)
+    drawing.label(METAL1, "VDDM", 0.5, vddm_rail)
+    drawing.label(METAL1, "VDD", 0.5, vdd_rail)
+
+    amplifier = sense_amplifier(drawing, axis, vdd_rail - 0.63, width, jog)
+    drawing.box(NWELL, 0, vdd_well, width, amplifier["well"])
+    for x, y, net in ((gate_mid, wdata_n, "WDATA_N"), (gate_far, wdata, "WDATA")):
+        drawing.box(METAL4, x - WIRE / 2, drawing.bottom, x + WIRE / 2, y)
+        drawing.label(METAL4, net, x, drawing.bottom + 0.1)
+
+    # one substrate tie net: the driver's rail reaches the amplifier's over Metal4
+    for y in (vss_rail, amplifier["vss"]):
+        drawing.stack(supply, y, (METAL1, METAL2, METAL3, METAL4))
+    drawing.box(METAL4, supply - WIRE / 2, amplifier["vss"], supply + WIRE / 2, vss_rail)
+    drawing.label(METAL1, "VSS", 0.5, amplifier["vss"])
+    return drawing
+
+
+def sense_amplifier(drawing, axis, top, width, feed):
+    # reset, latch and output pmos, tops in line under the VDD rail
+    out_pmos = drawing.mos("pmos", 1.0, 0.13, 1, axis - 3.21, top - 1.0, rotated=False)
+    reset_bl = drawing.mos("pmos", 1.0, 0.13, 2, axis - 2.19, top - 0.5, rotated=False)
+    latch_p = drawing.mos("pmos", 4.0, 0.13, 2, axis - 0.66, top - 2.0, rotated=False)
+    reset_blb = drawing.mos("pmos", 1.0, 0.13, 2, axis + 0.87, top - 0.5, rotated=False)
+    out_n_pmos = drawing.mos("pmos", 1.0, 0.13, 1, axis + 2.40, top - 1.0, rotated=False)
+    rail = top + 0.63
+    for device, i in ((out_pmos, 1), (reset_bl, 1), (latch_p, 1), (reset_blb, 1), (out_n_pmos, 0)):
+        drawing.extend(device, i, rail)
+    for outer, inner in (((reset_bl, 2), (latch_p, 0)), ((reset_blb, 0), (latch_p, 2))):
+        x0, x1 = sorted((drawing.extend(*outer, top + 0.25), drawing.extend(*inner, top + 0.25)))
+        drawing.box(METAL1, x0 - 0.08, top + 0.07, x1 + 0.08, top + 0.25)
+
+    # reset gates
+    sae_row = top - 0.85
+    for device, stack_x in ((reset_bl, axis - 1.02), (reset_blb, axis + 1.02)):
+        xs = [drawing.gate_at(device, j, sae_row) for j in (0, 1)]
+        drawing.box(METAL1, min(xs + [stack_x]) - 0.145, sae_row - 0.145, max(xs + [stack_x]) + 0.145, sae_row + 0.145)
+        drawing.stack(stack_x, sae_row, (METAL1, METAL2, METAL3))
+    drawing.line(sae_row, 0, width)
+    drawing.label(METAL3, "SAE", 0.2, sae_row)
+
+    # latch and output nmos
+    cross_blb = latch_p.y - 0.35
+    cross_bl = cross_blb - 0.5
+    knee = cross_bl - 0.4
+    latch_top = knee - 0.2
+    out_nmos = drawing.mos("nmos", 2.0, 0.13, 1, axis - 3.21, latch_top - 2.0, rotated=False)
+    latch_n_bl = drawing.mos("nmos", 2.0, 0.25, 1, axis - 1.29, latch_top - 2.0, rotated=False)
+    latch_n_blb = drawing.mos("nmos", 2.0, 0.25, 1, axis + 0.36, latch_top - 2.0, rotated=False)
+    out_n_nmos = drawing.mos("nmos", 2.0, 0.13, 1, axis + 2.40, latch_top - 2.0, rotated=False)
+
+    # cross coupling: each pmos gate bends over to the nmos gate of its side
+    for pmos_gate, nmos, y in ((0, latch_n_bl, cross_blb), (1, latch_n_blb, cross_bl)):
+        x = latch_p.gate(pmos_gate)
+        xn = nmos.gate(0)
+        drawing.box(GATPOLY, x - 0.065, latch_p.y, x + 0.065, knee - 0.065)
+        drawing.box(GATPOLY, min(x, xn) - 0.065, knee - 0.065, max(x, xn) + 0.065, knee + 0.065)
+        drawing.box(GATPOLY, xn - 0.125, nmos.y1, xn + 0.125, knee + 0.065)
+        drawing.contact(x, y)
+    for pmos, nmos, y in ((out_pmos, out_nmos, cross_bl), (out_n_pmos, out_n_nmos, cross_blb)):
+        x = pmos.gate(0)
+        drawing.box(GATPOLY, x - 0.065, nmos.y1, x + 0.065, pmos.y)
+        drawing.contact(x, y)
+    for y, x0, x1, column in ((cross_bl, out_pmos.gate(0), latch_p.gate(1), latch_p.strip(0)),
+                              (cross_blb, latch_p.gate(0), out_n_pmos.gate(0), latch_p.strip(2))):
+        drawing.box(METAL1, x0 - 0.155, y - 0.155, x1 + 0.155, y + 0.155)
+        drawing.via1(column, y)
+        drawing.via1(column, latch_p.y + 0.25)
+        drawing.via1(column, latch_n_bl.y1 - 0.25)
+        drawing.track(column, latch_p.y + 0.25, latch_n_bl.y1 - 0.25)
+
+    # outputs
+    outputs = {}
+    for pmos, nmos, i, net in ((out_pmos, out_nmos, 0, "OUT"), (out_n_pmos, out_n_nmos, 1, "OUT_N")):
+        x = pmos.strip(i)
+        drawing.via1(x, pmos.y + 0.25)
+        drawing.via1(x, nmos.y1 - 0.25)
+        outputs[net] = (x, pmos.y + 0.25)
+
+    # drains of the input pair and latch
+    drain_blb_row = latch_n_bl.y - 0.3
+    drain_bl_row = drain_blb_row - 0.45
+    pair_top = drain_bl_row - 0.35
+    pair = drawing.mos("nmos", 8.0, 0.25, 4, axis - 1.41, pair_top - 2.0, rotated=False)
+    dummy_left = drawing.mos("nmos", 2.0, 0.25, 1, axis - 2.76, pair_top - 2.0, rotated=False)
+    dummy_right = drawing.mos("nmos", 2.0, 0.25, 1, axis + 1.83, pair_top - 2.0, rotated=False)
+    drain_bl = reset_bl.strip(0)
+    drawing.via1(drain_bl, reset_bl.y + 0.25)
+    drawing.via1(drain_bl, drain_bl_row)
+    drawing.track(drain_bl, reset_bl.y + 0.25, drain_bl_row)
+    drawing.box(METAL1, drain_bl - 0.145, drain_bl_row - 0.08, pair.strip(4) + 0.08, drain_bl_row + 0.08)
+    for device, i in ((latch_n_bl, 0), (pair, 0), (pair, 4)):
+        drawing.extend(device, i, drain_bl_row)
+    drain_blb = reset_blb.strip(2)
+    drawing.via1(drain_blb, reset_blb.y + 0.25)
+    drawing.via1(drain_blb, drain_blb_row)
+    drawing.track(drain_blb, reset_blb.y + 0.25, drain_blb_row)
+    drawing.extend(latch_n_blb, 1, drain_blb_row)
+    drawing.box(METAL1, pair.strip(2) - 0.145, drain_blb_row - 0.08, drain_blb, drain_blb_row + 0.08)
+    drawing.via1(pair.strip(2), drain_blb_row)
+    drawing.via1(pair.strip(2), pair.y1 - 0.3)
+    drawing.track(pair.strip(2), drain_blb_row, pair.y1 - 0.3)
+
+    # output nmos sources reach the dummies, which tie gate, source and drain to VSS
+    for nmos, i, dummy in ((out_nmos, 1, dummy_left), (out_n_nmos, 0, dummy_right)):
+        x = nmos.strip(i)
+        xs = (dummy.strip(0), dummy.strip(1))
+        near = min(xs, key=lambda v: abs(v - x))
+        drawing.box(METAL1, min(x, near) - 0.08, dummy.y1 - 0.1, max(x, near) + 0.08, nmos.y)
+        drawing.gate_at(dummy, 0, dummy.y - 0.35)
+
+    # input pair gates, tail
+    input_blb_row = pair.y - 0.35
+    input_bl_row = input_blb_row - 0.5
+    for gates, y, x_feed in (((1, 2), input_blb_row, axis + 1.5), ((0, 3), input_bl_row, axis - 1.5)):
+        xs = [pair.gate(j) for j in gates]
+        for x in xs:
+            drawing.box(GATPOLY, x - 0.125, y, x + 0.125, pair.y)
+        drawing.box(GATPOLY, xs[0] - 0.125, y - 0.15, xs[1] + 0.125, y + 0.15)
+        drawing.contact(axis, y)
+        drawing.box(METAL1, min(axis, x_feed) - 0.145, y - 0.145, max(axis, x_feed) + 0.145, y + 0.145)
+        drawing.via1(x_feed, y)
+        drawing.track(x_feed, feed, y)
+    tail_row = input_bl_row - 0.5
+    tail = drawing.mos("nmos", 4.0, 0.13, 4, axis - 1.17, tail_row - 0.35 - 1.0, rotated=False)
+    for i in (1, 3):
+        x = pair.strip(i)
+        drawing.via1(x, pair.y + 0.3)
+        drawing.via1(x, tail.y + 0.5, half_width=0.105)
+        drawing.track(x, pair.y + 0.3, tail.y + 0.5)
+    drawing.box(METAL2, pair.strip(1), pair.y + 0.2, pair.strip(3), pair.y + 0.4)
+    xs = [drawing.gate_at(tail, j, tail_row) for j in range(4)]
+    drawing.box(GATPOLY, xs[0], tail_row - 0.065, xs[-1], tail_row + 0.065)
+    drawing.box(METAL1, xs[0] - 0.155, tail_row - 0.145, axis + 1.5 + 0.145, tail_row + 0.145)
+    drawing.stack(axis + 1.5, tail_row, (METAL1, METAL2, METAL3))
+    drawing.line(tail_row, 0, width)
+    drawing.via2(axis + 2.55, sae_row)
+    drawing.via2(axis + 2.55, tail_row)
+    drawing.track(axis + 2.55, sae_row, tail_row)
+
+    # VSS rail and well ties
+    vss = tail.y - 0.55
+    drawing.tap(width, vss, substrate=True)
+    for i in (0, 2, 4):
+        drawing.extend(tail, i, vss)
+    for dummy in (dummy_left, dummy_right):
+        drawing.box(METAL1, dummy.strip(0) - 0.08, vss, dummy.strip(1) + 0.08, dummy.y + 0.01)
+    drawing.bottom = vss - 0.4
+    for net, (x, y) in outputs.items():
+        drawing.track(x, drawing.bottom + 0.145, y)
+        drawing.label(METAL2, net, x, drawing.bottom + 0.1)
+    return {"well": latch_p.y - 0.31, "vss": vss}
+
+
+def main():
+    os.makedirs(BUILD, exist_ok=True)
+    sizes = set()
+    drawings = [draw(sizes) for draw in (column_slice,)]
+    cells = device_cells(sizes, os.path.join(BUILD, "devices.gds"))
+    for drawing in drawings:
+        drawing.place(cells)
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(drawing.cell, *drawing.cell.dependencies(True))
+        library.write_gds(os.path.join(BUILD, f"{drawing.cell.name}.gds"))
+
+
+if __name__ == "__main__":
+    main()
