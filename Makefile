@@ -3,7 +3,7 @@ CONFIG := signoff/peripherytrim.toml
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all tables circuits benches layout layout-png test unit signoff demo clean
+.PHONY: all tables circuits benches layout layout-png crossings test unit signoff demo clean
 
 all: circuits benches
 
@@ -21,6 +21,12 @@ layout:
 
 layout-png: layout
 	$(PYTHON) layout/render.py build/layout/column_slice.gds doc/column_slice.png
+
+crossings: all layout
+	signoff sim $(CONFIG) offset writes --corner ss --at temp=0 --samples 30 --out build/crossings/ss_cold
+	signoff sim $(CONFIG) offset writes --corner ff --at vdd=1.08 --samples 30 --out build/crossings/ff_low
+	signoff sim crossings/passives.toml snm delay offset writes --corner ss_bcs --samples 30 --out build/crossings/ss_bcs
+	signoff sim crossings/passives.toml snm delay offset writes --corner ff_wcs --samples 30 --out build/crossings/ff_wcs
 
 unit:
 	$(PYTHON) -m pytest -q tests
