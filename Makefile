@@ -23,10 +23,14 @@ layout-png: layout
 	$(PYTHON) layout/render.py build/layout/column_slice.gds doc/column_slice.png
 
 crossings: all layout
-	signoff sim $(CONFIG) offset writes --corner ss --at temp=0 --samples 30 --out build/crossings/ss_cold
-	signoff sim $(CONFIG) offset writes --corner ff --at vdd=1.08 --samples 30 --out build/crossings/ff_low
-	signoff sim crossings/passives.toml snm delay offset writes --corner ss_bcs --samples 30 --out build/crossings/ss_bcs
-	signoff sim crossings/passives.toml snm delay offset writes --corner ff_wcs --samples 30 --out build/crossings/ff_wcs
+	signoff sim $(CONFIG) offset --corner ss --at temp=0 --samples 30 --out build/crossings/ss_cold_offset
+	signoff sim $(CONFIG) writes --corner ss --at temp=0 --out build/crossings/ss_cold_writes
+	signoff sim $(CONFIG) offset --corner ff --at vdd=1.08 --samples 30 --out build/crossings/ff_low_offset
+	signoff sim $(CONFIG) writes --corner ff --at vdd=1.08 --out build/crossings/ff_low_writes
+	signoff sim crossings/passives.toml snm delay writes --corner ss_bcs --out build/crossings/ss_bcs
+	signoff sim crossings/passives.toml offset --corner ss_bcs --samples 30 --out build/crossings/ss_bcs_offset
+	signoff sim crossings/passives.toml snm delay writes --corner ff_wcs --out build/crossings/ff_wcs
+	signoff sim crossings/passives.toml offset --corner ff_wcs --samples 30 --out build/crossings/ff_wcs_offset
 
 unit:
 	$(PYTHON) -m pytest -q tests

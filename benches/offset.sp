@@ -1,4 +1,4 @@
-column slice sense amplifier offset, bisection on the bitline differential, isolation 31 ps before SAE as the cp bench measures at tt
+column slice sense amplifier offset, bisection on the bitline differential, isolation 43 ps before SAE as the cp bench measures at tt
 .include ../circuits/column_slice.sp
 
 .subckt bench_driver in out vdd vss
@@ -21,7 +21,7 @@ vvddm vddm 0 {vdd}
 
 * controls, 50 ps edges through transistor drivers
 vpre_n pre_n_in 0 pwl(0 0 0.5n 0 0.55n {vdd})
-vrsel0_n rsel0_n_in 0 pwl(0 0 1.769n 0 1.819n {vdd})
+vrsel0_n rsel0_n_in 0 pwl(0 0 1.757n 0 1.807n {vdd})
 vsae sae_in 0 pwl(0 0 1.8n 0 1.85n {vdd})
 xdrv_pre_n pre_n_in pre_n vdd 0 bench_driver
 xdrv_rsel0_n rsel0_n_in rsel0_n vdd 0 bench_driver

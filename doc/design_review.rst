@@ -52,36 +52,36 @@ Findings of the plan's review, and of the review of the first landing, with wher
      - macro bench at every corner
    * - The trim window is dead: code 0 gives 190 to 242 mV of split
      - serious
-     - open: the delay line is to drive SAE and the isolation edge itself and the window is to be re-centred
-     - trim bench prints the split at every code of the search and at codes 0 and 15 at every corner; the rows on them are open
+     - the units discharge the delay line's node directly and SAE comes from it through one NOR2, so code 0 gives about 33 mV at tt; the guard of 9 comes from the trim bench's splits at the five corners
+     - trim bench, which prints the split at every code of the search and at codes 0 and 15 at every corner; own rows split_code0 (at most 100 mV at tt) and split_code15 (at least 150 mV at every corner)
    * - The critical path under-loads SAE, RSEL and PRE_N
      - serious
      - the seven slices without a data path are real column_slice instances on the critical path's bitlines, so every control line carries the slice's own gates
-     - cp bench, split error 0.71 % at tt (was 5.96 %); planted fault critical_path_drain_loads
+     - cp bench split error (own row critical_path_split, 5 %); planted fault critical_path_drain_loads
    * - Isolation follows SAE in the macro but not in the offset bench
      - serious
-     - open
-     - open
+     - the mux gate is closed by a 32 um pull-up on RSEL_EN and leads SAE; the offset bench drives the mux gate that many ps before SAE and says so in its title line
+     - cp bench isolation_to_sae_ps (own row isolation_lead, at least 0 ps at tt); offset bench
    * - Read energy 2.53 pJ, with the delay line on after it has fired
      - serious
-     - open
-     - macro bench read_energy row, unmet and pending
+     - the units stop at DONE, the precharge devices are sized for the 24 fF bitline, and WLEN ends two gates after DONE; still over the limit, see the failure log
+     - macro bench read_energy row and the energy bench's table by block (own row energy_blocks, 1.8 pJ), both unmet and pending
    * - Stage budget two to three times over
      - minor
-     - open
-     - open
+     - the cp bench prints the stage times; CLK to WLEN and SAE to Q stay over their budgets
+     - cp bench, stage table in the README
    * - Gating reads ahead of the starved stage stops every write
      - serious
-     - open, with the delay line's rebuild
-     - open
+     - the units run on every access and reads are gated only in the SAE driver; DONE ends every cycle
+     - writes bench, two writes and a read with CE held high (own row writes_back_to_back); macro bench
    * - An SAE driver inside the delay line can pull the range below 2:1
      - serious
-     - open, with the delay line's rebuild
-     - delay bench range row
+     - the SAE driver is one NOR2 at a fanout near 2 on the starved node; the delay bench drives the gates of eight slices
+     - delay bench range row (2.36 to 2.44) and fixed_ps
    * - The isolation edge had no source in the revised block table
      - serious
-     - open, with the delay line's rebuild
-     - open
+     - RSEL_EN is the delay line's starved node, and the control block's column-select gate closes the selected mux from it
+     - cp bench isolation_to_sae_ps (own row isolation_lead)
    * - The macro bench's CPU time against a 2-core CI
      - moderate
      - the delay and offset decks cap their steps at 10 ps, the delay deck runs 4 ns a code and the offset search takes 11 steps; the trim and cp decks run at reltol 3e-4, and the trim bench reuses its search at tt
