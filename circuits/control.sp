@@ -10,25 +10,21 @@ Xfa3 A3 CLK VSS RA2 ra2_unused VDD VSS flop
 Xfa4 A4 CLK VSS RA3 ra3_unused VDD VSS flop
 
 * WLEN waits for the predecoders
-XMd1n d1 act VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ delay stage, one fo1 inverter
+XMd1n d1 act VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ delay stage, two of them cover the predecoder's two gates
 XMd1p d1 act VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ delay stage
 XMd2n d2 d1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ delay stage
 XMd2p d2 d1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ delay stage
-XMd3n d3 d2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ delay stage
-XMd3p d3 d2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ delay stage
-XMd4n d4 d3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ delay stage
-XMd4p d4 d3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ delay stage
 
 * WLEN ends two gates after DONE, so the wordline pulse is the delay line's delay plus a fixed extension.
 * act falls through the access register's reset before the delay line's node is restored and DONE falls.
-XMwgn1 wlen_n done_n wgs VSS sg13_lv_nmos w=1.5u l=0.13u $ nand3, done_n nearest the output for the end of cycle
-XMwgn2 wgs act wgt VSS sg13_lv_nmos w=1.5u l=0.13u $ nand3 stack
-XMwgn3 wgt d4 VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ nand3 stack
+XMwgn1 wlen_n done_n wgs VSS sg13_lv_nmos w=2.5u l=0.13u $ nand3, done_n nearest the output for the end of cycle
+XMwgn2 wgs act wgt VSS sg13_lv_nmos w=2.5u l=0.13u $ nand3 stack
+XMwgn3 wgt d2 VSS VSS sg13_lv_nmos w=2.5u l=0.13u $ nand3 stack
 XMwgp1 wlen_n act VDD VDD sg13_lv_pmos w=1u l=0.13u $ nand3 pull-up
-XMwgp2 wlen_n d4 VDD VDD sg13_lv_pmos w=1u l=0.13u $ nand3 pull-up
+XMwgp2 wlen_n d2 VDD VDD sg13_lv_pmos w=1u l=0.13u $ nand3 pull-up
 XMwgp3 wlen_n done_n VDD VDD sg13_lv_pmos w=2u l=0.13u $ nand3 pull-up, the end of cycle
-XMwln WLEN wlen_n VSS VSS sg13_lv_nmos w=2u l=0.13u $ 16 row nand3 gates, dummy row and delay line, about 40 fF
-XMwlp WLEN wlen_n VDD VDD sg13_lv_pmos w=4u l=0.13u $ 16 row nand3 gates, dummy row and delay line, about 40 fF
+XMwln WLEN wlen_n VSS VSS sg13_lv_nmos w=3u l=0.13u $ 16 row nand3 gates, dummy row, the delay line's units and restore, about 60 fF
+XMwlp WLEN wlen_n VDD VDD sg13_lv_pmos w=8u l=0.13u $ 16 row nand3 gates, dummy row, the delay line's units and restore, about 60 fF
 
 * end of cycle two gates after the delay line's last node
 XMsin done_n DONE VSS VSS sg13_lv_nmos w=1u l=0.13u $ reset gate and the WLEN gate
@@ -58,6 +54,12 @@ XMc1n2 rdc1 col_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ nor2, column 1 read
 XMc1p1 rdc1 wel c1p VDD sg13_lv_pmos w=0.8u l=0.13u $ nor2 series pull-up
 XMc1p2 c1p col_n VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ nor2 series pull-up
 
+* access for the mux gates, off the WLEN path
+XMabn1 act_b act VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ small load on act
+XMabp1 act_b act VDD VDD sg13_lv_pmos w=1u l=0.13u $ small load on act
+XMabn2 act_mux act_b VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ two mux gates, 8 um
+XMabp2 act_mux act_b VDD VDD sg13_lv_pmos w=3u l=0.13u $ two mux gates, 8 um
+
 * opening path, on until WLEN rises
 XMopn opening WLEN VSS VSS sg13_lv_nmos w=1u l=0.13u $ two mux pull-downs
 XMopp opening WLEN VDD VDD sg13_lv_pmos w=2u l=0.13u $ two mux pull-downs
@@ -66,18 +68,18 @@ XMopp opening WLEN VDD VDD sg13_lv_pmos w=2u l=0.13u $ two mux pull-downs
 * the strong pull-down through opening ends when WLEN rises, so only the weak RSEL_EN device holds the
 * mux open while the bitline develops and the isolation edge meets little contention. opening has no
 * matching pull-up because act falls before WLEN does.
-XMr0n1 RSEL0_N act r0s1 VSS sg13_lv_nmos w=3u l=0.13u $ sixteen mux gates and wire, about 40 fF
+XMr0n1 RSEL0_N act_mux r0s1 VSS sg13_lv_nmos w=3u l=0.13u $ sixteen mux gates and wire, about 40 fF
 XMr0n2 r0s1 rdc0 r0s2 VSS sg13_lv_nmos w=3u l=0.13u $ stack
 XMr0n3 r0s2 opening VSS VSS sg13_lv_nmos w=3u l=0.13u $ opens the mux within 150 ps at ss
 XMr0n4 r0s2 RSEL_EN VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ holds the mux open
-XMr0p1 RSEL0_N act VDD VDD sg13_lv_pmos w=1u l=0.13u $ idle pull-up
+XMr0p1 RSEL0_N act_mux VDD VDD sg13_lv_pmos w=1u l=0.13u $ idle pull-up
 XMr0p2 RSEL0_N rdc0 VDD VDD sg13_lv_pmos w=1u l=0.13u $ unselected pull-up
 XMr0p3 RSEL0_N RSEL_EN VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8 $ isolation edge, wider than the sense driver for its load so the mux closes first
-XMr1n1 RSEL1_N act r1s1 VSS sg13_lv_nmos w=3u l=0.13u $ sixteen mux gates and wire, about 40 fF
+XMr1n1 RSEL1_N act_mux r1s1 VSS sg13_lv_nmos w=3u l=0.13u $ sixteen mux gates and wire, about 40 fF
 XMr1n2 r1s1 rdc1 r1s2 VSS sg13_lv_nmos w=3u l=0.13u $ stack
 XMr1n3 r1s2 opening VSS VSS sg13_lv_nmos w=3u l=0.13u $ opens the mux within 150 ps at ss
 XMr1n4 r1s2 RSEL_EN VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ holds the mux open
-XMr1p1 RSEL1_N act VDD VDD sg13_lv_pmos w=1u l=0.13u $ idle pull-up
+XMr1p1 RSEL1_N act_mux VDD VDD sg13_lv_pmos w=1u l=0.13u $ idle pull-up
 XMr1p2 RSEL1_N rdc1 VDD VDD sg13_lv_pmos w=1u l=0.13u $ unselected pull-up
 XMr1p3 RSEL1_N RSEL_EN VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8 $ isolation edge, wider than the sense driver for its load so the mux closes first
 
