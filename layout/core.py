@@ -49,13 +49,15 @@ class Mos:
     def __init__(self, kind, w, l, ng, x, y, rotated):
         self.kind, self.w, self.l, self.ng = kind, w, l, ng
         self.finger = round(w / ng, 3)
-        self.pitch = 0.38 + l
+        # a finger under 0.3 um gets 0.3 um contact pads and more room between gate and contact
+        self.pitch = (0.38 if self.finger >= 0.3 else 0.44) + l
         self.size = round(0.3 + ng * self.pitch, 3)
+        depth = max(self.finger, 0.3)
         self.x, self.y, self.rotated = x, y, rotated
         if rotated:
-            self.x1, self.y1 = x + self.finger, y + self.size
+            self.x1, self.y1 = x + depth, y + self.size
         else:
-            self.x1, self.y1 = x + self.size, y + self.finger
+            self.x1, self.y1 = x + self.size, y + depth
 
     def strip(self, i):
         return (self.y if self.rotated else self.x) + 0.15 + i * self.pitch
@@ -161,11 +163,11 @@ class Drawing:
         self.box(METAL1, x - 0.08, device.y1 if y > device.y1 else device.y, x + 0.08, y)
         return x
 
-    def gate_at(self, device, j, y):
+    def gate_at(self, device, j, y, offset=0.0):
         x = device.gate(j)
         self.box(GATPOLY, x - device.l / 2, device.y1 if y > device.y1 else device.y, x + device.l / 2, y)
-        self.contact(x, y)
-        return x
+        self.contact(x + offset, y)
+        return x + offset
 
     def stack(self, x, y, layers, across=()):
         # pads big enough for the minimum area of Metal2 and above
@@ -182,11 +184,11 @@ class Drawing:
 
     # taps and wells
 
-    def tap(self, width, y, substrate):
+    def tap(self, width, y, substrate, left=0.0):
         # the rail runs to both edges so that abutted slices share it
-        x0, x1 = 0.3, width - 0.3
+        x0, x1 = left + 0.3, width - 0.3
         self.box(ACTIV, x0, y - 0.15, x1, y + 0.15)
-        self.box(METAL1, 0, y - 0.15, width, y + 0.15)
+        self.box(METAL1, left, y - 0.15, width, y + 0.15)
         count = int((x1 - x0 - 0.14 + 0.2) / 0.36)
         start = (x0 + x1) / 2 - (count - 1) * 0.18
         for k in range(count):
@@ -444,10 +446,255 @@ def sense_amplifier(drawing, axis, top, width, feed):
     return {"well": latch_p.y - 0.31, "vss": vss}
 
 
+def delay_line(sizes):
+    drawing = Drawing("delay_line", sizes)
+    width = 27.5
+    vdd_rail = -0.4
+    drawing.tap(width, vdd_rail, substrate=False)
+    drawing.label(METAL1, "VDD", 0.5, vdd_rail)
+
+    # sense-enable pull-up: both devices on one diffusion, SNP strips shared at the joint
+    left = 0.4
+    top = vdd_rail - 0.85
+    series = drawing.mos("pmos", 48.0, 0.13, 8, left, top - 6.0, rotated=False)
+    select = drawing.mos("pmos", 48.0, 0.13, 8, left + 8 * series.pitch, series.y, rotated=False)
+    for i in (1, 3, 5, 7):
+        drawing.extend(series, i, vdd_rail)
+    middle = series.y + 3.0
+    for device in (series, select):
+        for i in (0, 2, 4, 6, 8):
+            drawing.via1(device.strip(i), middle)
+    drawing.box(METAL2, series.strip(0) - 0.1, middle - 0.145, select.strip(8) + 0.1, middle + 0.145)
+
+    # gate bars, READ_N above and RSEL_EN below
+    read_n_row = top + 0.365
+    rsel_low_row = series.y - 0.365
+    for device, row, edge in ((series, read_n_row, series.y1), (select, rsel_low_row, series.y)):
+        xs = [device.gate(j) for j in range(8)]
+        for x in xs:
+            drawing.box(GATPOLY, x - 0.065, edge, x + 0.065, row)
+        drawing.box(GATPOLY, xs[0] - 0.065, row - 0.15, xs[-1] + 0.065, row + 0.15)
+        for i in (2, 4, 6):
+            drawing.contact(device.strip(i), row)
+            drawing.stack(device.strip(i), row, (METAL1, METAL2, METAL3), across=(METAL3,) if row == read_n_row else (METAL2, METAL3))
+    sae_row = rsel_low_row - 0.465
+    for i in (1, 3, 5, 7):
+        drawing.extend(select, i, sae_row)
+
+    # restore pmos beside the pull-up, its drain joins the two RSEL_EN rows
+    rsel_up_row = -2.3
+    restore = drawing.mos("pmos", 4.0, 0.13, 1, 9.4, -1.1 - 4.0, rotated=False)
+    drawing.extend(restore, 0, vdd_rail)
+    drain = restore.strip(1)
+    drawing.stack(drain, rsel_up_row, (METAL1, METAL2, METAL3), across=(METAL3,))
+    drawing.track(drain, rsel_up_row, rsel_low_row)
+    drawing.via2(drain, rsel_low_row)
+    wlen_x = drawing.gate_at(restore, 0, restore.y - 0.4, offset=-0.16)
+    drawing.stack(wlen_x, restore.y - 0.4, (METAL1, METAL2, METAL3, METAL4))
+    drawing.box(PSD, select.x1, restore.y - 0.3, restore.x, restore.y1 + 0.3)
+    deep_well = restore.x1 + 0.31
+    drawing.box(NWELL, 0, 0, deep_well, series.y - 0.31)
+
+    # logic row: pmos hang from VDD, nmos stand on the middle VSS rail
+    p_top, n_bottom = -1.1, -4.95
+    gate_row = -3.525
+    middle_rail = n_bottom - 0.55
+    drawing.tap(width, middle_rail, substrate=True, left=deep_well - 0.02)
+    outputs = {}
+
+    def column(x, wp, wn, kind="inverter"):
+        chain = 2 if kind == "nor" else 1
+        pmos = [drawing.mos("pmos", wp, 0.13, 1, x + k * 0.51, p_top - wp, rotated=False) for k in range(chain)] if wp else []
+        nmos = [drawing.mos("nmos", wn, 0.13, 1, x + k * 0.51, n_bottom, rotated=False) for k in range(chain)]
+        if pmos:
+            drawing.extend(pmos[0], 0, vdd_rail)
+        drawing.extend(nmos[0], 0, middle_rail)
+        if kind == "nor":
+            drawing.extend(nmos[1], 1, middle_rail)
+        gates = []
+        for k, device in enumerate(nmos):
+            x_gate = device.gate(0)
+            end = pmos[k].y if pmos else gate_row
+            drawing.box(GATPOLY, x_gate - 0.065, device.y1, x_gate + 0.065, end)
+            offset = 0.16 if k else -0.16
+            drawing.contact(x_gate + offset, gate_row)
+            gates.append(x_gate + offset)
+        return pmos, nmos, gates
+
+    def output_down(x, net):
+        y = n_bottom + 0.15
+        drawing.stack(x, y, (METAL1, METAL2, METAL3, METAL4))
+        outputs[net] = (x, y)
+
+    # RSEL_EN to DONE
+    pmos, nmos, gates = column(10.9, 2.0, 1.0)
+    out = nmos[0].strip(1)
+    drawing.box(METAL1, out - 0.08, nmos[0].y1, out + 0.08, pmos[0].y)
+    drawing.via1(gates[0], gate_row)
+    drawing.track(gates[0], gate_row, rsel_up_row)
+    drawing.via2(gates[0], rsel_up_row)
+    drawing.via1(out, pmos[0].y + 0.4)
+    drawing.track(out, pmos[0].y + 0.4, gate_row)
+    drawing.via2(out, gate_row)
+    done_start = out
+
+    # keeper
+    pmos, nmos, gates = column(12.2, 0, 0.3)
+    drawing.stack(gates[0], gate_row, (METAL1, METAL2, METAL3), across=(METAL3,))
+    keep = nmos[0].strip(1)
+    drawing.via1(keep, n_bottom + 0.15, half_width=0.16)
+    drawing.track(keep, n_bottom + 0.15, rsel_up_row)
+    drawing.via2(keep, rsel_up_row)
+    drawing.line(rsel_up_row, drain - 0.145, keep + 0.145)
+
+    # DONE to DONE_N
+    pmos, nmos, gates = column(13.5, 0.6, 0.3)
+    drawing.stack(gates[0], gate_row, (METAL1, METAL2, METAL3), across=(METAL3,))
+    out = nmos[0].strip(1)
+    drawing.box(METAL1, out - 0.08, nmos[0].y1, out + 0.08, pmos[0].y)
+    output_down(out, "DONE_N")
+
+    # trim gates, TRIMk nor DONE
+    inputs = {}
+    for bit, x in enumerate((14.8, 18.9, 20.7, 22.5)):
+        pmos, nmos, gates = column(x, 0.6, 0.3, kind="nor")
+        drawing.stack(gates[1], gate_row, (METAL1, METAL2, METAL3), across=(METAL3,))
+        inputs[f"TRIM{bit}"] = gates[0]
+        out_p, out_n = pmos[1].strip(1), nmos[0].strip(1)
+        knee = pmos[1].y - 0.34
+        drawing.box(METAL1, out_p - 0.08, knee - 0.08, out_p + 0.08, pmos[1].y)
+        drawing.box(METAL1, out_n - 0.08, knee - 0.08, out_p + 0.08, knee + 0.08)
+        drawing.box(METAL1, out_n - 0.08, nmos[0].y1, out_n + 0.08, knee + 0.08)
+        output_down(out_n, f"TRIMB{bit}")
+    done_end = gates[1]
+    drawing.line(gate_row, done_start - 0.145, done_end + 0.145)
+    drawing.label(METAL3, "DONE", done_end, gate_row)
+
+    # READ to READ_N, which also reaches the SAE hold-down below
+    pmos, nmos, gates = column(17.64, 1.0, 0.5)
+    inputs["READ"] = gates[0]
+    out = nmos[0].strip(1)
+    drawing.box(METAL1, out - 0.08, nmos[0].y1, out + 0.08, pmos[0].y)
+    drawing.via1(out, pmos[0].y + 0.5)
+    drawing.via2(out, read_n_row)
+    drawing.line(read_n_row, series.strip(2) - 0.145, out + 0.145)
+    read_n = out
+    for net, x in inputs.items():
+        drawing.via1(x, gate_row)
+        drawing.track(x, gate_row, -0.145)
+        drawing.label(METAL2, net, x, -0.1)
+    drawing.box(NWELL, 0, 0, width, p_top - 2.0 - 0.31)
+    drawing.box(PSD, 10.9 - 0.18, p_top + 0.3, done_end + 0.5, p_top - 2.0 - 0.3)
+
+    # SAE pull-downs and the starving load, on the lower VSS rail
+    vss_rail = -8.58
+    sae_pull = drawing.mos("nmos", 4.0, 0.13, 1, 10.9, rsel_low_row - 0.405, rotated=True)
+    sae_hold = drawing.mos("nmos", 2.0, 0.13, 1, 15.9, rsel_low_row - 0.405, rotated=True)
+    drawing.box(METAL1, select.strip(1) - 0.08, sae_row - 0.13, sae_hold.x1, sae_row + 0.13)
+    drawing.label(METAL1, "SAE", select.strip(1), sae_row)
+    for device in (sae_pull, sae_hold):
+        for x in (device.x + 0.3, device.x1 - 0.3):
+            drawing.box(METAL1, x - 0.15, device.strip(1), x + 0.15, middle_rail)
+    rsel_x = sae_pull.x1 + 0.4
+    drawing.gate_to(sae_pull, 0, rsel_x)
+    drawing.stack(rsel_x, rsel_low_row, (METAL2, METAL3), across=(METAL3,))
+    drawing.gate_to(sae_hold, 0, read_n)
+    drawing.track(read_n, read_n_row, rsel_low_row)
+    load = drawing.mos("nmos", 5.0, 1.0, 1, 18.9, -7.85, rotated=True)
+    for x in (load.x + 0.3, (load.x + load.x1) / 2, load.x1 - 0.3):
+        drawing.box(METAL1, x - 0.15, vss_rail, x + 0.15, load.strip(0))
+        drawing.box(METAL1, x - 0.15, load.strip(1), x + 0.15, middle_rail)
+    load_gate = load.x1 + 0.45
+    drawing.gate_to(load, 0, load_gate)
+    drawing.track(load_gate, load.gate(0), rsel_low_row)
+    drawing.via2(load_gate, rsel_low_row)
+    drawing.line(rsel_low_row, select.strip(2) - 0.365, load_gate + 0.145)
+    drawing.tap(width, vss_rail, substrate=True)
+    drawing.box(METAL1, width - 0.4, vss_rail, width - 0.1, middle_rail)
+    drawing.label(METAL1, "VSS", 0.5, vss_rail)
+
+    starving_units(drawing, width, vss_rail, outputs, (wlen_x, restore.y - 0.4), rsel_low_row)
+    return drawing
+
+
+def starving_units(drawing, width, vss_rail, outputs, wlen, rsel_low_row):
+    # unit order, left to right; each group mirrors about the centre, but TRIM0 and the
+    # seventh fixed unit share the middle pair, half a unit either side of it
+    order = "3F23F13F230F32F31F32F3"
+    nets = {"F": "DONE_N", "0": "TRIMB0", "1": "TRIMB1", "2": "TRIMB2", "3": "TRIMB3"}
+    top = vss_rail - 0.92
+    bottom = top - 0.3
+    contact_row = top + 0.435
+    wlen_row = bottom - 0.61
+    rsel_row = bottom - 1.095
+    buses = {net: contact_row + 0.41 * k for net, k in zip(("DONE_N", "TRIMB3", "TRIMB2", "TRIMB1", "TRIMB0"), (2, 1, 0, -1, -2))}
+
+    # access and pull-down devices, mirrored in pairs about a shared VSS strip
+    start = 0.55
+    access_gates, sources, drains = [], [], []
+    for pair in range(11):
+        r = start + pair * 2.4
+        devices = [drawing.mos("nmos", 0.15, 0.25, 1, r - 0.15, bottom, rotated=False),
+                   drawing.mos("nmos", 0.3, 0.13, 1, r + 0.54, bottom, rotated=False),
+                   drawing.mos("nmos", 0.3, 0.13, 1, r + 1.05, bottom, rotated=False),
+                   drawing.mos("nmos", 0.15, 0.25, 1, r + 1.56, bottom, rotated=False)]
+        access_gates += [devices[0].gate(0), devices[3].gate(0)]
+        drains.append(r)
+        source = r + 1.2
+        sources.append(source)
+        drawing.extend(devices[1], 1, vss_rail)
+        for side, device, unit in ((-1, devices[1], order[2 * pair]), (1, devices[2], order[2 * pair + 1])):
+            gate = device.gate(0)
+            middle = source + side * 0.51
+            drawing.box(METAL1, middle - 0.08, bottom - 0.3, middle + 0.08, bottom)
+            drawing.box(GATPOLY, gate - 0.065, top, gate + 0.065, contact_row + 0.15)
+            drawing.box(GATPOLY, min(middle - 0.15, gate - 0.065), contact_row - 0.15, max(middle + 0.15, gate + 0.065), contact_row + 0.15)
+            drawing.contact(middle, contact_row)
+            bus = buses[nets[unit]]
+            if bus == contact_row:
+                drawing.stack(middle, contact_row, (METAL1, METAL2, METAL3), across=(METAL3,))
+            else:
+                drawing.via1(middle, contact_row)
+                drawing.track(middle, contact_row, bus)
+                drawing.via2(middle, bus)
+    drains.append(start + 11 * 2.4)
+    for r in drains:
+        drawing.box(METAL1, r - 0.08, rsel_row, r + 0.08, bottom + 0.1)
+
+    # WLEN bar under the row, strapped on Metal3
+    for x in access_gates:
+        drawing.box(GATPOLY, x - 0.125, wlen_row, x + 0.125, bottom)
+    drawing.box(GATPOLY, access_gates[0] - 0.125, wlen_row - 0.15, access_gates[-1] + 0.125, wlen_row + 0.15)
+    for x in sources:
+        drawing.contact(x, wlen_row)
+        drawing.stack(x, wlen_row, (METAL1, METAL2, METAL3), across=(METAL3,))
+    drawing.line(wlen_row, 0, sources[-1] + 0.365)
+    drawing.label(METAL3, "WLEN", 0.2, wlen_row)
+    wlen_x, wlen_top = wlen
+    drawing.box(METAL4, wlen_x - WIRE / 2, wlen_row, wlen_x + WIRE / 2, wlen_top)
+    drawing.stack(wlen_x, wlen_row, (METAL3, METAL4), across=(METAL3,))
+
+    # unit gate buses, fed from the logic row over Metal4
+    for net, y in buses.items():
+        drawing.line(y, 0.3, width - 0.3)
+        x, y_out = outputs[net]
+        drawing.box(METAL4, x - WIRE / 2, y, x + WIRE / 2, y_out)
+        drawing.stack(x, y, (METAL3, METAL4), across=(METAL3,))
+
+    # RSEL_EN bar, and its riser to the logic's RSEL_EN row
+    drawing.box(METAL1, drains[0] - 0.08, rsel_row - 0.15, drains[-1] + 0.08, rsel_row + 0.15)
+    drawing.label(METAL1, "RSEL_EN", drains[0], rsel_row)
+    riser = drains[5]
+    drawing.via1(riser, rsel_row)
+    drawing.track(riser, rsel_row, rsel_low_row)
+    drawing.via2(riser, rsel_low_row)
+    drawing.bottom = rsel_row - 0.35
+
+
 def main():
     os.makedirs(BUILD, exist_ok=True)
     sizes = set()
-    drawings = [draw(sizes) for draw in (column_slice,)]
+    drawings = [draw(sizes) for draw in (column_slice, delay_line)]
     cells = device_cells(sizes, os.path.join(BUILD, "devices.gds"))
     for drawing in drawings:
         drawing.place(cells)
