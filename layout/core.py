@@ -496,6 +496,7 @@ def delay_line(sizes):
     drawing.box(NWELL, 0, 0, deep_well, series.y - 0.31)
 
     # logic row: pmos hang from VDD, nmos stand on the middle VSS rail
+    first = 10.9
     p_top, n_bottom = -1.1, -4.95
     gate_row = -3.525
     middle_rail = n_bottom - 0.55
@@ -527,7 +528,7 @@ def delay_line(sizes):
         outputs[net] = (x, y)
 
     # RSEL_EN to DONE
-    pmos, nmos, gates = column(10.9, 2.0, 1.0)
+    pmos, nmos, gates = column(first, 2.0, 1.0)
     out = nmos[0].strip(1)
     drawing.box(METAL1, out - 0.08, nmos[0].y1, out + 0.08, pmos[0].y)
     drawing.via1(gates[0], gate_row)
@@ -584,12 +585,12 @@ def delay_line(sizes):
         drawing.track(x, gate_row, -0.145)
         drawing.label(METAL2, net, x, -0.1)
     drawing.box(NWELL, 0, 0, width, p_top - 2.0 - 0.31)
-    drawing.box(PSD, 10.9 - 0.18, p_top + 0.3, done_end + 0.5, p_top - 2.0 - 0.3)
+    drawing.box(PSD, first - 0.18, p_top + 0.3, done_end + 0.5, p_top - 2.0 - 0.3)
 
     # SAE pull-downs and the starving load, on the lower VSS rail
     vss_rail = -8.58
-    sae_pull = drawing.mos("nmos", 4.0, 0.13, 1, 10.9, rsel_low_row - 0.405, rotated=True)
-    sae_hold = drawing.mos("nmos", 2.0, 0.13, 1, 15.9, rsel_low_row - 0.405, rotated=True)
+    sae_pull = drawing.mos("nmos", 4.0, 0.13, 1, first, rsel_low_row - 0.405, rotated=True)
+    sae_hold = drawing.mos("nmos", 2.0, 0.13, 1, read_n - 2.4, rsel_low_row - 0.405, rotated=True)
     drawing.box(METAL1, select.strip(1) - 0.08, sae_row - 0.13, sae_hold.x1, sae_row + 0.13)
     drawing.label(METAL1, "SAE", select.strip(1), sae_row)
     for device in (sae_pull, sae_hold):
@@ -613,14 +614,14 @@ def delay_line(sizes):
     drawing.box(METAL1, width - 0.4, vss_rail, width - 0.1, middle_rail)
     drawing.label(METAL1, "VSS", 0.5, vss_rail)
 
-    starving_units(drawing, width, vss_rail, outputs, (wlen_x, restore.y - 0.4), rsel_low_row)
+    starving_units(drawing, vss_rail, outputs, (wlen_x, restore.y - 0.4), rsel_low_row)
     return drawing
 
 
-def starving_units(drawing, width, vss_rail, outputs, wlen, rsel_low_row):
-    # unit order, left to right; each group mirrors about the centre, but TRIM0 and the
-    # seventh fixed unit share the middle pair, half a unit either side of it
-    order = "3F23F13F230F32F31F32F3"
+def starving_units(drawing, vss_rail, outputs, wlen, rsel_low_row):
+    # common-centroid order, F fixed and 0 to 3 the trim bits: every group mirrors about the centre, except
+    # the two odd ones, TRIM0 and the seventh fixed unit, which share the middle pair half a unit either side
+    order = "3F23F13F23" + "0F" + "32F31F32F3"
     nets = {"F": "DONE_N", "0": "TRIMB0", "1": "TRIMB1", "2": "TRIMB2", "3": "TRIMB3"}
     top = vss_rail - 0.92
     bottom = top - 0.3
@@ -632,6 +633,7 @@ def starving_units(drawing, width, vss_rail, outputs, wlen, rsel_low_row):
     # access and pull-down devices, mirrored in pairs about a shared VSS strip
     start = 0.55
     access_gates, sources, drains = [], [], []
+    reach = {net: [] for net in buses}
     for pair in range(11):
         r = start + pair * 2.4
         devices = [drawing.mos("nmos", 0.15, 0.25, 1, r - 0.15, bottom, rotated=False),
@@ -651,6 +653,7 @@ def starving_units(drawing, width, vss_rail, outputs, wlen, rsel_low_row):
             drawing.box(GATPOLY, min(middle - 0.15, gate - 0.065), contact_row - 0.15, max(middle + 0.15, gate + 0.065), contact_row + 0.15)
             drawing.contact(middle, contact_row)
             bus = buses[nets[unit]]
+            reach[nets[unit]].append(middle)
             if bus == contact_row:
                 drawing.stack(middle, contact_row, (METAL1, METAL2, METAL3), across=(METAL3,))
             else:
@@ -676,8 +679,9 @@ def starving_units(drawing, width, vss_rail, outputs, wlen, rsel_low_row):
 
     # unit gate buses, fed from the logic row over Metal4
     for net, y in buses.items():
-        drawing.line(y, 0.3, width - 0.3)
         x, y_out = outputs[net]
+        xs = reach[net] + [x]
+        drawing.line(y, min(xs) - 0.365, max(xs) + 0.365)
         drawing.box(METAL4, x - WIRE / 2, y, x + WIRE / 2, y_out)
         drawing.stack(x, y, (METAL3, METAL4), across=(METAL3,))
 
