@@ -21,6 +21,7 @@ layout:
 
 layout-png: layout
 	$(PYTHON) layout/render.py build/layout/column_slice.gds doc/column_slice.png
+	$(PYTHON) layout/render.py build/layout/delay_line.gds doc/delay_line.png 1600 680
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -6,13 +6,13 @@ import klayout.lay as lay
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 
-def main(gds, png):
+def main(gds, png, width="480", height="1800"):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 480, 1800)
+    view.save_image(png, int(width), int(height))
 
 
 if __name__ == "__main__":
