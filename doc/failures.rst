@@ -63,3 +63,9 @@ Column slice first DRC
 
 Column slice tail fingers
   With the tail drawn as four fingers, each half of the input pair reached only its own tail strip, and LVS found TAIL split in two. A Metal2 bar across the pair's two TAIL strips joins them.
+
+Delay line access drains open
+  The first extraction of the delay line failed LVS with RSEL_EN lacking all 22 access drains. The Metal1 lines from the RSEL_EN bar stopped at the edge of the units' diffusion, but the kit's cell for the 0.15 um access device starts its strip's Metal1 0.02 um inside its 0.3 um contact pad, so every line ended 0.02 um short. The lines now run 0.1 um into the strip.
+
+Delay line first DRC
+  The first DRC run found pSD gaps of 0.12 to 0.18 um between neighbouring pmos of the logic row and between the sense-enable pull-up and the restore pmos, because each device cell ends its pSD 0.18 um past its diffusion and pSD needs 0.31 um; the keeper's drain via pad on its 0.3 um strip, under the 0.09 um2 Metal1 area; and the SAE bar 0.18 um from the lower VSS rail, where the SAE pull-down's strip abuts the bar and makes it wider than 0.3 um, which needs 0.22 um over a run of more than 1 um. One pSD box now spans the logic row's pmos and another the gap beside the restore pmos, the keeper's via pad is 0.32 um wide, and the SAE bar is 0.26 um tall with its lower edge 0.22 um from the rail.
