@@ -75,7 +75,7 @@ Simulate the macro writing and reading at typical, printing what it read against
 
     make demo
 
-Draw the column slice into build/layout/column_slice.gds with the kit's device cells, and render doc/column_slice.png from it:
+Draw the column slice and the delay line into build/layout/ with the kit's device cells, and render doc/column_slice.png and doc/delay_line.png from them:
 
     make layout
     make layout-png
@@ -86,7 +86,7 @@ Run the tests, then the whole sign-off, every configuration in signoff/ in turn:
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines; only its last line SIGNOFF PASS counts as signed off. signoff/peripherytrim.limits.toml is an unchanged copy of the locked limits, and signoff/peripherytrim.toml adds the blocks and benches. signoff/column_slice.toml signs off the drawn column slice alone: DRC, LVS, extraction and the offset row on the extracted netlist, with the planted layout fault.
+The project needs `signoff`, the sign-off command installed on the design machines; only its last line SIGNOFF PASS counts as signed off. signoff/peripherytrim.limits.toml is an unchanged copy of the locked limits, and signoff/peripherytrim.toml adds the blocks and benches. signoff/column_slice.toml signs off the drawn column slice alone: DRC, LVS, extraction and the offset row on the extracted netlist, with the planted layout fault. signoff/delay_line.toml does the same for the drawn delay line, with the trim range row at both ends of supply and temperature.
 
 ## Layout of the repository
 
@@ -98,5 +98,5 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | sizing/ | sizing/tables.py and the gm/ID, FO4 and read-stack tables it generates |
 | rtl/ | the trim guard package of the SystemVerilog search |
 | tests/ | pytest tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| layout/ | the gdstk script that draws the column slice, and its picture renderer |
-| doc/ | design review table, failure log and the column slice picture |
+| layout/ | the gdstk script that draws the column slice and the delay line, and the picture renderer |
+| doc/ | design review table, failure log and the pictures of the drawn blocks |
