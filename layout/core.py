@@ -635,14 +635,14 @@ def starving_units(drawing, vss_rail, outputs, wlen, rsel_low_row):
     access_gates, sources, drains = [], [], []
     reach = {net: [] for net in buses}
     for pair in range(11):
-        r = start + pair * 2.4
-        devices = [drawing.mos("nmos", 0.15, 0.25, 1, r - 0.15, bottom, rotated=False),
-                   drawing.mos("nmos", 0.3, 0.13, 1, r + 0.54, bottom, rotated=False),
-                   drawing.mos("nmos", 0.3, 0.13, 1, r + 1.05, bottom, rotated=False),
-                   drawing.mos("nmos", 0.15, 0.25, 1, r + 1.56, bottom, rotated=False)]
+        drain = start + pair * 2.4
+        devices = [drawing.mos("nmos", 0.15, 0.25, 1, drain - 0.15, bottom, rotated=False),
+                   drawing.mos("nmos", 0.3, 0.13, 1, drain + 0.54, bottom, rotated=False),
+                   drawing.mos("nmos", 0.3, 0.13, 1, drain + 1.05, bottom, rotated=False),
+                   drawing.mos("nmos", 0.15, 0.25, 1, drain + 1.56, bottom, rotated=False)]
         access_gates += [devices[0].gate(0), devices[3].gate(0)]
-        drains.append(r)
-        source = r + 1.2
+        drains.append(drain)
+        source = drain + 1.2
         sources.append(source)
         drawing.extend(devices[1], 1, vss_rail)
         for side, device, unit in ((-1, devices[1], order[2 * pair]), (1, devices[2], order[2 * pair + 1])):
@@ -661,8 +661,8 @@ def starving_units(drawing, vss_rail, outputs, wlen, rsel_low_row):
                 drawing.track(middle, contact_row, bus)
                 drawing.via2(middle, bus)
     drains.append(start + 11 * 2.4)
-    for r in drains:
-        drawing.box(METAL1, r - 0.08, rsel_row, r + 0.08, bottom + 0.1)
+    for x in drains:
+        drawing.box(METAL1, x - 0.08, rsel_row, x + 0.08, bottom + 0.1)
 
     # WLEN bar under the row, strapped on Metal3
     for x in access_gates:
