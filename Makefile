@@ -21,6 +21,7 @@ layout:
 
 layout-png: layout
 	$(PYTHON) layout/render.py build/layout/column_slice.gds doc/column_slice.png
+	$(PYTHON) layout/render.py build/layout/delay_line.gds doc/delay_line.png 1600 680
 
 crossings: all layout
 	signoff sim $(CONFIG) offset --corner ss --at temp=0 --samples 30 --out build/crossings/ss_cold_offset
