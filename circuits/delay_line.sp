@@ -83,7 +83,7 @@ XMPRD READ_N READ VDD VDD sg13_lv_pmos w=1u l=0.13u $ static during the access
 * the units discharge RSEL_EN from VDD as the selected cell discharges its bitline, so the delay follows
 * Icell. The gates of the sense and isolation drivers are most of its load.
 XMPR RSEL_EN WLEN VDD VDD sg13_lv_pmos w=4u l=0.13u $ restores the node after act has fallen, within 1 ns at ss, 1.08 V
-XMCAP VSS RSEL_EN VSS VSS sg13_lv_nmos w=5u l=1u $ starving load, sets the code 0 delay
+XMCAP VSS RSEL_EN VSS VSS sg13_lv_nmos w=9u l=1u $ starving load, about 40 mV of split at code 0 at tt
 XMKEEP RSEL_EN DONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds the node low once the units have stopped
 
 * end of cycle, on reads and writes

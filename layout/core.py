@@ -448,7 +448,7 @@ def sense_amplifier(drawing, axis, top, width, feed):
 
 def delay_line(sizes):
     drawing = Drawing("delay_line", sizes)
-    width = 27.5
+    width = 29.5
     vdd_rail = -0.4
     drawing.tap(width, vdd_rail, substrate=False)
     drawing.label(METAL1, "VDD", 0.5, vdd_rail)
@@ -601,7 +601,7 @@ def delay_line(sizes):
     drawing.stack(rsel_x, rsel_low_row, (METAL2, METAL3), across=(METAL3,))
     drawing.gate_to(sae_hold, 0, read_n)
     drawing.track(read_n, read_n_row, rsel_low_row)
-    load = drawing.mos("nmos", 5.0, 1.0, 1, 18.9, -7.85, rotated=True)
+    load = drawing.mos("nmos", 9.0, 1.0, 1, 18.9, -7.85, rotated=True)
     for x in (load.x + 0.3, (load.x + load.x1) / 2, load.x1 - 0.3):
         drawing.box(METAL1, x - 0.15, vss_rail, x + 0.15, load.strip(0))
         drawing.box(METAL1, x - 0.15, load.strip(1), x + 0.15, middle_rail)
