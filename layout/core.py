@@ -133,18 +133,10 @@ class Drawing:
         self.via1(x, y)
         return y
 
-    def gate_to(self, device, j, x, dodge=None):
+    def gate_to(self, device, j, x):
         y = device.gate(j)
         half = device.l / 2
-        if dodge:
-            x0, x1 = dodge
-            self.box(GATPOLY, device.x1, y - half, x0 + half, y + half)
-            self.box(GATPOLY, x0 - half, y - 0.1 - half, x1 + half, y - 0.1 + half)
-            self.box(GATPOLY, x0 - half, y - 0.1 - half, x0 + half, y + half)
-            self.box(GATPOLY, x1 - half, y - 0.1 - half, x1 + half, y + half)
-            self.box(GATPOLY, x1 - half, y - half, x, y + half)
-        else:
-            self.box(GATPOLY, device.x1, y - half, x, y + half)
+        self.box(GATPOLY, device.x1 if x > device.x1 else device.x, y - half, x, y + half)
         self.contact(x, y)
         self.via1(x, y)
         return y
@@ -200,61 +192,121 @@ def column_slice(sizes):
     drawing = Drawing("column_slice", sizes)
     width = 7.1
     axis = width / 2
-    left = 0.31
-    track_x = {"BL0": 0.45, "BLB0": 0.95, "BL1": 1.45, "BLB1": 1.95, "SA_BL": 2.55, "SA_BLB": 3.05, "DL": 3.55, "DLB": 4.05}
-    track_ys = {net: [] for net in track_x}
-    supply = 4.55
-    gate_near, gate_mid, gate_far = 5.05, 5.55, 6.05
+    pitch = 0.51
+    pre_n_x, select_x = 0.45, 6.3
 
-    def mux(kind, w, top, inner, selects):
-        devices = []
-        for side in ("", "B"):
-            device = drawing.mos(kind, w, 0.13, 2, left, top - 1.32)
-            for i, net in enumerate((f"BL{side}0", inner + side, f"BL{side}1")):
-                track_ys[net].append(drawing.strip_to(device, i, track_x[net]))
-            devices.append(device)
-            top = device.y - 0.21
-        for j, (net, x) in enumerate(zip(selects, (gate_near, gate_mid))):
-            ys = [drawing.gate_to(device, j, x) for device in devices]
-            drawing.track(x, *ys)
-            drawing.control(net, x, ys[j], width)
-        return devices[-1]
+    def column(k):
+        return axis + k * pitch
 
-    # bitline precharge and equaliser, amplifier input precharge
+    # bitlines mirrored about the axis, each between two VDDM shields
+    bitline_x = {"BL1": column(-3), "BL0": column(-1), "BLB0": column(1), "BLB1": column(3)}
+    bitline_ys = {net: [] for net in bitline_x}
+    shield_x = [column(k) for k in (-4, -2, 0, 2, 4)]
+
+    # bitline precharge and equaliser
     vddm_rail = -0.4
     drawing.tap(width, vddm_rail, substrate=False)
-    bitline_pre = drawing.mos("pmos", 3.6, 0.13, 6, left, -1.0 - 3.36)
-    input_pre = drawing.mos("pmos", 1.5, 0.13, 3, 2.3, bitline_pre.strip(3) - 0.15)
-    vddm = [drawing.strip_to(bitline_pre, i, supply) for i in (0, 3, 6)]
-    drawing.via1(supply, vddm_rail)
-    drawing.track(supply, vddm_rail, *vddm)
-    # the input precharge shares the upper three gates; the next gate steps down past its diffusion
-    pre = [drawing.gate_to(bitline_pre, j, gate_near, dodge=(2.05, 3.05) if j == 2 else None) for j in range(6)]
-    drawing.track(gate_near, *pre)
+    precharge = drawing.mos("pmos", 3.6, 0.13, 6, axis - 0.3, -4.36)
+    vddm = [vddm_rail] + [drawing.strip_to(precharge, i, axis) for i in (0, 3, 6)]
     for i, net in ((1, "BL0"), (2, "BLB0"), (4, "BL1"), (5, "BLB1")):
-        track_ys[net].append(drawing.strip_to(bitline_pre, i, track_x[net]))
-    for i, net in ((1, "SA_BL"), (2, "SA_BLB")):
-        track_ys[net].append(drawing.strip_to(input_pre, i, track_x[net]))
-    drawing.control("PRE_N", gate_near, pre[3], width)
+        bitline_ys[net].append(drawing.strip_to(precharge, i, bitline_x[net]))
+    pre_n = [drawing.gate_to(precharge, j, pre_n_x) for j in range(6)]
+    drawing.control("PRE_N", pre_n_x, pre_n[3], width)
+    drawing.box(NWELL, 0, 0, width, precharge.y - 0.31)
 
-    # read mux
-    read_blb = mux("pmos", 2.0, bitline_pre.y - 0.21, "SA_BL", ("RSEL0_N", "RSEL1_N"))
-    vddm_well = read_blb.y - 0.31
-    drawing.box(NWELL, 0, 0, width, vddm_well)
-    drawing.box(PSD, 0, bitline_pre.y1 + 0.18, input_pre.x1 + 0.3, read_blb.y - 0.18)
+    def mux(make, top, nets):
+        devices = [make(column(k) - 0.15, top) for k in (-3, 1)]
+        # the outer gates of both devices share the far row
+        for (net, row), pairs in zip(nets, (((0, 1), (1, 0)), ((0, 0), (1, 1)))):
+            xs = [drawing.gate_at(devices[d], j, row) for d, j in pairs]
+            drawing.box(METAL1, min(xs) - 0.155, row - 0.145, select_x, row + 0.145)
+            drawing.stack(select_x, row, (METAL1, METAL2, METAL3), across=(METAL2, METAL3))
+            drawing.line(row, 0, width)
+            drawing.label(METAL3, net, 0.2, row)
+        return devices
 
     # write mux
-    write_blb = mux("nmos", 3.0, vddm_well - 0.41, "DL", ("WSEL0", "WSEL1"))
+    wsel1 = precharge.y - 0.5
+    def write_device(x, top):
+        return drawing.mos("nmos", 3.0, 0.13, 2, x, top - 1.5, rotated=False)
+
+    write = mux(write_device, wsel1 - 0.95, (("WSEL0", wsel1 - 0.5), ("WSEL1", wsel1)))
+    middle = write[0].y + 0.75
+    for device, nets in zip(write, (("BL1", "BL0"), ("BLB0", "BLB1"))):
+        for i, net in zip((0, 2), nets):
+            drawing.via1(device.strip(i), middle)
+            bitline_ys[net].append(middle)
+
+    # data lines leave on Metal4 at the cell's sides
+    data_row = write[0].y - 0.4
+    data_x = {"DL": 1.0, "DLB": select_x}
+    for device, x in zip(write, data_x.values()):
+        strip = drawing.extend(device, 1, data_row)
+        drawing.box(METAL1, min(strip, x) - 0.145, data_row - 0.08, max(strip, x) + 0.145, data_row + 0.08)
+        drawing.stack(x, data_row, (METAL1, METAL2, METAL3, METAL4), across=(METAL3,))
+
+    # read mux: bitlines land on top, the amplifier inputs leave at the bottom
+    rsel1 = data_row - 0.7
+    read_top = rsel1 - 1.3
+    def read_device(x, top):
+        # drawn here, not taken from the kit: the bitline strips are contacted in the upper half of
+        # the finger and the input strip in the lower half, so that their Metal1 face each other
+        # over 0.24 um and not the whole finger, which alone coupled 0.10 fF
+        device = Mos("pmos", 2.0, 0.13, 2, x, top - 1.0, rotated=False)
+        drawing.box(ACTIV, device.x, device.y, device.x1, device.y1)
+        drawing.box(PSD, device.x - 0.18, device.y - 0.3, device.x1 + 0.18, device.y1 + 0.3)
+        for j in range(2):
+            drawing.box(GATPOLY, device.gate(j) - 0.065, device.y - 0.18, device.gate(j) + 0.065, device.y1 + 0.18)
+        for i in range(3):
+            low = device.y + (0.07 if i == 1 else 0.43)
+            for y in (low, low + 0.34):
+                drawing.box(CONT, device.strip(i) - 0.08, y, device.strip(i) + 0.08, y + 0.16)
+            drawing.box(METAL1, device.strip(i) - 0.08, device.y if i == 1 else low - 0.05, device.strip(i) + 0.08, low + 0.55 if i == 1 else device.y1)
+        return device
+
+    read = mux(read_device, read_top, (("RSEL0_N", rsel1 - 0.5), ("RSEL1_N", rsel1)))
+    landing = read_top + 0.3
+    for device, nets in zip(read, (("BL1", "BL0"), ("BLB0", "BLB1"))):
+        for i, net in zip((0, 2), nets):
+            drawing.extend(device, i, landing)
+            drawing.via1(device.strip(i), landing)
+            bitline_ys[net].append(landing)
+    inputs = {}
+    for device, net in zip(read, ("SA_BL", "SA_BLB")):
+        y = device.y - 0.3
+        drawing.extend(device, 1, y)
+        drawing.via1(device.strip(1), y)
+        inputs[net] = (device.strip(1), [y])
+
+    # amplifier input precharge and equaliser
+    input_pre = drawing.mos("pmos", 1.5, 0.13, 3, axis - 0.25, read[0].y - 0.8 - 1.83)
+    vddm += [drawing.strip_to(input_pre, i, axis) for i in (0, 3)]
+    for i, net in ((1, "SA_BL"), (2, "SA_BLB")):
+        x, ys = inputs[net]
+        ys.append(drawing.strip_to(input_pre, i, x))
+    pre_n += [drawing.gate_to(input_pre, j, pre_n_x) for j in range(3)]
+    drawing.track(pre_n_x, *pre_n)
+    vddm_tap = input_pre.y - 0.6
+    drawing.tap(width, vddm_tap, substrate=False)
+    drawing.via1(axis, vddm_tap)
+    vddm.append(vddm_tap)
+    drawing.box(NWELL, 0, write[0].y - 0.35, width, vddm_tap - 0.4)
+
+    # long tracks
+    for net, x in bitline_x.items():
+        drawing.track(x, -0.145, *bitline_ys[net])
+        drawing.label(METAL2, net, x, -0.1)
+    for x in shield_x:
+        drawing.via1(x, vddm_rail)
+        drawing.track(x, -0.145, *(vddm if x == axis else (landing,)))
+    drawing.label(METAL1, "VDDM", 0.5, vddm_rail)
+
+    amplifier = sense_amplifier(drawing, axis, vddm_tap - 1.0, width, inputs)
+    vdd_rail = amplifier["vdd"]
 
     # write driver, pmos beside the nmos on the same gates
-    vss_rail = write_blb.y - 0.5
-    drawing.tap(width, vss_rail, substrate=True)
-    driver_n = drawing.mos("nmos", 12.0, 0.13, 4, 1.47, vss_rail - 0.75 - 2.34)
-    driver_p = drawing.mos("pmos", 2.0, 0.13, 4, 0.35, driver_n.y)
-    for i, net in ((0, "DL"), (4, "DLB")):
-        track_ys[net].append(drawing.strip_to(driver_n, i, track_x[net]))
-    drawing.via1(supply, vss_rail)
-    drawing.track(supply, vss_rail, drawing.strip_to(driver_n, 2, supply))
+    driver_n = drawing.mos("nmos", 12.0, 0.13, 4, 1.87, vdd_rail - 0.7 - 2.34)
+    driver_p = drawing.mos("pmos", 2.0, 0.13, 4, 0.75, driver_n.y)
     link = (driver_p.x1 + driver_n.x) / 2
     for pmos, nmos in ((1, 0), (3, 4)):
         low, high = sorted((driver_p.strip(pmos), driver_n.strip(nmos)))
@@ -263,185 +315,196 @@ def column_slice(sizes):
         drawing.box(METAL1, link - 0.08, low - 0.08, link + 0.08, high + 0.08)
     for j in range(4):
         drawing.box(GATPOLY, driver_p.x1, driver_p.gate(j) - 0.065, driver_n.x, driver_p.gate(j) + 0.065)
-    vdd_well = driver_n.y - 0.31
-    vdd_rail = vdd_well - 0.39
-    drawing.tap(width, vdd_rail, substrate=False)
-    drawing.via1(0.6, vdd_rail)
-    drawing.track(0.6, vdd_rail, *[drawing.strip_to(driver_p, i, 0.6) for i in (0, 2, 4)])
-    drawing.box(NWELL, 0, driver_n.y1 + 0.31, driver_p.x1 + 0.31, vdd_well)
-    wen = [drawing.gate_to(driver_n, 0, gate_near), drawing.gate_to(driver_n, 3, gate_near)]
-    drawing.track(gate_near, *wen)
-    drawing.control("WEN", gate_near, wen[1], width)
-    wdata_n = drawing.gate_to(driver_n, 1, gate_mid)
-    wdata = drawing.gate_to(driver_n, 2, gate_far)
-    for x, y in ((gate_mid, wdata_n), (gate_far, wdata)):
+    for i in (0, 2, 4):
+        drawing.box(METAL1, 0.37, driver_p.strip(i) - 0.08, driver_p.x, driver_p.strip(i) + 0.08)
+    drawing.box(METAL1, 0.37, driver_p.strip(0) - 0.08, 0.53, vdd_rail)
+    drawing.box(NWELL, 0, driver_n.y - 0.31, driver_p.x1 + 0.31, vdd_rail)
+
+    # data lines come down on Metal4 and step over to their driver terminals
+    turn = driver_n.y1 + 0.3
+    dl = (2.3, driver_n.strip(0))
+    dlb = (4.4, driver_n.strip(4))
+    drawing.stack(*dlb, (METAL1, METAL2, METAL3, METAL4), across=(METAL3,))
+    drawing.stack(*dl, (METAL1, METAL2, METAL3, METAL4), across=(METAL3,))
+    drawing.box(METAL4, data_x["DL"] - 0.1, dl[1] - 0.1, data_x["DL"] + 0.1, data_row)
+    drawing.box(METAL4, data_x["DL"] - 0.1, dl[1] - 0.1, dl[0] + 0.1, dl[1] + 0.1)
+    drawing.box(METAL4, data_x["DLB"] - 0.1, turn - 0.1, data_x["DLB"] + 0.1, data_row)
+    drawing.box(METAL4, dlb[0] - 0.1, turn - 0.1, data_x["DLB"] + 0.1, turn + 0.1)
+    drawing.box(METAL4, dlb[0] - 0.1, dlb[1], dlb[0] + 0.1, turn)
+
+    # driver gates
+    wen_row = driver_n.y - 0.4
+    wen = [drawing.gate_to(driver_n, j, 5.25) for j in (0, 3)]
+    drawing.track(5.25, wen_row, *wen)
+    drawing.control("WEN", 5.25, wen_row, width)
+    vss_rail = wen_row - 0.5
+    drawing.tap(width, vss_rail, substrate=True)
+    drawing.track(3.0, vss_rail, drawing.strip_to(driver_n, 2, 3.0))
+    drawing.via1(3.0, vss_rail)
+    drawing.bottom = vss_rail - 0.4
+    for j, x, net in ((1, 5.75, "WDATA_N"), (2, 6.25, "WDATA")):
+        y = drawing.gate_to(driver_n, j, x)
         drawing.stack(x, y, (METAL2, METAL3, METAL4), across=(METAL3,))
-
-    # amplifier inputs move to the sense amplifier's columns
-    jog = driver_n.y - 0.3
-    for net, x in (("SA_BL", axis - 1.5), ("SA_BLB", axis + 1.5)):
-        track_ys[net].append(jog)
-        drawing.via2(track_x[net], jog)
-        drawing.via2(x, jog)
-        drawing.line(jog, track_x[net], x)
-
-    # long tracks
-    for net, ys in track_ys.items():
-        top = -0.145 if net.startswith("BL") else max(ys)
-        drawing.track(track_x[net], top, *ys)
-        if net.startswith("BL"):
-            drawing.label(METAL2, net, track_x[net], -0.1)
-    drawing.label(METAL1, "VDDM", 0.5, vddm_rail)
-    drawing.label(METAL1, "VDD", 0.5, vdd_rail)
-
-    amplifier = sense_amplifier(drawing, axis, vdd_rail - 0.63, width, jog)
-    drawing.box(NWELL, 0, vdd_well, width, amplifier["well"])
-    for x, y, net in ((gate_mid, wdata_n, "WDATA_N"), (gate_far, wdata, "WDATA")):
         drawing.box(METAL4, x - WIRE / 2, drawing.bottom, x + WIRE / 2, y)
         drawing.label(METAL4, net, x, drawing.bottom + 0.1)
 
-    # one substrate tie net: the driver's rail reaches the amplifier's over Metal4
-    for y in (vss_rail, amplifier["vss"]):
-        drawing.stack(supply, y, (METAL1, METAL2, METAL3, METAL4))
-    drawing.box(METAL4, supply - WIRE / 2, amplifier["vss"], supply + WIRE / 2, vss_rail)
-    drawing.label(METAL1, "VSS", 0.5, amplifier["vss"])
+    # one substrate tie net: the driver's rail reaches the output nmos over Metal2
+    drawing.via1(amplifier["vss"][0], vss_rail)
+    drawing.track(amplifier["vss"][0], vss_rail, amplifier["vss"][1])
+    drawing.label(METAL1, "VSS", 0.5, vss_rail)
+    drawing.label(METAL1, "VDD", 0.5, vdd_rail)
+
+    # outputs step out to the cell's edges past the driver
+    for net, (x, y), edge in zip(("OUT", "OUT_N"), amplifier["outputs"], (0.25, width - 0.25)):
+        drawing.track(x, y, vdd_rail)
+        drawing.box(METAL2, min(x, edge) - 0.1, vdd_rail - 0.145, max(x, edge) + 0.1, vdd_rail + 0.145)
+        drawing.track(edge, vdd_rail, drawing.bottom + 0.145)
+        drawing.label(METAL2, net, edge, drawing.bottom + 0.1)
     return drawing
 
 
-def sense_amplifier(drawing, axis, top, width, feed):
-    # reset, latch and output pmos, tops in line under the VDD rail
-    out_pmos = drawing.mos("pmos", 1.0, 0.13, 1, axis - 3.21, top - 1.0, rotated=False)
-    reset_bl = drawing.mos("pmos", 1.0, 0.13, 2, axis - 2.19, top - 0.5, rotated=False)
-    latch_p = drawing.mos("pmos", 4.0, 0.13, 2, axis - 0.66, top - 2.0, rotated=False)
-    reset_blb = drawing.mos("pmos", 1.0, 0.13, 2, axis + 0.87, top - 0.5, rotated=False)
-    out_n_pmos = drawing.mos("pmos", 1.0, 0.13, 1, axis + 2.40, top - 1.0, rotated=False)
-    rail = top + 0.63
+def sense_amplifier(drawing, axis, vss, width, inputs):
+    drawing.tap(width, vss, substrate=True)
+
+    # tail, its two gates joined above it and taken down to the reset row on Metal4
+    tail_row = vss - 0.485
+    tail = drawing.mos("nmos", 4.0, 0.13, 2, axis - 0.66, tail_row - 2.45, rotated=False)
+    for i in (0, 2):
+        drawing.extend(tail, i, vss)
+    xs = [tail.gate(j) for j in (0, 1)]
+    for x in xs:
+        drawing.box(GATPOLY, x - 0.065, tail.y1, x + 0.065, tail_row)
+    drawing.box(GATPOLY, xs[0] - 0.065, tail_row - 0.15, xs[1] + 0.065, tail_row + 0.15)
+    drawing.contact(axis, tail_row)
+    drawing.stack(axis, tail_row, (METAL1, METAL2, METAL3, METAL4), across=(METAL2, METAL3))
+
+    # input pair gates, A B B A: the outer pair is joined on the far row
+    bl_row = tail.y - 0.65
+    blb_row = bl_row - 0.5
+    pair = drawing.mos("nmos", 8.0, 0.25, 4, axis - 1.41, blb_row - 2.35, rotated=False)
+    dummy_left = drawing.mos("nmos", 2.0, 0.25, 1, axis - 2.76, pair.y, rotated=False)
+    dummy_right = drawing.mos("nmos", 2.0, 0.25, 1, axis + 1.83, pair.y, rotated=False)
+    bl_x, blb_x = inputs["SA_BL"][0], inputs["SA_BLB"][0]
+    for j in range(4):
+        x = pair.gate(j)
+        drawing.box(GATPOLY, x - 0.125, pair.y1, x + 0.125, bl_row if j in (0, 3) else blb_row)
+    drawing.box(GATPOLY, bl_x - 0.15, bl_row - 0.15, pair.gate(3) + 0.125, bl_row + 0.15)
+    drawing.contact(bl_x, bl_row)
+    drawing.via1(bl_x, bl_row)
+    drawing.box(GATPOLY, pair.gate(1) - 0.125, blb_row - 0.15, pair.gate(2) + 0.125, blb_row + 0.15)
+    blb_contact = axis + 0.35
+    drawing.contact(blb_contact, blb_row)
+    drawing.box(METAL1, blb_contact - 0.155, blb_row - 0.145, blb_x + 0.145, blb_row + 0.145)
+    drawing.via1(blb_x, blb_row)
+    for net, row in (("SA_BL", bl_row), ("SA_BLB", blb_row)):
+        x, ys = inputs[net]
+        drawing.track(x, row, *ys)
+
+    # tail to the pair's middle strips
+    drawing.via1(axis, tail.y + 0.3)
+    drawing.track(axis, tail.y + 0.3, pair.y1 - 0.3)
+    for i in (1, 3):
+        drawing.via1(pair.strip(i), pair.y1 - 0.3)
+    drawing.box(METAL2, pair.strip(1), pair.y1 - 0.4, pair.strip(3), pair.y1 - 0.2)
+
+    # dummies tie gate, source and drain to the rail
+    for dummy in (dummy_left, dummy_right):
+        drawing.gate_at(dummy, 0, dummy.y1 + 0.35)
+        drawing.box(METAL1, dummy.strip(0) - 0.08, dummy.y1 - 0.01, dummy.strip(1) + 0.08, vss)
+
+    # latch and output nmos
+    drain_bl_row = pair.y - 0.35
+    drain_blb_row = drain_bl_row - 0.45
+    latch_top = drain_blb_row - 0.3
+    out_nmos = drawing.mos("nmos", 2.0, 0.13, 1, axis - 3.21, latch_top - 2.0, rotated=False)
+    latch_n_bl = drawing.mos("nmos", 2.0, 0.25, 1, axis - 1.29, latch_top - 2.0, rotated=False)
+    latch_n_blb = drawing.mos("nmos", 2.0, 0.25, 1, axis + 0.36, latch_top - 2.0, rotated=False)
+    out_n_nmos = drawing.mos("nmos", 2.0, 0.13, 1, axis + 2.40, latch_top - 2.0, rotated=False)
+    knee = latch_n_bl.y - 0.2
+    cross_bl = knee - 0.4
+    cross_blb = cross_bl - 0.5
+
+    # reset, latch and output pmos, bottoms in line over the VDD rail
+    base = cross_blb - 0.35 - 2.0
+    out_pmos = drawing.mos("pmos", 1.0, 0.13, 1, axis - 3.21, base, rotated=False)
+    reset_bl = drawing.mos("pmos", 1.0, 0.13, 2, axis - 2.19, base, rotated=False)
+    latch_p = drawing.mos("pmos", 4.0, 0.13, 2, axis - 0.66, base, rotated=False)
+    reset_blb = drawing.mos("pmos", 1.0, 0.13, 2, axis + 0.87, base, rotated=False)
+    out_n_pmos = drawing.mos("pmos", 1.0, 0.13, 1, axis + 2.40, base, rotated=False)
+    rail = base - 0.63
+    drawing.tap(width, rail, substrate=False)
     for device, i in ((out_pmos, 1), (reset_bl, 1), (latch_p, 1), (reset_blb, 1), (out_n_pmos, 0)):
         drawing.extend(device, i, rail)
     for outer, inner in (((reset_bl, 2), (latch_p, 0)), ((reset_blb, 0), (latch_p, 2))):
-        x0, x1 = sorted((drawing.extend(*outer, top + 0.25), drawing.extend(*inner, top + 0.25)))
-        drawing.box(METAL1, x0 - 0.08, top + 0.07, x1 + 0.08, top + 0.25)
+        x0, x1 = sorted((drawing.extend(*outer, base - 0.25), drawing.extend(*inner, base - 0.25)))
+        drawing.box(METAL1, x0 - 0.08, base - 0.25, x1 + 0.08, base - 0.07)
+    drawing.box(NWELL, 0, latch_p.y1 + 0.31, width, rail - 0.39)
 
     # reset gates
-    sae_row = top - 0.85
+    sae_row = base + 0.85
     for device, stack_x in ((reset_bl, axis - 1.02), (reset_blb, axis + 1.02)):
         xs = [drawing.gate_at(device, j, sae_row) for j in (0, 1)]
         drawing.box(METAL1, min(xs + [stack_x]) - 0.145, sae_row - 0.145, max(xs + [stack_x]) + 0.145, sae_row + 0.145)
         drawing.stack(stack_x, sae_row, (METAL1, METAL2, METAL3))
     drawing.line(sae_row, 0, width)
     drawing.label(METAL3, "SAE", 0.2, sae_row)
-
-    # latch and output nmos
-    cross_blb = latch_p.y - 0.35
-    cross_bl = cross_blb - 0.5
-    knee = cross_bl - 0.4
-    latch_top = knee - 0.2
-    out_nmos = drawing.mos("nmos", 2.0, 0.13, 1, axis - 3.21, latch_top - 2.0, rotated=False)
-    latch_n_bl = drawing.mos("nmos", 2.0, 0.25, 1, axis - 1.29, latch_top - 2.0, rotated=False)
-    latch_n_blb = drawing.mos("nmos", 2.0, 0.25, 1, axis + 0.36, latch_top - 2.0, rotated=False)
-    out_n_nmos = drawing.mos("nmos", 2.0, 0.13, 1, axis + 2.40, latch_top - 2.0, rotated=False)
+    drawing.stack(axis, sae_row, (METAL3, METAL4), across=(METAL3,))
+    drawing.box(METAL4, axis - WIRE / 2, sae_row, axis + WIRE / 2, tail_row)
 
     # cross coupling: each pmos gate bends over to the nmos gate of its side
     for pmos_gate, nmos, y in ((0, latch_n_bl, cross_blb), (1, latch_n_blb, cross_bl)):
         x = latch_p.gate(pmos_gate)
         xn = nmos.gate(0)
-        drawing.box(GATPOLY, x - 0.065, latch_p.y, x + 0.065, knee - 0.065)
+        drawing.box(GATPOLY, x - 0.065, latch_p.y1, x + 0.065, knee + 0.065)
         drawing.box(GATPOLY, min(x, xn) - 0.065, knee - 0.065, max(x, xn) + 0.065, knee + 0.065)
-        drawing.box(GATPOLY, xn - 0.125, nmos.y1, xn + 0.125, knee + 0.065)
+        drawing.box(GATPOLY, xn - 0.125, knee - 0.065, xn + 0.125, nmos.y)
         drawing.contact(x, y)
     for pmos, nmos, y in ((out_pmos, out_nmos, cross_bl), (out_n_pmos, out_n_nmos, cross_blb)):
         x = pmos.gate(0)
-        drawing.box(GATPOLY, x - 0.065, nmos.y1, x + 0.065, pmos.y)
+        drawing.box(GATPOLY, x - 0.065, pmos.y1, x + 0.065, nmos.y)
         drawing.contact(x, y)
     for y, x0, x1, column in ((cross_bl, out_pmos.gate(0), latch_p.gate(1), latch_p.strip(0)),
                               (cross_blb, latch_p.gate(0), out_n_pmos.gate(0), latch_p.strip(2))):
         drawing.box(METAL1, x0 - 0.155, y - 0.155, x1 + 0.155, y + 0.155)
         drawing.via1(column, y)
-        drawing.via1(column, latch_p.y + 0.25)
-        drawing.via1(column, latch_n_bl.y1 - 0.25)
-        drawing.track(column, latch_p.y + 0.25, latch_n_bl.y1 - 0.25)
+        drawing.via1(column, latch_p.y1 - 0.25)
+        drawing.via1(column, latch_n_bl.y + 0.25)
+        drawing.track(column, latch_p.y1 - 0.25, latch_n_bl.y + 0.25)
 
     # outputs
-    outputs = {}
-    for pmos, nmos, i, net in ((out_pmos, out_nmos, 0, "OUT"), (out_n_pmos, out_n_nmos, 1, "OUT_N")):
+    outputs = []
+    for pmos, nmos, i in ((out_pmos, out_nmos, 0), (out_n_pmos, out_n_nmos, 1)):
         x = pmos.strip(i)
-        drawing.via1(x, pmos.y + 0.25)
-        drawing.via1(x, nmos.y1 - 0.25)
-        outputs[net] = (x, pmos.y + 0.25)
+        drawing.via1(x, pmos.y1 - 0.25)
+        drawing.via1(x, nmos.y + 0.25)
+        outputs.append((x, nmos.y + 0.25))
 
     # drains of the input pair and latch
-    drain_blb_row = latch_n_bl.y - 0.3
-    drain_bl_row = drain_blb_row - 0.45
-    pair_top = drain_bl_row - 0.35
-    pair = drawing.mos("nmos", 8.0, 0.25, 4, axis - 1.41, pair_top - 2.0, rotated=False)
-    dummy_left = drawing.mos("nmos", 2.0, 0.25, 1, axis - 2.76, pair_top - 2.0, rotated=False)
-    dummy_right = drawing.mos("nmos", 2.0, 0.25, 1, axis + 1.83, pair_top - 2.0, rotated=False)
     drain_bl = reset_bl.strip(0)
-    drawing.via1(drain_bl, reset_bl.y + 0.25)
+    drawing.via1(drain_bl, reset_bl.y1 - 0.25)
     drawing.via1(drain_bl, drain_bl_row)
-    drawing.track(drain_bl, reset_bl.y + 0.25, drain_bl_row)
+    drawing.track(drain_bl, reset_bl.y1 - 0.25, drain_bl_row)
     drawing.box(METAL1, drain_bl - 0.145, drain_bl_row - 0.08, pair.strip(4) + 0.08, drain_bl_row + 0.08)
     for device, i in ((latch_n_bl, 0), (pair, 0), (pair, 4)):
         drawing.extend(device, i, drain_bl_row)
     drain_blb = reset_blb.strip(2)
-    drawing.via1(drain_blb, reset_blb.y + 0.25)
+    drawing.via1(drain_blb, reset_blb.y1 - 0.25)
     drawing.via1(drain_blb, drain_blb_row)
-    drawing.track(drain_blb, reset_blb.y + 0.25, drain_blb_row)
+    drawing.track(drain_blb, reset_blb.y1 - 0.25, drain_blb_row)
     drawing.extend(latch_n_blb, 1, drain_blb_row)
     drawing.box(METAL1, pair.strip(2) - 0.145, drain_blb_row - 0.08, drain_blb, drain_blb_row + 0.08)
     drawing.via1(pair.strip(2), drain_blb_row)
-    drawing.via1(pair.strip(2), pair.y1 - 0.3)
-    drawing.track(pair.strip(2), drain_blb_row, pair.y1 - 0.3)
+    drawing.via1(pair.strip(2), pair.y + 0.3)
+    drawing.track(pair.strip(2), drain_blb_row, pair.y + 0.3)
 
-    # output nmos sources reach the dummies, which tie gate, source and drain to VSS
+    # output nmos sources reach the dummies
     for nmos, i, dummy in ((out_nmos, 1, dummy_left), (out_n_nmos, 0, dummy_right)):
         x = nmos.strip(i)
-        xs = (dummy.strip(0), dummy.strip(1))
-        near = min(xs, key=lambda v: abs(v - x))
-        drawing.box(METAL1, min(x, near) - 0.08, dummy.y1 - 0.1, max(x, near) + 0.08, nmos.y)
-        drawing.gate_at(dummy, 0, dummy.y - 0.35)
-
-    # input pair gates, tail
-    input_blb_row = pair.y - 0.35
-    input_bl_row = input_blb_row - 0.5
-    for gates, y, x_feed in (((1, 2), input_blb_row, axis + 1.5), ((0, 3), input_bl_row, axis - 1.5)):
-        xs = [pair.gate(j) for j in gates]
-        for x in xs:
-            drawing.box(GATPOLY, x - 0.125, y, x + 0.125, pair.y)
-        drawing.box(GATPOLY, xs[0] - 0.125, y - 0.15, xs[1] + 0.125, y + 0.15)
-        drawing.contact(axis, y)
-        drawing.box(METAL1, min(axis, x_feed) - 0.145, y - 0.145, max(axis, x_feed) + 0.145, y + 0.145)
-        drawing.via1(x_feed, y)
-        drawing.track(x_feed, feed, y)
-    tail_row = input_bl_row - 0.5
-    tail = drawing.mos("nmos", 4.0, 0.13, 4, axis - 1.17, tail_row - 0.35 - 1.0, rotated=False)
-    for i in (1, 3):
-        x = pair.strip(i)
-        drawing.via1(x, pair.y + 0.3)
-        drawing.via1(x, tail.y + 0.5, half_width=0.105)
-        drawing.track(x, pair.y + 0.3, tail.y + 0.5)
-    drawing.box(METAL2, pair.strip(1), pair.y + 0.2, pair.strip(3), pair.y + 0.4)
-    xs = [drawing.gate_at(tail, j, tail_row) for j in range(4)]
-    drawing.box(GATPOLY, xs[0], tail_row - 0.065, xs[-1], tail_row + 0.065)
-    drawing.box(METAL1, xs[0] - 0.155, tail_row - 0.145, axis + 1.5 + 0.145, tail_row + 0.145)
-    drawing.stack(axis + 1.5, tail_row, (METAL1, METAL2, METAL3))
-    drawing.line(tail_row, 0, width)
-    drawing.via2(axis + 2.55, sae_row)
-    drawing.via2(axis + 2.55, tail_row)
-    drawing.track(axis + 2.55, sae_row, tail_row)
-
-    # VSS rail and well ties
-    vss = tail.y - 0.55
-    drawing.tap(width, vss, substrate=True)
-    for i in (0, 2, 4):
-        drawing.extend(tail, i, vss)
-    for dummy in (dummy_left, dummy_right):
-        drawing.box(METAL1, dummy.strip(0) - 0.08, vss, dummy.strip(1) + 0.08, dummy.y + 0.01)
-    drawing.bottom = vss - 0.4
-    for net, (x, y) in outputs.items():
-        drawing.track(x, drawing.bottom + 0.145, y)
-        drawing.label(METAL2, net, x, drawing.bottom + 0.1)
-    return {"well": latch_p.y - 0.31, "vss": vss}
+        near = min((dummy.strip(0), dummy.strip(1)), key=lambda v: abs(v - x))
+        drawing.box(METAL1, min(x, near) - 0.08, nmos.y1, max(x, near) + 0.08, dummy.y + 0.1)
+    vss_strap = out_nmos.strip(1)
+    drawing.via1(vss_strap, out_nmos.y + 0.5)
+    return {"vdd": rail, "vss": (vss_strap, out_nmos.y + 0.5), "outputs": outputs}
 
 
 def main():
