@@ -278,6 +278,17 @@ def column_slice(sizes):
         drawing.via1(device.strip(1), y)
         inputs[net] = (device.strip(1), [y])
 
+    # well ties beside the read mux, on the outer shields
+    tie = read[0].y + 0.5
+    for x, side in ((column(-4), -1), (column(4), 1)):
+        inner = x - side * 0.145
+        outer = x + side * 0.61
+        drawing.box(ACTIV, x + side * 0.31, tie - 0.4, outer, tie + 0.4)
+        for y in (tie - 0.18, tie + 0.18):
+            drawing.square(CONT, x + side * 0.46, y, 0.16)
+        drawing.box(METAL1, inner, tie - 0.31, outer - side * 0.07, tie + 0.31)
+        drawing.via1(x, tie)
+
     # amplifier input precharge and equaliser
     input_pre = drawing.mos("pmos", 1.5, 0.13, 3, axis - 0.25, read[0].y - 0.8 - 1.83)
     vddm += [drawing.strip_to(input_pre, i, axis) for i in (0, 3)]
@@ -286,11 +297,8 @@ def column_slice(sizes):
         ys.append(drawing.strip_to(input_pre, i, x))
     pre_n += [drawing.gate_to(input_pre, j, pre_n_x) for j in range(3)]
     drawing.track(pre_n_x, *pre_n)
-    vddm_tap = input_pre.y - 0.6
-    drawing.tap(width, vddm_tap, substrate=False)
-    drawing.via1(axis, vddm_tap)
-    vddm.append(vddm_tap)
-    drawing.box(NWELL, 0, write[0].y - 0.35, width, vddm_tap - 0.4)
+    drawing.box(NWELL, 0, write[0].y - 0.35, width, input_pre.y - 0.31)
+    amplifier_vss = input_pre.y - 0.81
 
     # long tracks
     for net, x in bitline_x.items():
@@ -299,10 +307,10 @@ def column_slice(sizes):
     # the middle shield goes on between the amplifier inputs down to the substrate rail
     for x in shield_x:
         drawing.via1(x, vddm_rail)
-        drawing.track(x, -0.145, *(vddm + [vddm_tap - 1.0] if x == axis else (landing,)))
+        drawing.track(x, -0.145, *(vddm + [amplifier_vss] if x == axis else [tie] if abs(x - axis) > 3 * pitch else [landing]))
     drawing.label(METAL1, "VDDM", 0.5, vddm_rail)
 
-    amplifier = sense_amplifier(drawing, axis, vddm_tap - 1.0, width, inputs)
+    amplifier = sense_amplifier(drawing, axis, amplifier_vss, width, inputs)
     vdd_rail = amplifier["vdd"]
 
     # write driver, pmos beside the nmos on the same gates
