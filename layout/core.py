@@ -342,11 +342,11 @@ def column_slice(sizes):
     drawing.box(METAL4, dlb[0] - 0.1, dlb[1], dlb[0] + 0.1, turn)
 
     # driver gates
-    wen_row = driver_n.y - 0.4
+    wen_row = driver_n.y1 + 0.35
     wen = [drawing.gate_to(driver_n, j, 5.25) for j in (0, 3)]
     drawing.track(5.25, wen_row, *wen)
     drawing.control("WEN", 5.25, wen_row, width)
-    vss_rail = wen_row - 0.5
+    vss_rail = driver_n.y - 0.8
     drawing.tap(width, vss_rail, substrate=True)
     drawing.track(3.0, vss_rail, drawing.strip_to(driver_n, 2, 3.0))
     drawing.via1(3.0, vss_rail)
