@@ -226,11 +226,11 @@ def column_slice(sizes):
         return devices
 
     # write mux
-    wsel1 = precharge.y - 0.5
     def write_device(x, top):
         return drawing.mos("nmos", 3.0, 0.13, 2, x, top - 1.5, rotated=False)
 
-    write = mux(write_device, wsel1 - 0.95, (("WSEL0", wsel1 - 0.5), ("WSEL1", wsel1)))
+    wsel1 = precharge.y - 0.35
+    write = mux(write_device, wsel1 - 0.88, (("WSEL0", wsel1 - 0.48), ("WSEL1", wsel1)))
     middle = write[0].y + 0.75
     for device, nets in zip(write, (("BL1", "BL0"), ("BLB0", "BLB1"))):
         for i, net in zip((0, 2), nets):
@@ -240,14 +240,12 @@ def column_slice(sizes):
     # data lines leave on Metal4 at the cell's sides
     data_row = write[0].y - 0.4
     data_x = {"DL": 1.0, "DLB": select_x}
-    for device, x in zip(write, data_x.values()):
+    for device, x, across in zip(write, data_x.values(), ((METAL3,), (METAL2, METAL3))):
         strip = drawing.extend(device, 1, data_row)
         drawing.box(METAL1, min(strip, x) - 0.145, data_row - 0.08, max(strip, x) + 0.145, data_row + 0.08)
-        drawing.stack(x, data_row, (METAL1, METAL2, METAL3, METAL4), across=(METAL3,))
+        drawing.stack(x, data_row, (METAL1, METAL2, METAL3, METAL4), across=across)
 
     # read mux: bitlines land on top, the amplifier inputs leave at the bottom
-    rsel1 = data_row - 0.7
-    read_top = rsel1 - 1.3
     def read_device(x, top):
         # drawn here, not taken from the kit: the bitline strips are contacted in the upper half of
         # the finger and the input strip in the lower half, so that their Metal1 face each other
@@ -264,11 +262,12 @@ def column_slice(sizes):
             drawing.box(METAL1, device.strip(i) - 0.08, device.y if i == 1 else low - 0.05, device.strip(i) + 0.08, low + 0.55 if i == 1 else device.y1)
         return device
 
-    read = mux(read_device, read_top, (("RSEL0_N", rsel1 - 0.5), ("RSEL1_N", rsel1)))
-    landing = read_top + 0.3
+    rsel1 = data_row - 0.47
+    read_top = rsel1 - 0.83
+    read = mux(read_device, read_top, (("RSEL0_N", rsel1 - 0.48), ("RSEL1_N", rsel1)))
+    landing = read_top - 0.15
     for device, nets in zip(read, (("BL1", "BL0"), ("BLB0", "BLB1"))):
         for i, net in zip((0, 2), nets):
-            drawing.extend(device, i, landing)
             drawing.via1(device.strip(i), landing)
             bitline_ys[net].append(landing)
     inputs = {}
