@@ -201,7 +201,6 @@ def column_slice(sizes):
     # bitlines mirrored about the axis, each between two VDDM shields
     bitline_x = {"BL1": column(-3), "BL0": column(-1), "BLB0": column(1), "BLB1": column(3)}
     bitline_ys = {net: [] for net in bitline_x}
-    shield_x = [column(k) for k in (-4, -2, 0, 2, 4)]
 
     # bitline precharge and equaliser
     vddm_rail = -0.4
@@ -280,12 +279,10 @@ def column_slice(sizes):
     # well ties beside the read mux, on the outer shields
     tie = read[0].y + 0.5
     for x, side in ((column(-4), -1), (column(4), 1)):
-        inner = x - side * 0.145
-        outer = x + side * 0.61
-        drawing.box(ACTIV, x + side * 0.31, tie - 0.4, outer, tie + 0.4)
+        drawing.box(ACTIV, x + side * 0.31, tie - 0.4, x + side * 0.61, tie + 0.4)
         for y in (tie - 0.18, tie + 0.18):
             drawing.square(CONT, x + side * 0.46, y, 0.16)
-        drawing.box(METAL1, inner, tie - 0.31, outer - side * 0.07, tie + 0.31)
+        drawing.box(METAL1, x - side * 0.145, tie - 0.31, x + side * 0.54, tie + 0.31)
         drawing.via1(x, tie)
 
     # amplifier input precharge and equaliser
@@ -299,14 +296,14 @@ def column_slice(sizes):
     drawing.box(NWELL, 0, write[0].y - 0.35, width, input_pre.y - 0.31)
     amplifier_vss = input_pre.y - 0.81
 
-    # long tracks
+    # long tracks; the middle shield goes on between the amplifier inputs down to the substrate rail
     for net, x in bitline_x.items():
         drawing.track(x, -0.145, *bitline_ys[net])
         drawing.label(METAL2, net, x, -0.1)
-    # the middle shield goes on between the amplifier inputs down to the substrate rail
-    for x in shield_x:
-        drawing.via1(x, vddm_rail)
-        drawing.track(x, -0.145, *(vddm + [amplifier_vss] if x == axis else [tie] if abs(x - axis) > 3 * pitch else [landing]))
+    shield_ys = {0: vddm + [amplifier_vss], 2: [landing], 4: [tie]}
+    for k in (-4, -2, 0, 2, 4):
+        drawing.via1(column(k), vddm_rail)
+        drawing.track(column(k), -0.145, *shield_ys[abs(k)])
     drawing.label(METAL1, "VDDM", 0.5, vddm_rail)
 
     amplifier = sense_amplifier(drawing, axis, amplifier_vss, width, inputs)
