@@ -198,7 +198,7 @@ def column_slice(sizes):
     def column(k):
         return axis + k * pitch
 
-    # bitlines mirrored about the axis, each between two VDDM shields
+    # bitlines mirrored between shields
     bitline_x = {"BL1": column(-3), "BL0": column(-1), "BLB0": column(1), "BLB1": column(3)}
     bitline_ys = {net: [] for net in bitline_x}
 
@@ -215,7 +215,7 @@ def column_slice(sizes):
 
     def mux(make, top, nets):
         devices = [make(column(k) - 0.15, top) for k in (-3, 1)]
-        # the outer gates of both devices share the far row
+        # outer gates share the far row
         for (net, row), pairs in zip(nets, (((0, 1), (1, 0)), ((0, 0), (1, 1)))):
             xs = [drawing.gate_at(devices[d], j, row) for d, j in pairs]
             drawing.box(METAL1, min(xs) - 0.155, row - 0.145, select_x, row + 0.145)
@@ -236,7 +236,7 @@ def column_slice(sizes):
             drawing.via1(device.strip(i), middle)
             bitline_ys[net].append(middle)
 
-    # data lines leave on Metal4 at the cell's sides
+    # data lines leave on Metal4
     data_row = write[0].y - 0.4
     data_x = {"DL": 1.0, "DLB": select_x}
     for device, x, across in zip(write, data_x.values(), ((METAL3,), (METAL2, METAL3))):
@@ -244,7 +244,7 @@ def column_slice(sizes):
         drawing.box(METAL1, min(strip, x) - 0.145, data_row - 0.08, max(strip, x) + 0.145, data_row + 0.08)
         drawing.stack(x, data_row, (METAL1, METAL2, METAL3, METAL4), across=across)
 
-    # read mux: bitlines land on top, the amplifier inputs leave at the bottom
+    # read mux
     def read_device(x, top):
         # drawn here, not taken from the kit: the bitline strips are contacted in the upper half of
         # the finger and the input strip in the lower half, so that their Metal1 face each other
@@ -276,7 +276,7 @@ def column_slice(sizes):
         drawing.via1(device.strip(1), y)
         inputs[net] = (device.strip(1), [y])
 
-    # well ties beside the read mux, on the outer shields
+    # read mux well ties
     tie = read[0].y + 0.5
     for x, side in ((column(-4), -1), (column(4), 1)):
         drawing.box(ACTIV, x + side * 0.31, tie - 0.4, x + side * 0.61, tie + 0.4)
@@ -302,10 +302,12 @@ def column_slice(sizes):
     drawing.box(NWELL, 0, write[0].y - 0.35, width, input_pre.y - 0.31)
     amplifier_vss = input_pre.y - 0.81
 
-    # long tracks; the middle shield goes on between the amplifier inputs down to the substrate rail
+    # long tracks
     for net, x in bitline_x.items():
         drawing.track(x, -0.145, *bitline_ys[net])
         drawing.label(METAL2, net, x, -0.1)
+    # the middle shield runs on between the amplifier inputs to the substrate rail, to screen them
+    # from each other down to the tail
     shield_ys = {0: vddm + [amplifier_vss], 2: [landing], 4: [tie]}
     for k in (-4, -2, 0, 2, 4):
         drawing.via1(column(k), vddm_rail)
@@ -331,7 +333,7 @@ def column_slice(sizes):
     drawing.box(METAL1, 0.37, driver_p.strip(0) - 0.08, 0.53, vdd_rail)
     drawing.box(NWELL, 0, driver_n.y - 0.31, driver_p.x1 + 0.31, vdd_rail)
 
-    # data lines come down on Metal4 and step over to their driver terminals
+    # data lines to the driver
     turn = driver_n.y1 + 0.3
     dl = (2.3, driver_n.strip(0))
     dlb = (4.4, driver_n.strip(4))
@@ -365,7 +367,7 @@ def column_slice(sizes):
     drawing.label(METAL1, "VSS", 0.5, vss_rail)
     drawing.label(METAL1, "VDD", 0.5, vdd_rail)
 
-    # outputs step out to the cell's edges past the driver
+    # outputs to the bottom edge
     for net, (x, y), edge in zip(("OUT", "OUT_N"), amplifier["outputs"], (0.25, width - 0.25)):
         drawing.track(x, y, vdd_rail)
         drawing.box(METAL2, min(x, edge) - 0.1, vdd_rail - 0.145, max(x, edge) + 0.1, vdd_rail + 0.145)
@@ -377,7 +379,7 @@ def column_slice(sizes):
 def sense_amplifier(drawing, axis, vss, width, inputs):
     drawing.tap(width, vss, substrate=True)
 
-    # tail, its two gates joined above it and taken down to the reset row on Metal4
+    # tail, SAE strap on Metal4
     tail_row = vss - 0.485
     tail = drawing.mos("nmos", 4.0, 0.13, 2, axis - 0.66, tail_row - 2.45, rotated=False)
     for i in (0, 2):
@@ -389,9 +391,7 @@ def sense_amplifier(drawing, axis, vss, width, inputs):
     drawing.contact(axis, tail_row)
     drawing.stack(axis, tail_row, (METAL1, METAL2, METAL3, METAL4), across=(METAL2, METAL3))
 
-    # input pair gates, A B B A: the outer pair is joined on the far row. The inner pair's bar runs
-    # on to the left and is contacted there, so that the BLB input's longer Metal1 matches the BL
-    # input's longer poly; the two inputs then differ by under 1 %, against 8 % with a short bar
+    # input pair gates, A B B A
     bl_row = tail.y - 0.65
     blb_row = bl_row - 0.5
     pair = drawing.mos("nmos", 8.0, 0.25, 4, axis - 1.41, blb_row - 2.35, rotated=False)
@@ -404,6 +404,9 @@ def sense_amplifier(drawing, axis, vss, width, inputs):
     drawing.box(GATPOLY, bl_x, bl_row - 0.065, pair.gate(3) + 0.125, bl_row + 0.065)
     drawing.contact(bl_x, bl_row)
     drawing.via1(bl_x, bl_row)
+
+    # the inner pair's bar runs on to the left and is contacted there, so that the BLB input's
+    # longer Metal1 matches the BL input's longer poly: under 1 % apart, against 7 % with a short bar
     drawing.box(GATPOLY, pair.gate(0) + 0.305, blb_row - 0.065, pair.gate(2) + 0.125, blb_row + 0.065)
     blb_contact = pair.gate(0) + 0.455
     drawing.contact(blb_contact, blb_row)
@@ -413,7 +416,7 @@ def sense_amplifier(drawing, axis, vss, width, inputs):
         x, ys = inputs[net]
         drawing.track(x, row, *ys)
 
-    # tail to the pair's middle strips, over the whole tail so that it screens the inputs
+    # the tail's track to the pair spans the whole tail, so that it screens the inputs from each other
     drawing.via1(axis, tail.y + 0.3)
     drawing.track(axis, tail.y1 - 0.3, pair.y1 - 0.3)
     for i in (1, 3):
