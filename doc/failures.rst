@@ -63,3 +63,9 @@ Column slice first DRC
 
 Column slice tail fingers
   With the tail drawn as four fingers, each half of the input pair reached only its own tail strip, and LVS found TAIL split in two. A Metal2 bar across the pair's two TAIL strips joins them.
+
+Column slice coupling
+  The first drawing's extraction put 2.41 fF between the amplifier inputs and 0.93 fF from SA_BL to BLB1, and each input totalled 7.4 fF, because the inputs ran 14 um side by side on Metal2 from the read mux past the write mux and the driver, beside BLB1 and DL. The bitlines sat at minimum space (1.36 to 1.56 fF between neighbours, BL0 and BLB0 29 % apart in total), and the SAE strap ran beside OUT_N (1.43 fF) and DRAIN_BLB (0.81 fF). On the trim bench at tt the split at the production code was 97.2 mV. The read mux now sits directly over the amplifier, which is drawn tail first, and the write driver at the bottom; the bitlines are mirrored about the axis with a VDDM shield on each side, the middle shield runs on between the inputs, and SAE goes down the axis on Metal4. The read mux devices are drawn in the script with the bitline and input strips contacted in opposite halves of the finger, because the kit's cell alone coupled 0.10 fF across each gate; the input precharge gates are mirrored to the right so that PRE_N couples to both inputs alike, and the inner pair's gate bar runs long to match the outer pair's poly. The inputs now total 2.05 and 2.06 fF, with 0.22 fF between them, at most 0.04 fF to a bitline, 0.02 fF to DL or DLB and 0.05 fF to SAE. Neighbouring bitlines couple at most 0.15 fF and each pair is within 1.8 %, and SAE couples 0.03 fF to OUT and OUT_N and at most 0.12 fF to a drain. The split at the production code is now 152.1 mV, the offset sigma 7.80 mV against 9.33 mV, and the cell is 31.09 um tall against 28.11 um.
+
+Column slice systematic offset
+  With no mismatch the offset bench gives +12.1 mV on the redrawn slice's extraction, -6.6 mV on the first drawing's and -0.1 mV on the schematic. Without any wiring capacitance both extractions give +15.6 mV, because DRAIN_BL takes the input pair's two outer strips (1.36 um2 of junction) and DRAIN_BLB the shared middle one (0.76 um2); the first drawing's coupling happened to pull most of this back. The pair's drains are still unbalanced.

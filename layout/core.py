@@ -293,9 +293,9 @@ def column_slice(sizes):
         ys.append(drawing.strip_to(input_pre, i, x))
     pre_n += [drawing.gate_to(input_pre, j, pre_n_x) for j in range(3)]
 
-    # PRE_N mirrored on the right, up to where the inputs begin, so that both see it alike; from the
-    # left alone the BL input took 0.10 fF of PRE_N against 0.01 fF and kept 4.5 mV of it at the
-    # next wordline
+    # PRE_N mirrored on the right, up to where the inputs begin, so that both see it alike: from the
+    # left alone the BL input took 0.10 fF of PRE_N against 0.01 fF, and the inputs were still 4.5 mV
+    # apart when the next wordline rose, 1.5 mV with the mirror
     mirror = [drawing.gate_to(input_pre, j, width - pre_n_x) for j in range(3)]
     drawing.track(width - pre_n_x, *mirror, inputs["SA_BLB"][1][0])
     drawing.track(pre_n_x, *pre_n)
