@@ -87,7 +87,7 @@ XMCAP VSS RSEL_EN VSS VSS sg13_lv_nmos w=9u l=1u $ starving load, about 40 mV of
 XMKEEP RSEL_EN DONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds the node low once the units have stopped
 
 * end of cycle, on reads and writes
-XMND DONE RSEL_EN VSS VSS sg13_lv_nmos w=1u l=0.13u $ control's reset gate, four trim gates, DONE_N and the keeper
+XMND DONE RSEL_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ weak, so DONE fires high in the slow ramp and the cycle ends soon after SAE
 XMPD DONE RSEL_EN VDD VDD sg13_lv_pmos w=2u l=0.13u $ control's reset gate, four trim gates, DONE_N and the keeper
 
 * sense enable, reads only
