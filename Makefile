@@ -24,14 +24,16 @@ layout-png: layout
 	$(PYTHON) layout/render.py build/layout/delay_line.gds doc/delay_line.png 1600 680
 
 crossings: all layout
+	signoff sim $(CONFIG) writes --corner ss --at temp=0 --samples 0 --out build/crossings/ss_cold_writes
 	signoff sim $(CONFIG) offset --corner ss --at temp=0 --samples 30 --out build/crossings/ss_cold_offset
-	signoff sim $(CONFIG) writes --corner ss --at temp=0 --out build/crossings/ss_cold_writes
+	signoff sim $(CONFIG) writes --corner ff --at vdd=1.08 --samples 0 --out build/crossings/ff_low_writes
 	signoff sim $(CONFIG) offset --corner ff --at vdd=1.08 --samples 30 --out build/crossings/ff_low_offset
-	signoff sim $(CONFIG) writes --corner ff --at vdd=1.08 --out build/crossings/ff_low_writes
-	signoff sim crossings/passives.toml snm delay writes --corner ss_bcs --out build/crossings/ss_bcs
+	signoff sim crossings/passives.toml writes --corner ss_bcs --samples 0 --out build/crossings/ss_bcs_writes
 	signoff sim crossings/passives.toml offset --corner ss_bcs --samples 30 --out build/crossings/ss_bcs_offset
-	signoff sim crossings/passives.toml snm delay writes --corner ff_wcs --out build/crossings/ff_wcs
+	signoff sim crossings/passives.toml writes --corner ff_wcs --samples 0 --out build/crossings/ff_wcs_writes
 	signoff sim crossings/passives.toml offset --corner ff_wcs --samples 30 --out build/crossings/ff_wcs_offset
+	signoff sim crossings/passives.toml snm delay --corner ss_bcs --samples 0 --out build/crossings/ss_bcs
+	signoff sim crossings/passives.toml snm delay --corner ff_wcs --samples 0 --out build/crossings/ff_wcs
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -23,6 +23,7 @@ SAVED = ["v(clk)", "v(q0)", "v(xdut.wlen)", "v(xdut.sae)",
 # 3e-4 moved a split by 1.5 % and an access by 1.5 % against 3e-5, and takes 0.7 of the time of 1e-4
 RELTOL = "3e-4"
 STEP_CAP_PS = 50
+CORNER_PERIOD_NS = 4.0
 
 ROOT = stimulus.ROOT
 
@@ -264,10 +265,16 @@ def main(argv=None):
             # except the first block, whose first read starts from an unknown Q
             slowest, fastest, chosen = (by_code[code] for code in (SLOWEST, FASTEST, production))
         else:
-            sequence = corner_sequence(production)
-            waves = simulate(folder, "corner", deck("peripherytrim reads at the production code",
-                                                    sequence, header, netlist))
-            slowest, fastest, chosen = blocks(judge(waves, sequence, vdd), 3)
+            # a read at code 15 at ss, 1.08 V and 100 C takes 3.2 ns from the clock to the end of its
+            # cycle, so the corner reads run at a longer period than the search
+            stimulus.PERIOD_NS, search_period = CORNER_PERIOD_NS, stimulus.PERIOD_NS
+            try:
+                sequence = corner_sequence(production)
+                waves = simulate(folder, "corner", deck("peripherytrim reads at the production code",
+                                                        sequence, header, netlist))
+                slowest, fastest, chosen = blocks(judge(waves, sequence, vdd), 3)
+            finally:
+                stimulus.PERIOD_NS = search_period
         access, split = production_figures(chosen)
         print(f"access_ns = {access * 1e9:.4f}")
         print(f"split_mv = {split * 1e3:.2f}")
