@@ -1,12 +1,12 @@
 .subckt column_slice BL0 BLB0 BL1 BLB1 PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 WDATA WDATA_N WEN SAE OUT OUT_N VDD VDDM VSS
 
 * bitline precharge and equalise
-XMpre_bl0 BL0 PRE_N VDDM VDDM sg13_lv_pmos w=0.6u l=0.13u $ restores a 0.6 V swing on the 24 fF bitline in about 150 ps at ss, and halves the PRE_N load
-XMpre_blb0 BLB0 PRE_N VDDM VDDM sg13_lv_pmos w=0.6u l=0.13u $ as BL0
-XMeq0 BL0 PRE_N BLB0 VDDM sg13_lv_pmos w=0.6u l=0.13u $ shares the high bitline's charge
-XMpre_bl1 BL1 PRE_N VDDM VDDM sg13_lv_pmos w=0.6u l=0.13u $ as BL0
-XMpre_blb1 BLB1 PRE_N VDDM VDDM sg13_lv_pmos w=0.6u l=0.13u $ as BL0
-XMeq1 BL1 PRE_N BLB1 VDDM sg13_lv_pmos w=0.6u l=0.13u $ as column 0
+XMpre_bl0 BL0 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u $ restores a written bitline before the next write opens its row; 0.6u lost half-selected cells at fs
+XMpre_blb0 BLB0 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u $ as BL0
+XMeq0 BL0 PRE_N BLB0 VDDM sg13_lv_pmos w=1.2u l=0.13u $ shares the high bitline's charge
+XMpre_bl1 BL1 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u $ as BL0
+XMpre_blb1 BLB1 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u $ as BL0
+XMeq1 BL1 PRE_N BLB1 VDDM sg13_lv_pmos w=1.2u l=0.13u $ as column 0
 
 * read mux and bitline isolation
 XMrd_bl0 SA_BL RSEL0_N BL0 VDDM sg13_lv_pmos w=1u l=0.13u $ amplifier input follows the bitline, selected bitline sees 16 fF of slice (own AC run)

@@ -53,7 +53,7 @@ Cycle longer than the period at ss
   At ss, 1.08 V and 100 C, a read at code 15 held WLEN high until 2.87 ns after the clock, because WLEN only fell once the access register had been reset, and the next access found WLEN still high. WLEN now falls two gates after DONE, and the access register's reset follows. With the starving load sized for the extracted layouts, a read at code 15 at ss, 1.08 V and 100 C still took 3.2 ns from the clock until DONE had fallen again, so the next access found the access register held in reset. DONE's pull-down was halved so that it fires earlier in the slow ramp, and the trim bench's corner reads run at a 4 ns period; the search and every other bench stay at 3 ns.
 
 Read energy
-  The macro bench gave 2.527 pJ a read at tt, over the 2 pJ limit. A bench with a supply for each block then gave 2.41 pJ at code 12: the control block 0.68 pJ (precharge enable 0.22, input registers 0.15, mux gates 0.13, WLEN 0.13), the delay line 0.62 pJ, the amplifiers' reset 0.38 pJ, the bitline restore 0.28 pJ, the amplifier output buffers 0.13 pJ, data_io 0.12 pJ and the decoder 0.10 pJ. Three attempts followed. The units now stop at DONE and WLEN ends two gates after it (2.41 pJ at code 12). The precharge devices were halved to 0.6 um for the 24 fF bitline (2.30 pJ at code 9 on the schematics, 2.40 pJ with the extracted column slice). Dropping the delay line's keeper saved 0.04 pJ but left its node floating, and a 1 um SAE reset device saved 0.03 pJ in the delay line while the slices took 0.04 pJ more, so neither was kept. Of the delay line's share, the starved node takes about 0.30 pJ and the sense-enable driver 0.33 pJ, of which about 0.1 pJ is crowbar current on the slow ramp. Still over the limit.
+  The macro bench gave 2.527 pJ a read at tt, over the 2 pJ limit. A bench with a supply for each block then gave 2.41 pJ at code 12: the control block 0.68 pJ (precharge enable 0.22, input registers 0.15, mux gates 0.13, WLEN 0.13), the delay line 0.62 pJ, the amplifiers' reset 0.38 pJ, the bitline restore 0.28 pJ, the amplifier output buffers 0.13 pJ, data_io 0.12 pJ and the decoder 0.10 pJ. Three attempts followed. The units now stop at DONE and WLEN ends two gates after it (2.41 pJ at code 12). The precharge devices were halved to 0.6 um for the 24 fF bitline (2.30 pJ at code 9 on the schematics, 2.40 pJ with the extracted column slice), and then set back to 1.2 um, see Half-selected cells lost at fs. Dropping the delay line's keeper saved 0.04 pJ but left its node floating, and a 1 um SAE reset device saved 0.03 pJ in the delay line while the slices took 0.04 pJ more, so neither was kept. Of the delay line's share, the starved node takes about 0.30 pJ and the sense-enable driver 0.33 pJ, of which about 0.1 pJ is crowbar current on the slow ramp. Still over the limit.
 
 Column slice amplifier input short
   The first drawing of the column slice failed LVS with SA_BLB and DRAIN_BLB on one net: the amplifier's SA_BLB feed came down in Metal2 across the Metal2 jog that took DRAIN_BLB from the reset pmos to the middle of the input pair. That jog is now Metal1, under the feed.
@@ -75,3 +75,7 @@ Column slice coupling
 
 Column slice systematic offset
   With no mismatch the offset bench gives +12.1 mV on the redrawn slice's extraction, -6.6 mV on the first drawing's and -0.1 mV on the schematic. Without any wiring capacitance both extractions give +15.6 mV, because DRAIN_BL takes the input pair's two outer strips (1.36 um2 of junction) and DRAIN_BLB the shared middle one (0.76 um2); the first drawing's coupling happened to pull most of this back. The pair's drains are still unbalanced.
+
+Half-selected cells lost at fs
+  With the bitline precharge halved to 0.6 um, the macro bench at fs (1.32 V, 0 C) read six words of the first checkerboard pass as 0x00 instead of 0xFF, every one an even word in an odd row whose odd neighbour was written next in the same row. The cells that had just been written with 1 were flipped when their row opened again for the neighbour's write, which points at a written bitline not restored in time. The precharge devices are back at 1.2 um. The writes bench, whose two writes go to different rows, passed at fs and did not show it.
+

@@ -207,7 +207,7 @@ def column_slice(sizes):
     # bitline precharge and equaliser
     vddm_rail = -0.4
     drawing.tap(width, vddm_rail, substrate=False)
-    precharge = drawing.mos("pmos", 3.6, 0.13, 6, axis - 0.3, -4.36)
+    precharge = drawing.mos("pmos", 7.2, 0.13, 6, axis - 0.3, -4.36)
     vddm = [vddm_rail] + [drawing.strip_to(precharge, i, axis) for i in (0, 3, 6)]
     for i, net in ((1, "BL0"), (2, "BLB0"), (4, "BL1"), (5, "BLB1")):
         bitline_ys[net].append(drawing.strip_to(precharge, i, bitline_x[net]))
