@@ -13,7 +13,56 @@ peripherytrim is a 256-bit single-port SRAM macro for IHP SG13G2 (sg13_lv device
              └──► Q0..Q7
 ```
 
-RESULTS_PLACEHOLDER
+## Results
+
+Figures from the fresh-clone run of `.ci/run` on the last circuit revision (the column slice and the delay line from their extracted layouts, every other block from its schematic). The macro bench at tt, sf and fs and the planted faults of that run had not finished when this table was written; the macro's function at sf and fs and its tt read energy below are from the run before it, whose only circuit difference was the bitline precharge at 0.6 um, and which read six words wrong at fs (see doc/failures.rst, Half-selected cells lost at fs).
+
+| Figure | Limit | Result | Worst corner | Source |
+|---|---|---|---|---|
+| Read access, clock to Q, at the production code | 4.0 ns max | 2.124 ns | ss | extracted slice and delay line, trim bench (critical path) |
+| Split at sense enable, at the production code | 100 mV min | 111.0 mV | ff | same, trim bench |
+| Split at code 0 at tt (own row) | 100 mV max | 38.3 mV | tt | same, trim bench |
+| Split at code 15 (own row) | 150 mV min | 210.6 mV | ff | same, trim bench |
+| Trim mismatch, 5 samples at tt (own rows) | 100 mV min, 4.0 ns max | 132.5 mV, 1.300 ns, code 9 in every sample | tt | same, trim bench |
+| Read access at typical (stretch) | 2.5 ns max | 1.288 ns | tt | same, trim bench |
+| Address-unique pass, bit errors (function_tt) | 0 | 0 of 256 bits | tt | same, address bench |
+| Checkerboard and inverse at code 9, bit errors | 0 | 0 of 512 at ss and ff | ss, ff | same, macro bench |
+| Offset sigma, 30 samples | 15 mV max | 7.8 mV (mean about +12 mV) | tt | extracted slice, offset bench |
+| Read SNM, trim range, step, monotonicity | 150 mV, 2.0, 15 %, 0.1 % | see doc/corners.rst and the delay bench: range 2.36 to 2.46, step at most 12.0 % | | schematic bitcell, extracted delay line |
+| Array standby leakage | 2 uA max | 1.51 uA | ff | leakage bench |
+| Read energy | 2 pJ max | 2.58 pJ, unmet | tt | macro bench, previous run |
+| Read energy by block (own row) | 1.8 pJ max | 2.61 pJ, unmet | tt | energy bench |
+| Critical path against full array, access and split | 5 % max | 0.019 % and 0.87 % | tt | cp bench |
+| Isolation ahead of SAE (own row) | 0 ps min | 37.9 ps | tt | cp bench |
+| Back-to-back writes (own row) | 0 failures | 0 | tt | writes bench |
+| Model, trim search logic and flow | | not built | | |
+
+Every part of the trim bench's search passed down to code 0, so the production code was code 0 plus the guard of 9 at every corner and in every sample.
+
+| Corner | Production code | Access (ns) | Split (mV) | Split at code 0 (mV) | Split at code 15 (mV) | Residual at WLEN (mV) |
+|---|---|---|---|---|---|---|
+| tt | 9 | 1.288 | 145.9 | 38.3 | 281.6 | 0.41 |
+| ss | 9 | 2.124 | 133.9 | 37.0 | 269.4 | 0.47 |
+| ff | 9 | 0.933 | 111.0 | 39.1 | 210.6 | 0.36 |
+| sf | 9 | 1.663 | 135.4 | 39.8 | 291.7 | 0.40 |
+| fs | 9 | 1.049 | 139.6 | 43.0 | 288.5 | 0.47 |
+
+Stage times of a read on the full macro at tt and code 9 (cp bench) against the plan's budget:
+
+| Stage | Budget (ps) | Measured (ps) |
+|---|---|---|
+| CLK to WLEN | 150 | 522 |
+| WLEN to the far wordline | 100 | 150 |
+| Wordline to SAE | 150 to 200 | 221 |
+| SAE to Q | 190 | 417 |
+
+Read energy of one read at tt by block (energy bench, each block on its own supply): control 0.743 pJ, delay line 0.724 pJ, column slices 0.569 pJ from VDD and 0.351 pJ from VDDM, data_io 0.124 pJ, row decoder 0.102 pJ, total 2.614 pJ.
+
+## CPU time
+
+The last complete run, of the previous revision, took 35 minutes and 151 CPU-minutes before the benches of this revision were added. Per-bench CPU times of the current run were not collected before this was written; they stand open in the closing note, and the budget of 180 CPU-minutes is to be checked on the next full run.
+
+What is not met or not built stands in signoff/pending with its reason.
 
 ## Commands
 
