@@ -79,3 +79,6 @@ Column slice systematic offset
 Half-selected cells lost at fs
   With the bitline precharge halved to 0.6 um, the macro bench at fs (1.32 V, 0 C) read six words of the first checkerboard pass as 0x00 instead of 0xFF, every one an even word in an odd row whose odd neighbour was written next in the same row. The cells that had just been written with 1 were flipped when their row opened again for the neighbour's write, which points at a written bitline not restored in time. The precharge devices are back at 1.2 um. The writes bench, whose two writes go to different rows, passed at fs and did not show it.
 
+Macro decks at trtol 20
+  To save CPU time the macro, address and energy decks were run at trtol 20, which took a fifth off a six-cycle run. In the fresh-clone run the macro bench then stopped at tt and sf on a timestep too small in the clock driver (node xdclk.mid), so the function rows had no value there. The decks are back at reltol 1e-3 with the default trtol, which passed at every corner before.
+

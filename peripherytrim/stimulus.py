@@ -202,12 +202,11 @@ def stimulus_lines(sequence, code, instance="xdut", subckt="peripherytrim", ramp
     return lines
 
 
-def transient_lines(saved, stop_ns, reltol, cap_ps, digits, trtol=None):
+def transient_lines(saved, stop_ns, reltol, cap_ps, digits):
     """Transient from a power-up, with the saved vectors written for the post script."""
-    truncation = "" if trtol is None else f" trtol={trtol}"
     return [
         "",
-        f".option method=gear reltol={reltol}{truncation}",
+        f".option method=gear reltol={reltol}",
         ".control",
         "save " + " ".join(saved),
         f"tran 5p {stop_ns:.1f}n 0 {cap_ps}p uic",
@@ -290,9 +289,8 @@ def macro_deck(title, sequence, code):
     lines += stimulus_lines(sequence, code)
     # reltol 1e-3 halves the run against 1e-4 and moved the access of a short run by 2 %,
     # which the function and energy rows do not hinge on. Reltol 2e-3 or a 300 ps step cap
-    # stopped on a timestep too small in the clock driver at some corners. Trtol 20 took a
-    # fifth off a six-cycle run and moved its access by 3 % and its energy by 1 %
-    lines += transient_lines(saved, stop_ns, reltol="1e-3", cap_ps=100, digits=6, trtol=20)
+    # stopped on a timestep too small in the clock driver at some corners, and so did trtol 20
+    lines += transient_lines(saved, stop_ns, reltol="1e-3", cap_ps=100, digits=6)
     return "\n".join(lines) + "\n"
 
 
@@ -352,7 +350,7 @@ def energy_deck(code):
     body[instance:instance] = [f"v{supply} {supply} 0 {ramp}" for supply in supplies]
     lines += body
     saved = ["v(clk)"] + [f"v(q{bit})" for bit in range(BITS)] + [f"i(v{supply})" for supply in supplies]
-    lines += transient_lines(saved, stop_ns, reltol="1e-3", cap_ps=100, digits=6, trtol=20)
+    lines += transient_lines(saved, stop_ns, reltol="1e-3", cap_ps=100, digits=6)
     return "\n".join(lines) + "\n"
 
 
