@@ -15,7 +15,7 @@ peripherytrim is a 256-bit single-port SRAM macro for IHP SG13G2 (sg13_lv device
 
 ## Results
 
-Figures from the fresh-clone run of `.ci/run` on the last circuit revision (the column slice and the delay line from their extracted layouts, every other block from its schematic). The macro bench at tt, sf and fs and the planted faults of that run had not finished when this table was written; the macro's function at sf and fs and its tt read energy below are from the run before it, whose only circuit difference was the bitline precharge at 0.6 um, and which read six words wrong at fs (see doc/failures.rst, Half-selected cells lost at fs).
+Figures from the fresh-clone run of `.ci/run` on the last circuit revision (the column slice and the delay line from their extracted layouts, every other block from its schematic). That run ended SIGNOFF FAIL: the macro bench, then at trtol 20, stopped on a timestep too small at tt and sf, so the function rows have no value there and the tt read energy below is from the run before it (precharge at 0.6 um, which read six words wrong at fs, see doc/failures.rst); and the planted fault predecoder_swap ended in a signoff error about files in its run folder. The decks are back at the default trtol, and that revision has not had a full run yet.
 
 | Figure | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
@@ -26,7 +26,7 @@ Figures from the fresh-clone run of `.ci/run` on the last circuit revision (the 
 | Trim mismatch, 5 samples at tt (own rows) | 100 mV min, 4.0 ns max | 132.5 mV, 1.300 ns, code 9 in every sample | tt | same, trim bench |
 | Read access at typical (stretch) | 2.5 ns max | 1.288 ns | tt | same, trim bench |
 | Address-unique pass, bit errors (function_tt) | 0 | 0 of 256 bits | tt | same, address bench |
-| Checkerboard and inverse at code 9, bit errors | 0 | 0 of 512 at ss and ff | ss, ff | same, macro bench |
+| Checkerboard and inverse at code 9, bit errors | 0 | 0 of 512 at ss, ff and fs; no value at tt and sf | ss, ff, fs | same, macro bench |
 | Offset sigma, 30 samples | 15 mV max | 7.8 mV (mean about +12 mV) | tt | extracted slice, offset bench |
 | Read SNM, trim range, step, monotonicity | 150 mV, 2.0, 15 %, 0.1 % | see doc/corners.rst and the delay bench: range 2.36 to 2.46, step at most 12.0 % | | schematic bitcell, extracted delay line |
 | Array standby leakage | 2 uA max | 1.51 uA | ff | leakage bench |
