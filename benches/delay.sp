@@ -1,23 +1,24 @@
 delay line trim sweep, codes 15 to 0
 .include ../circuits/delay_line.sp
 
-.param bit0=1 bit1=1 bit2=1 bit3=1
 .option method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
 
-* wlen driver
-vwlen wlen_in 0 pwl(0 0 0.2n 0 0.25n {vdd} 1.2n {vdd} 1.25n 0 2.2n 0 2.25n {vdd} 3.2n {vdd} 3.25n 0)
+* wlen driver, one pulse a code in a single run; 1.6 ns high so the slowest code at ss, 1.08 V fires
+* while WLEN is high, and 1.2 ns low for the reset and the change of code
+vwlen wlen_in 0 pulse(0 {vdd} 0.2n 50p 50p 1.55n 2.8n)
 XMNW1 wlen_b wlen_in 0 0 sg13_lv_nmos w=1u l=0.13u $ bench driver
 XMPW1 wlen_b wlen_in vdd vdd sg13_lv_pmos w=2u l=0.13u $ bench driver
 XMNW2 wlen wlen_b 0 0 sg13_lv_nmos w=2u l=0.13u $ bench driver, like the control block output
 XMPW2 wlen wlen_b vdd vdd sg13_lv_pmos w=4u l=0.13u $ bench driver, like the control block output
 
-* trim drivers
-vtrim0 trim0_b 0 {(1-bit0)*vdd}
-vtrim1 trim1_b 0 {(1-bit1)*vdd}
-vtrim2 trim2_b 0 {(1-bit2)*vdd}
-vtrim3 trim3_b 0 {(1-bit3)*vdd}
+* trim drivers, the code stepping down from 15 to 0 after the first pulse; the driver input of bit k
+* rises half way through the low phase before code 15 - 2^k and toggles every 2^k pulses
+vtrim0 trim0_b 0 pulse(0 {vdd} 5.20n 50p 50p 2.75n 5.6n)
+vtrim1 trim1_b 0 pulse(0 {vdd} 8.00n 50p 50p 5.55n 11.2n)
+vtrim2 trim2_b 0 pulse(0 {vdd} 13.60n 50p 50p 11.15n 22.4n)
+vtrim3 trim3_b 0 pulse(0 {vdd} 24.80n 50p 50p 22.35n 44.8n)
 XMNT0 trim0 trim0_b 0 0 sg13_lv_nmos w=0.3u l=0.13u $ bench driver
 XMPT0 trim0 trim0_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ bench driver
 XMNT1 trim1 trim1_b 0 0 sg13_lv_nmos w=0.3u l=0.13u $ bench driver
@@ -63,33 +64,25 @@ XMPD done_b done vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ reset gate
 .control
 set num_threads=1
 save wlen sae rsel_en done vdd
+tran 2p 48.2n 0 10p
+let half = 0.5*v(vdd)[0]
 let delay = vector(16)
 let reset = vector(16)
+let pulse = 2
 let code = 15
 while code >= 0
-  let b3 = floor(code/8)
-  let b2 = floor(code/4) - 2*b3
-  let b1 = floor(code/2) - 2*floor(code/4)
-  let b0 = code - 2*floor(code/2)
-  alterparam bit0 = $&b0
-  alterparam bit1 = $&b1
-  alterparam bit2 = $&b2
-  alterparam bit3 = $&b3
-  reset
-  tran 2p 4n 0 10p
-  let half = 0.5*v(vdd)[0]
-
-  * the second pulse is measured, so every code starts from a settled line
+  * pulse 1 settles the line, pulse 2 runs at code 15 and pulse 17 at code 0
   let rise_delay = -1
   let fall_delay = -1
-  meas tran rise_delay trig v(wlen) val=$&half rise=2 targ v(sae) val=$&half rise=2
-  meas tran fall_delay trig v(wlen) val=$&half fall=2 targ v(sae) val=$&half fall=2
+  meas tran rise_delay trig v(wlen) val=$&half rise=$&pulse targ v(sae) val=$&half rise=$&pulse
+  meas tran fall_delay trig v(wlen) val=$&half fall=$&pulse targ v(sae) val=$&half fall=$&pulse
   let delay[code] = rise_delay
   let reset[code] = fall_delay
   let delay_ps = 1e12*rise_delay
   let reset_ps = 1e12*fall_delay
   echo "code $&code delay $&delay_ps ps reset $&reset_ps ps"
   let code = code - 1
+  let pulse = pulse + 1
 end
 
 * straight-line fit of delay against 1/units

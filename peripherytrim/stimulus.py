@@ -290,10 +290,10 @@ def macro_deck(title, sequence, code):
     # reltol 1e-3 halves the run against 1e-4 and moved the access of a short run by 2 %,
     # which the function and energy rows do not hinge on. Reltol 2e-3, a 300 ps step cap or
     # trtol 20 stopped on a timestep too small in the clock driver at some corners, and so did
-    # the 100 ps cap at sf during the power-up. The trapezoidal rule takes 0.8 of the time of
-    # gear here and moved the energy of eight cycles by 0.1 %; it is kept out of the trim decks,
-    # where it moved the split at some codes by over 10 %
-    lines += transient_lines(saved, stop_ns, reltol="1e-3", cap_ps=50, digits=6, method="trap")
+    # gear with a 100 ps cap at sf during the power-up; the trapezoidal rule at 100 ps ran the
+    # whole deck there. It moved the energy of eight cycles by 0.1 % against gear; it is kept
+    # out of the trim decks, where it moved the split at some codes by over 10 %
+    lines += transient_lines(saved, stop_ns, reltol="1e-3", cap_ps=100, digits=6, method="trap")
     return "\n".join(lines) + "\n"
 
 
