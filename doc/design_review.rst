@@ -77,12 +77,12 @@ Findings of the plan's review, and of the review of the first landing, with wher
    * - An SAE driver inside the delay line can pull the range below 2:1
      - serious
      - the SAE driver is one NOR2 at a fanout near 2 on the starved node; the delay bench drives the gates of eight slices
-     - delay bench range row (2.36 to 2.44) and fixed_ps
+     - delay bench range row (2.40 to 2.47 in the last fresh-clone run) and fixed_ps
    * - The isolation edge had no source in the revised block table
      - serious
      - RSEL_EN is the delay line's starved node, and the control block's column-select gate closes the selected mux from it
      - cp bench isolation_to_sae_ps (own row isolation_lead)
    * - The macro bench's CPU time against a 2-core CI
      - moderate
-     - the delay and offset decks cap their steps at 10 ps, the delay deck runs 4 ns a code and the offset search takes 11 steps; the trim and cp decks run at reltol 3e-4, and the trim bench reuses its search at tt
+     - the delay and offset decks cap their steps at 10 ps, the delay deck runs every code in one transient and the offset search takes 11 steps; the trim and cp decks run at reltol 3e-4, the trim bench reuses its search at tt, and the macro and address decks run the trapezoidal rule at reltol 1e-3. Not yet met: the last fresh-clone run took 200.7 CPU-minutes, see the failure log under CPU time over the budget
      - CPU time of every bench in the README

@@ -15,7 +15,7 @@ peripherytrim is a 256-bit single-port SRAM macro for IHP SG13G2 (sg13_lv device
 
 ## Results
 
-Figures from the fresh-clone run of `.ci/run` on the last circuit revision (the column slice and the delay line from their extracted layouts, every other block from its schematic). That run ended SIGNOFF FAIL: the macro bench, then at trtol 20, stopped on a timestep too small at tt and sf, so the function rows have no value there and the tt read energy below is from the run before it (precharge at 0.6 um, which read six words wrong at fs, see doc/failures.rst); and the planted fault predecoder_swap ended in a signoff error about files in its run folder. The decks are back at the default trtol, and that revision has not had a full run yet.
+Figures from the fresh-clone run of `.ci/run` on commit fe75f25 (the column slice and the delay line from their extracted layouts, every other block from its schematic). That run exited 0: peripherytrim ended SIGNOFF OPEN, every row it missed standing in signoff/pending, and column_slice and delay_line ended SIGNOFF PASS. Both planted circuit faults and the planted layout fault were caught.
 
 | Figure | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
@@ -26,12 +26,14 @@ Figures from the fresh-clone run of `.ci/run` on the last circuit revision (the 
 | Trim mismatch, 5 samples at tt (own rows) | 100 mV min, 4.0 ns max | 132.5 mV, 1.300 ns, code 9 in every sample | tt | same, trim bench |
 | Read access at typical (stretch) | 2.5 ns max | 1.288 ns | tt | same, trim bench |
 | Address-unique pass, bit errors (function_tt) | 0 | 0 of 256 bits | tt | same, address bench |
-| Checkerboard and inverse at code 9, bit errors | 0 | 0 of 512 at ss, ff and fs; no value at tt and sf | ss, ff, fs | same, macro bench |
+| Checkerboard and inverse at code 9, bit errors | 0 | 0 of 512 at every corner | all five | same, macro bench |
 | Offset sigma, 30 samples | 15 mV max | 7.8 mV (mean about +12 mV) | tt | extracted slice, offset bench |
-| Read SNM, trim range, step, monotonicity | 150 mV, 2.0, 15 %, 0.1 % | see doc/corners.rst and the delay bench: range 2.36 to 2.46, step at most 12.0 % | | schematic bitcell, extracted delay line |
+| Read SNM | 150 mV min | 177.2 mV | ff, 100 C, 1.08 V | schematic bitcell, snm bench |
+| Trim range, largest and smallest step | 2.0 min, 15 % max, 0.1 % min | 2.40 to 2.47, at most 11.8 %, at least 3.26 % | fs 0 C 1.08 V; sf 100 C 1.32 V; tt 0 C 1.32 V | extracted delay line, delay bench |
+| Trim steps over 10 mismatch samples (own rows) | 15 % max, 0.1 % min | 11.1 to 13.0 %, at least 3.13 % | tt | same |
 | Array standby leakage | 2 uA max | 1.51 uA | ff | leakage bench |
-| Read energy | 2 pJ max | 2.58 pJ, unmet | tt | macro bench, previous run |
-| Read energy by block (own row) | 1.8 pJ max | 2.61 pJ, unmet | tt | energy bench |
+| Read energy | 2 pJ max | 2.658 pJ, unmet | tt | macro bench |
+| Read energy by block (own row) | 1.8 pJ max | 2.580 pJ, unmet | tt | energy bench |
 | Critical path against full array, access and split | 5 % max | 0.019 % and 0.87 % | tt | cp bench |
 | Isolation ahead of SAE (own row) | 0 ps min | 37.9 ps | tt | cp bench |
 | Back-to-back writes (own row) | 0 failures | 0 | tt | writes bench |
@@ -56,11 +58,29 @@ Stage times of a read on the full macro at tt and code 9 (cp bench) against the 
 | Wordline to SAE | 150 to 200 | 221 |
 | SAE to Q | 190 | 417 |
 
-Read energy of one read at tt by block (energy bench, each block on its own supply): control 0.743 pJ, delay line 0.724 pJ, column slices 0.569 pJ from VDD and 0.351 pJ from VDDM, data_io 0.124 pJ, row decoder 0.102 pJ, total 2.614 pJ.
+Read energy of one read at tt by block (energy bench, each block on its own supply): control 0.757 pJ, delay line 0.719 pJ, column slices 0.536 pJ from VDD and 0.342 pJ from VDDM, data_io 0.124 pJ, row decoder 0.102 pJ, total 2.580 pJ.
 
 ## CPU time
 
-The last complete run, of the previous revision, took 35 minutes and 151 CPU-minutes before the benches of this revision were added. Per-bench CPU times of the current run were not collected before this was written; they stand open in the closing note, and the budget of 180 CPU-minutes is to be checked on the next full run.
+The fresh-clone run of commit fe75f25 took 36 minutes 42 seconds on 8 cores and 200.7 CPU-minutes (user and system time of `.ci/run`, read from `time`), over the 180 CPU-minutes that CI may take; see the failure log under CPU time over the budget. The time of each bench below is the span of its run folders, one single-threaded simulation each, summed by `python3 -m peripherytrim.cputime build/signoff`; with eight runs at once a deck took up to 1.5 times as long as alone.
+
+| Configuration | Bench | Runs | CPU minutes |
+|---|---|---|---|
+| peripherytrim | trim | 10 | 79.1 |
+| peripherytrim | macro | 5 | 78.1 |
+| peripherytrim | address | 1 | 9.4 |
+| peripherytrim, fault predecoder_swap | address | 1 | 9.0 |
+| peripherytrim | delay | 30 | 6.5 |
+| delay_line | delay | 20 | 6.0 |
+| column_slice | offset | 30 | 3.4 |
+| peripherytrim | cp | 1 | 3.2 |
+| peripherytrim | offset | 30 | 3.1 |
+| peripherytrim, fault critical_path_drain_loads | cp | 1 | 2.6 |
+| peripherytrim | leakage | 1 | 1.1 |
+| peripherytrim | energy | 1 | 1.1 |
+| peripherytrim | writes | 1 | 0.6 |
+| peripherytrim | snm | 20 | 0.2 |
+| all | all benches | 152 | 203.3 |
 
 What is not met or not built stands in signoff/pending with its reason.
 
