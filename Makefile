@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/peripherytrim.toml
+JOBS ?= 6
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 
@@ -39,7 +40,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 test: unit signoff
 
