@@ -62,25 +62,27 @@ Read energy of one read at tt by block (energy bench, each block on its own supp
 
 ## CPU time
 
-The fresh-clone run of commit fe75f25 took 36 minutes 42 seconds on 8 cores and 200.7 CPU-minutes (user and system time of `.ci/run`, read from `time`), over the 180 CPU-minutes that CI may take; see the failure log under CPU time over the budget. The time of each bench below is the span of its run folders, one single-threaded simulation each, summed by `python3 -m peripherytrim.cputime build/signoff`; with eight runs at once a deck took up to 1.5 times as long as alone.
+The fresh-clone run of commit f0d0160 (the circuits and benches of fe75f25, with the sign-off running six simulations at a time) took 37 minutes 51 seconds on 8 cores and 178.3 CPU-minutes (user and system time of `.ci/run`, read from `time`), against the 180 CPU-minutes that CI may take; its figures are the same as those of the run of fe75f25 above, which ran eight at a time and took 36 minutes 42 seconds and 200.7 CPU-minutes (see the failure log under CPU time over the budget). The time of each bench below is the span of its run folders in the run of f0d0160, one single-threaded simulation or command each, summed by `python3 -m peripherytrim.cputime build/signoff`.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| peripherytrim | trim | 10 | 79.1 |
-| peripherytrim | macro | 5 | 78.1 |
-| peripherytrim | address | 1 | 9.4 |
-| peripherytrim, fault predecoder_swap | address | 1 | 9.0 |
-| peripherytrim | delay | 30 | 6.5 |
-| delay_line | delay | 20 | 6.0 |
-| column_slice | offset | 30 | 3.4 |
-| peripherytrim | cp | 1 | 3.2 |
-| peripherytrim | offset | 30 | 3.1 |
-| peripherytrim, fault critical_path_drain_loads | cp | 1 | 2.6 |
-| peripherytrim | leakage | 1 | 1.1 |
-| peripherytrim | energy | 1 | 1.1 |
-| peripherytrim | writes | 1 | 0.6 |
+| peripherytrim | trim | 10 | 74.2 |
+| peripherytrim | macro | 5 | 68.8 |
+| peripherytrim | address | 1 | 7.0 |
+| peripherytrim, fault predecoder_swap | address | 1 | 6.5 |
+| peripherytrim | delay | 30 | 5.5 |
+| delay_line | delay | 20 | 3.6 |
+| peripherytrim | offset | 30 | 2.4 |
+| peripherytrim | cp | 1 | 2.3 |
+| column_slice | offset | 30 | 2.2 |
+| peripherytrim, fault critical_path_drain_loads | cp | 1 | 2.1 |
+| peripherytrim | leakage | 1 | 1.2 |
+| peripherytrim | energy | 1 | 1.0 |
+| peripherytrim | writes | 1 | 0.5 |
 | peripherytrim | snm | 20 | 0.2 |
-| all | all benches | 152 | 203.3 |
+| all | all benches | 152 | 177.6 |
+
+The margin is 1.7 CPU-minutes; the model, logic and flow benches are not built yet and have to find their time.
 
 What is not met or not built stands in signoff/pending with its reason.
 
@@ -99,7 +101,7 @@ Run the corner crossings outside CI (doc/corners.rst holds their results):
 
     make crossings
 
-Run the tests, then the whole sign-off, every configuration in signoff/ in turn:
+Run the tests, then the whole sign-off, every configuration in signoff/ in turn, six simulations at a time (`make test JOBS=8` runs eight):
 
     make test
 
