@@ -36,20 +36,22 @@ The runs are the ``crossings`` target of the Makefile, with crossings/passives.t
      - 2.0
      - in CI
      - in CI
-     - 2.506
-     - 2.461
+     - 2.448
+     - 2.450
    * - largest trim step (delay_line)
      - 15 %
      - in CI
      - in CI
-     - 12.05 %
-     - 11.93 %
+     - 11.63 %
+     - 11.78 %
    * - smallest trim step (delay_line)
      - 0.1 %
      - in CI
      - in CI
-     - 2.40 %
-     - 3.40 %
+     - 3.36 %
+     - 3.35 %
+
+The delay rows come from the delay deck that runs every code in one transient with 1.6 ns pulses, run again at the two passives crossings after the deck was fixed (failure log, Delay deck pulse shorter than the slowest code); the other rows come from the first run of the target, whose circuits and decks the fix did not change.
 
 No block stopped working or missed a row at a crossing, so no crossing row was added and none stands in the pending list. The offset's samples at the crossings have a mean of about +12 mV (ranges of -8 to +18 mV at ss and cold up to +6 to +37 mV with wcs passives), which is the systematic offset of the drawn input pair written in the failure log. The trim bench itself was not run at the crossings, because its search runs at 1.20 V and 27 C and its reads at the five corners.
 

@@ -84,5 +84,5 @@ Findings of the plan's review, and of the review of the first landing, with wher
      - cp bench isolation_to_sae_ps (own row isolation_lead)
    * - The macro bench's CPU time against a 2-core CI
      - moderate
-     - the delay and offset decks cap their steps at 10 ps, the delay deck runs every code in one transient and the offset search takes 11 steps; the trim and cp decks run at reltol 3e-4, the trim bench reuses its search at tt, and the macro and address decks run the trapezoidal rule at reltol 1e-3, and the sign-off runs six simulations at a time: 178.3 CPU-minutes and 37.9 minutes in the last fresh-clone run, see the failure log under CPU time over the budget
+     - the delay and offset decks cap their steps at 10 ps, the delay deck runs every code in one transient and the offset search takes 11 steps; the trim and cp decks run at reltol 3e-4, the trim bench reuses its search at tt, and the macro and address decks run the trapezoidal rule at reltol 1e-3, and the sign-off runs six simulations at a time: 146.4 and 178.3 CPU-minutes in the last two fresh-clone runs, see the failure log under CPU time over the budget
      - CPU time of every bench in the README

@@ -90,4 +90,4 @@ Delay deck pulse shorter than the slowest code
   The delay deck held WLEN high for 1 ns a pulse, but at ss and 1.08 V code 15 takes 1.02 ns from WLEN to SAE, so SAE rose as WLEN was already falling and the restore device was turning on. The smallest step at ss, 0 C and 1.08 V read 0.32 % where the other conditions read about 3.4 %. The deck now runs all sixteen codes in one transient, one pulse a code after a first pulse that settles the line, each 1.6 ns high and 1.2 ns low with the code changed half way through the low phase. At ss, 0 C and 1.08 V the smallest step is now 3.45 % and the range 2.47; a run takes about 11 s against 19 s.
 
 CPU time over the budget
-  The fresh-clone run of the sense timing with the extracted slice and delay line took 200.7 CPU-minutes and 36.7 minutes on 8 cores, over the 180 CPU-minutes allowed. The trim bench (ten runs of a 65-cycle deck on the 1200-device critical path) and the macro bench (five runs of a 129-cycle deck on the 2778-device macro) take 79 and 78 of them; a step of either costs about 31 us a device, and their step counts are set by the events of each cycle, not by the step cap. Attempts: trtol 20 (stopped on a timestep too small, see above); the trapezoidal rule in the macro and address decks (about 5 % less per macro run); the delay deck in one transient (11 s a run against 19 s); reltol 1e-3 with a 25 ps cap in the trim deck (the same time as reltol 3e-4 at 50 ps) and a 100 ps cap there (no time saved, splits moved by up to 10 %), neither kept; abstol, vntol and KLU in the macro deck (no time saved). With eight runs at once a deck took up to 1.5 times as long as alone (the trim deck at tt 8.0 minutes early in the run against 6.3 alone). The sign-off now runs six simulations at a time: the fresh-clone run then took 178.3 CPU-minutes and 37.9 minutes, with the same figures. The margin is 1.7 CPU-minutes.
+  The fresh-clone run of the sense timing with the extracted slice and delay line took 200.7 CPU-minutes and 36.7 minutes on 8 cores, over the 180 CPU-minutes allowed. The trim bench (ten runs of a 65-cycle deck on the 1200-device critical path) and the macro bench (five runs of a 129-cycle deck on the 2778-device macro) take 79 and 78 of them; a step of either costs about 31 us a device, and their step counts are set by the events of each cycle, not by the step cap. Attempts: trtol 20 (stopped on a timestep too small, see above); the trapezoidal rule in the macro and address decks (about 5 % less per macro run); the delay deck in one transient (11 s a run against 19 s); reltol 1e-3 with a 25 ps cap in the trim deck (the same time as reltol 3e-4 at 50 ps) and a 100 ps cap there (no time saved, splits moved by up to 10 %), neither kept; abstol, vntol and KLU in the macro deck (no time saved). With eight runs at once a deck took up to 1.5 times as long as alone (the trim deck at tt 8.0 minutes early in the run against 6.3 alone). The sign-off now runs six simulations at a time: two fresh-clone runs then took 178.3 and 146.4 CPU-minutes (37.9 and 31.6 minutes), with the same figures; the spread between runs of the same work is that large on this machine, so the slower figure is the one to hold under the budget.

@@ -62,27 +62,27 @@ Read energy of one read at tt by block (energy bench, each block on its own supp
 
 ## CPU time
 
-The fresh-clone run of commit f0d0160 (the circuits and benches of fe75f25, with the sign-off running six simulations at a time) took 37 minutes 51 seconds on 8 cores and 178.3 CPU-minutes (user and system time of `.ci/run`, read from `time`), against the 180 CPU-minutes that CI may take; its figures are the same as those of the run of fe75f25 above, which ran eight at a time and took 36 minutes 42 seconds and 200.7 CPU-minutes (see the failure log under CPU time over the budget). The time of each bench below is the span of its run folders in the run of f0d0160, one single-threaded simulation or command each, summed by `python3 -m peripherytrim.cputime build/signoff`.
+The last fresh-clone run of `.ci/run`, on commit b85c820 with the sign-off running six simulations at a time, took 31 minutes 33 seconds on 8 cores and 146.4 CPU-minutes (user and system time of `.ci/run`, read from `time`), against the 180 CPU-minutes that CI may take. The same work took 178.3 CPU-minutes and 37.9 minutes in the run of f0d0160, also six at a time, and 200.7 CPU-minutes and 36.7 minutes in the run of fe75f25, eight at a time; all three gave the same figures. The time of each bench below is the span of its run folders in the run of b85c820, one single-threaded simulation or command each, summed by `python3 -m peripherytrim.cputime build/signoff`.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| peripherytrim | trim | 10 | 74.2 |
-| peripherytrim | macro | 5 | 68.8 |
-| peripherytrim | address | 1 | 7.0 |
-| peripherytrim, fault predecoder_swap | address | 1 | 6.5 |
-| peripherytrim | delay | 30 | 5.5 |
-| delay_line | delay | 20 | 3.6 |
-| peripherytrim | offset | 30 | 2.4 |
-| peripherytrim | cp | 1 | 2.3 |
+| peripherytrim | macro | 5 | 59.3 |
+| peripherytrim | trim | 10 | 55.7 |
+| peripherytrim | address | 1 | 6.1 |
+| peripherytrim, fault predecoder_swap | address | 1 | 5.8 |
+| peripherytrim | delay | 30 | 5.0 |
+| delay_line | delay | 20 | 3.5 |
 | column_slice | offset | 30 | 2.2 |
-| peripherytrim, fault critical_path_drain_loads | cp | 1 | 2.1 |
-| peripherytrim | leakage | 1 | 1.2 |
-| peripherytrim | energy | 1 | 1.0 |
-| peripherytrim | writes | 1 | 0.5 |
+| peripherytrim | cp | 1 | 2.2 |
+| peripherytrim | offset | 30 | 2.1 |
+| peripherytrim, fault critical_path_drain_loads | cp | 1 | 2.0 |
+| peripherytrim | energy | 1 | 0.8 |
+| peripherytrim | leakage | 1 | 0.7 |
+| peripherytrim | writes | 1 | 0.4 |
 | peripherytrim | snm | 20 | 0.2 |
-| all | all benches | 152 | 177.6 |
+| all | all benches | 152 | 145.9 |
 
-The margin is 1.7 CPU-minutes; the model, logic and flow benches are not built yet and have to find their time.
+The runs differed by a third in CPU time for the same simulations, so the budget has to hold at the slowest of them, 178.3 CPU-minutes; the model, logic and flow benches are not built yet and have to find their time.
 
 What is not met or not built stands in signoff/pending with its reason.
 
