@@ -15,7 +15,7 @@ peripherytrim is a 256-bit single-port SRAM macro for IHP SG13G2 (sg13_lv device
 
 ## Results
 
-Figures from the fresh-clone run of `.ci/run` on commit fe75f25 (the column slice and the delay line from their extracted layouts, every other block from its schematic). That run exited 0: peripherytrim ended SIGNOFF OPEN, every row it missed standing in signoff/pending, and column_slice and delay_line ended SIGNOFF PASS. Both planted circuit faults and the planted layout fault were caught.
+Figures from the fresh-clone run of `.ci/run` on commit fe75f25, which the later runs of f0d0160 and b85c820 repeated value for value (the column slice and the delay line from their extracted layouts, every other block from its schematic). That run exited 0: peripherytrim ended SIGNOFF OPEN, every row it missed standing in signoff/pending, and column_slice and delay_line ended SIGNOFF PASS. Both planted circuit faults and the planted layout fault were caught.
 
 | Figure | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
