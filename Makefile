@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/peripherytrim.toml
-# six simulations at a time took 178 CPU-minutes where eight took 201 (failure log, CPU time over the budget)
+# six simulations at a time took 146 and 178 CPU-minutes in two runs where eight took 201 (failure log, CPU time over the budget)
 JOBS ?= 6
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk

@@ -83,7 +83,7 @@ Macro decks at trtol 20
   To save CPU time the macro, address and energy decks were run at trtol 20, which took a fifth off a six-cycle run. In the fresh-clone run the macro bench then stopped at tt and sf on a timestep too small in the clock driver (node xdclk.mid), so the function rows had no value there. The decks are back at reltol 1e-3 with the default trtol, which passed at every corner before.
 
 Macro deck stopped at sf during the power-up
-  Back at the default trtol, the next fresh-clone run stopped the macro bench at sf (1.08 V, 0 C) on a timestep too small in the clock driver (node xdclk.mid) 1.1 ns into the run, during the power-up and before the first clock edge. The 100 ps step cap let the solver take a step that it could not recover from; the same deck with a 50 ps cap ran to the end with no error and 0 of 512 bits wrong. The trapezoidal rule at the 100 ps cap also ran the whole sf deck (944 s, 0 of 512 bits wrong), and at a 50 ps cap the whole tt deck (845 s against about 1000 s for gear, the same 512 bits read, read energy 2.641 against 2.614 pJ). The macro and address decks now run with the trapezoidal rule at 100 ps. It stays out of the trim decks: there it moved the split at some codes by more than 10 % against gear.
+  Back at the default trtol, the next fresh-clone run stopped the macro bench at sf (1.08 V, 0 C) on a timestep too small in the clock driver (node xdclk.mid) 1.1 ns into the run, during the power-up and before the first clock edge. The 100 ps step cap let the solver take a step that it could not recover from; the same deck with a 50 ps cap ran to the end with no error and 0 of 512 bits wrong. The trapezoidal rule at the 100 ps cap also ran the whole sf deck (944 s, 0 of 512 bits wrong), and at a 50 ps cap the whole tt deck (845 s against about 1000 s for gear, the same 512 bits read, read energy 2.641 against 2.614 pJ). The macro and address decks now run with the trapezoidal rule at 100 ps; the whole tt deck then reads a read energy of 2.658 pJ. It stays out of the trim decks: there it moved the split at some codes by more than 10 % against gear.
 
 
 Delay deck pulse shorter than the slowest code

@@ -291,8 +291,9 @@ def macro_deck(title, sequence, code):
     # which the function and energy rows do not hinge on. Reltol 2e-3, a 300 ps step cap or
     # trtol 20 stopped on a timestep too small in the clock driver at some corners, and so did
     # gear with a 100 ps cap at sf during the power-up; the trapezoidal rule at 100 ps ran the
-    # whole deck there. It moved the energy of eight cycles by 0.1 % against gear; it is kept
-    # out of the trim decks, where it moved the split at some codes by over 10 %
+    # whole deck there. Over the whole tt deck it read the same 512 bits as gear and moved the
+    # read energy from 2.614 to 2.658 pJ; it is kept out of the trim decks, where it moved the
+    # split at some codes by over 10 %
     lines += transient_lines(saved, stop_ns, reltol="1e-3", cap_ps=100, digits=6, method="trap")
     return "\n".join(lines) + "\n"
 

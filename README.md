@@ -15,7 +15,7 @@ peripherytrim is a 256-bit single-port SRAM macro for IHP SG13G2 (sg13_lv device
 
 ## Results
 
-Figures from the fresh-clone run of `.ci/run` on commit fe75f25, which the later runs of f0d0160 and b85c820 repeated value for value (the column slice and the delay line from their extracted layouts, every other block from its schematic). That run exited 0: peripherytrim ended SIGNOFF OPEN, every row it missed standing in signoff/pending, and column_slice and delay_line ended SIGNOFF PASS. Both planted circuit faults and the planted layout fault were caught.
+Figures from the last fresh-clone run of `.ci/run`, on commit b85c820, the same value for value as the runs of fe75f25 and f0d0160 before it (the column slice and the delay line from their extracted layouts, every other block from its schematic). That run exited 0: peripherytrim ended SIGNOFF OPEN, every row it missed standing in signoff/pending, and column_slice and delay_line ended SIGNOFF PASS. Both planted circuit faults and the planted layout fault were caught.
 
 | Figure | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
@@ -31,12 +31,12 @@ Figures from the fresh-clone run of `.ci/run` on commit fe75f25, which the later
 | Read SNM | 150 mV min | 177.2 mV | ff, 100 C, 1.08 V | schematic bitcell, snm bench |
 | Trim range, largest and smallest step | 2.0 min, 15 % max, 0.1 % min | 2.40 to 2.47, at most 11.8 %, at least 3.26 % | fs 0 C 1.08 V; sf 100 C 1.32 V; tt 0 C 1.32 V | extracted delay line, delay bench |
 | Trim steps over 10 mismatch samples (own rows) | 15 % max, 0.1 % min | 11.1 to 13.0 %, at least 3.13 % | tt | same |
-| Array standby leakage | 2 uA max | 1.51 uA | ff | leakage bench |
-| Read energy | 2 pJ max | 2.658 pJ, unmet | tt | macro bench |
-| Read energy by block (own row) | 1.8 pJ max | 2.580 pJ, unmet | tt | energy bench |
-| Critical path against full array, access and split | 5 % max | 0.019 % and 0.87 % | tt | cp bench |
-| Isolation ahead of SAE (own row) | 0 ps min | 37.9 ps | tt | cp bench |
-| Back-to-back writes (own row) | 0 failures | 0 | tt | writes bench |
+| Array standby leakage | 2 uA max | 1.51 uA | ff | schematic array, leakage bench |
+| Read energy | 2 pJ max | 2.658 pJ, unmet | tt | extracted slice and delay line, macro bench |
+| Read energy by block (own row) | 1.8 pJ max | 2.580 pJ, unmet | tt | extracted slice and delay line, energy bench |
+| Critical path against full array, access and split | 5 % max | 0.019 % and 0.87 % | tt | extracted slice and delay line, cp bench |
+| Isolation ahead of SAE (own row) | 0 ps min | 37.9 ps | tt | extracted slice and delay line, cp bench |
+| Back-to-back writes (own row) | 0 failures | 0 | tt | extracted slice and delay line, writes bench |
 | Model, trim search logic and flow | | not built | | |
 
 Every part of the trim bench's search passed down to code 0, so the production code was code 0 plus the guard of 9 at every corner and in every sample.
