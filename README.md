@@ -31,7 +31,7 @@ Figures from the last fresh-clone run of `.ci/run`, on commit b85c820, the same 
 | Read SNM | 150 mV min | 177.2 mV | ff, 100 C, 1.08 V | schematic bitcell, snm bench |
 | Trim range, largest and smallest step | 2.0 min, 15 % max, 0.1 % min | 2.40 to 2.47, at most 11.8 %, at least 3.26 % | fs 0 C 1.08 V; sf 100 C 1.32 V; tt 0 C 1.32 V | extracted delay line, delay bench |
 | Trim steps over 10 mismatch samples (own rows) | 15 % max, 0.1 % min | 11.1 to 13.0 %, at least 3.13 % | tt | same |
-| Array standby leakage | 2 uA max | 1.51 uA | ff | schematic array, leakage bench |
+| Array standby leakage | 2 uA max | 1.51 uA | ff | schematic array, extracted slices, leakage bench |
 | Read energy | 2 pJ max | 2.658 pJ, unmet | tt | extracted slice and delay line, macro bench |
 | Read energy by block (own row) | 1.8 pJ max | 2.580 pJ, unmet | tt | extracted slice and delay line, energy bench |
 | Critical path against full array, access and split | 5 % max | 0.019 % and 0.87 % | tt | extracted slice and delay line, cp bench |
