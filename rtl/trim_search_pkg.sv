@@ -1,12 +1,14 @@
 package trim_search_pkg;
 
-  // codes added to the last passing code, the larger of the model's fail-probability guard and the
-  // guard that keeps 100 mV of split at every corner for a part that never fails. 9 is the second,
-  // set by the trim bench at the five corners with the column slice and the delay line extracted:
-  // at code 9 it read 110.9 mV at ff (1.32 V, 100 C), the lowest corner, where the search at 1.20 V
-  // and 27 C gave 135.6 mV at code 9 and 110.1 mV at code 8. The model's guard is not computed yet.
-  localparam int unsigned GUARD = 9;
+  // codes added to the last passing code: the larger of the model's guard and the floor guard.
+  // the floor guard is 10. code 9 read 110.9 mV at ff (1.32 V, 100 C) on the trim bench with the
+  // column slice and delay line extracted (fresh-clone run of b85c820), and the trim bench's five
+  // mismatch samples at typical lost up to 9.2 % of split at their code, which leaves 100.7 mV at
+  // ff. code 10 keeps about 112 mV after the same loss. the model bench prints its own guard and
+  // guard_margin_codes at every corner.
+  localparam int unsigned GUARD = 10;
 
   localparam int unsigned CODE_BITS = 4;
+  localparam int unsigned SLOWEST = (1 << CODE_BITS) - 1;
 
 endpackage
