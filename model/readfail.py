@@ -170,11 +170,16 @@ def model_guard(corner, search):
     raise ModelError("no guard up to 15 keeps every part under the fail limit")
 
 
+def split_ok(code, corner):
+    return corner.split(code) >= FLOOR_SPLIT
+
+
 def floor_guard(corner):
+    """Smallest code that keeps the floor split for a part that never fails."""
     for guard in range(0, SLOWEST + 1):
-        if corner.split(guard) >= FLOOR_SPLIT:
+        if split_ok(guard, corner):
             return guard
-    return SLOWEST + 1
+    raise ModelError("no code reaches the floor split")
 
 
 def error_pct(model, transistor):
