@@ -5,7 +5,7 @@ JOBS ?= 6
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all tables circuits benches layout layout-png crossings test unit signoff demo clean
+.PHONY: all tables circuits benches layout layout-png plots crossings test unit signoff demo clean
 
 all: circuits benches
 
@@ -24,6 +24,11 @@ layout:
 layout-png: layout
 	$(PYTHON) layout/render.py build/layout/column_slice.gds doc/column_slice.png
 	$(PYTHON) layout/render.py build/layout/delay_line.gds doc/delay_line.png 1600 680
+
+# curves of the datasheet from the last sign-off run
+plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) -m model.plots build/signoff/peripherytrim/spec doc
 
 crossings: all layout
 	signoff sim $(CONFIG) writes --corner ss --at temp=0 --samples 0 --out build/crossings/ss_cold_writes

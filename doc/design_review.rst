@@ -86,3 +86,62 @@ Findings of the plan's review, and of the review of the first landing, with wher
      - moderate
      - the delay and offset decks cap their steps at 10 ps, the delay deck runs every code in one transient and the offset search takes 11 steps; the trim and cp decks run at reltol 3e-4, the trim bench reuses its search at tt, and the macro and address decks run the trapezoidal rule at reltol 1e-3, and the sign-off runs six simulations at a time: 146.4 and 178.3 CPU-minutes in the last two fresh-clone runs, see the failure log under CPU time over the budget
      - CPU time of every bench in the README
+
+Review of the trim search and the read-fail model
+-------------------------------------------------
+
+Before the search logic and the model were written, their documents (the trim search reference and
+the read-fail model) were read against the specification and the plan by a reviewer who had no part
+in them, working each case by hand and the model's numbers in Python. The findings and their fixes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``request`` stayed high from one code to the next, so a ``result_valid`` held two cycles, or left over from an abandoned test, was taken as the answer for an untested code; a tester holding it as a level walked every part to code 0
+     - serious
+     - four-phase handshake: ``request`` falls after the sampled answer and rises again only once ``result_valid`` is low
+     - logic bench cases with ``result_valid`` held for two cycles and with a stale ``result_valid`` at start; the bench checks that ``code`` never changes while ``request`` is high
+   * - A fail at code 15 gives a last pass of 16, which wraps to 0 in four bits and would ship the part at code GUARD
+     - moderate
+     - reject is the OR of a fail at code 15 and a sum above 15, and ``code`` is forced to 15
+     - logic bench case that fails at 15
+   * - A second search started from the done state kept the last production code
+     - minor
+     - every start loads code 15 and clears done and reject
+     - logic bench runs its cases back to back without reset
+   * - ``start`` held high restarted the search after one cycle of done
+     - minor
+     - a search starts on the rising edge of ``start``
+     - logic bench holds ``start`` until done
+   * - GUARD above 15 wraps the five-bit sum; the model's guard rule is met vacuously at 16
+     - minor
+     - the package fails elaboration for GUARD above 15, and the model bench fails when no guard up to 15 qualifies
+     - model tests; Yosys and Icarus elaborate the package in the logic and flow benches
+   * - The floor guard of 9 left 0.7 mV over 100 mV at ff once the trim bench's own mismatch loss at tt (9.2 %) is applied
+     - moderate
+     - GUARD is 10
+     - trim bench at five corners and five mismatch samples; model bench guard_margin_codes at every corner
+   * - 1 - (1 - p)^8 and A^8 - B^8 round to exactly 0, giving log10 of 0 and 0/0 in the guard
+     - moderate
+     - tails from erfc and an asymptotic series, P_word from expm1 and log1p, A^8 - B^8 from the tails' logarithms
+     - model tests: a Gaussian tail at a known split, a tail below a double, no 0/0 at any last passing code
+   * - P_macro = P_word leaves out the weakest of the 32 cells each amplifier reads
+     - moderate
+     - none in the model; the figure is named an amplifier-offset figure, and the search itself reads every cell at the production test condition
+     - stated in the model's reference and the datasheet
+   * - fail_log10 is not the quantity the guard is designed on
+     - minor
+     - the model bench prints the guarded bound at the package's guard as guarded_fail_log10 beside fail_log10
+     - model bench at every corner
+   * - The noise allowance z = 4.75 accepts one failed read in a million on an amplifier counted as passing
+     - minor
+     - z = 7.03, one read in 1e12
+     - model bench
+   * - The package named no run for GUARD
+     - minor
+     - the package names the run and the measurement of each source
+     - rtl/trim_search_pkg.sv

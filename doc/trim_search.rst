@@ -15,7 +15,7 @@ Port           Direction  Width   Function
 =============  =========  ======  ==========================================================
 clock          input      1       rising edge active
 reset_n        input      1       asynchronous reset, active low
-start          input      1       starts a search when sampled high outside a search
+start          input      1       a rising edge starts a search outside a search
 request        output     1       asks for a checkerboard test at ``code``
 result_valid   input      1       the tester's answer is on ``result_pass``
 result_pass    input      1       1 when every bit of the checkerboard and its inverse read back
@@ -28,41 +28,46 @@ Operation
 ---------
 
 After reset the search is idle with ``code`` at 15, the slowest code, and ``request``, ``done`` and
-``reject`` low. A high ``start`` clears ``done`` and ``reject`` and begins at code 15.
+``reject`` low. A rising edge of ``start``, in the idle state or after a search has ended, clears
+``done`` and ``reject`` and begins at code 15. A start during a search is ignored.
 
-At each code the search raises ``request`` and holds ``code`` until ``result_valid`` is sampled high.
-``request`` falls in the clock cycle after that sample, so the tester must assert ``result_valid``
-for exactly one cycle for each request. ``result_valid`` while ``request`` is low is ignored.
+The tester is asked through a four-phase handshake. ``request`` rises only while ``result_valid``
+is low, and ``code`` is stable while ``request`` is high. The tester runs the test at ``code`` and
+raises ``result_valid`` with ``result_pass``. ``request`` falls in the cycle after ``result_valid``
+is sampled high, and the tester then drops ``result_valid``. The next code is asked for only after
+``result_valid`` has been sampled low, so an answer held for several cycles, or one left over from
+an abandoned test, is never taken for a code that was not tested.
 
 A pass at code 0 ends the search with the last passing code 0. A pass at any other code steps the
-code down by one and raises the next request. The first fail ends the search, and the last passing
-code is then the code above the failing one. A fail at code 15 leaves no passing code and rejects the
-part. Codes below the first fail are never tested, so a part that would pass again at a lower code
-keeps the code found above its first fail.
+code down by one and asks again. The first fail ends the search, and the last passing code is then
+the code above the failing one. Codes below the first fail are never tested, so a part that would
+pass again at a lower code keeps the code found above its first fail.
 
-The production code is the last passing code plus ``GUARD``, formed with a sum of five bits. A sum
-above 15 rejects the part. On ``done`` the output ``code`` holds the production code, or 15 when the
-part is rejected, and stays there until the next ``start`` or reset.
+The production code is the last passing code plus ``GUARD``, formed with a sum of five bits. The
+part is rejected when it failed at code 15 or when the sum exceeds 15. On ``done`` the output
+``code`` holds the production code, or 15 for a rejected part, and stays there until the next
+search or reset. Reset in the middle of a search returns to the idle state at once, drops
+``request`` and sets ``code`` to 15, so the tester must abandon the test it is running.
 
 State diagram
 -------------
 
-=========  =============================================  =========
-State      Condition                                      Next
-=========  =============================================  =========
-idle       ``start``                                      test
-test       ``result_valid`` and ``result_pass``, code 0   finish
-test       ``result_valid`` and ``result_pass``           test, code minus 1
-test       ``result_valid``, fail, code 15                finish (reject)
-test       ``result_valid``, fail                         finish, last pass = code plus 1
-finish     (one cycle)                                    done
-done       ``start``                                      test
-any        ``reset_n`` low                                idle
-=========  =============================================  =========
+=========  ===================================================  ==============================
+State      Condition                                            Next
+=========  ===================================================  ==============================
+idle       rising edge of ``start``                             ask, code 15
+ask        ``request`` low and ``result_valid`` low             ask, ``request`` high
+ask        ``request`` high, ``result_valid``, pass, code 0     finish, last pass 0
+ask        ``request`` high, ``result_valid``, pass             release
+ask        ``request`` high, ``result_valid``, fail             finish, last pass code plus 1
+release    (one cycle)                                          ask, code minus 1
+finish     (one cycle)                                          done, production code or reject
+done       rising edge of ``start``                             ask, code 15
+any        ``reset_n`` low                                      idle, code 15
+=========  ===================================================  ==============================
 
-``request`` is high in ``test`` only. In ``finish`` the sum of the last passing code and the guard
-is formed and compared with 15. Reset in the middle of a search returns to ``idle`` at once and
-drops ``request``, so the tester must abandon the test it is running.
+``request`` falls in every transition out of ask on a sampled answer. The package checks at
+elaboration that ``GUARD`` is at most 15.
 
 Guard
 -----
