@@ -5,7 +5,7 @@ JOBS ?= 6
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all tables circuits benches layout layout-png plots crossings test unit signoff demo clean
+.PHONY: all tables circuits benches layout layout-png plots cases crossings test unit signoff demo clean
 
 all: circuits benches
 
@@ -24,6 +24,11 @@ layout:
 layout-png: layout
 	$(PYTHON) layout/render.py build/layout/column_slice.gds doc/column_slice.png
 	$(PYTHON) layout/render.py build/layout/delay_line.gds doc/delay_line.png 1600 680
+
+# trim search cases from the model at the five corners
+cases: all layout
+	for corner in tt ss ff sf fs; do signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/sim_model_$$corner || exit 1; done
+	$(PYTHON) -m model.cases tests/cases/trim_search.cases $(foreach corner,tt ss ff sf fs,build/sim_model_$(corner)/spec/model/$(corner))
 
 # curves of the datasheet from the last sign-off run
 plots:

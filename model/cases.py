@@ -141,7 +141,8 @@ def tester_cases(cases):
         by_fail.setdefault(first_fail(case.answers), case)
     for code in (None, SLOWEST - 1, FASTEST):
         if code not in by_fail:
-            raise CasesError(f"the first run gives no part whose first fail is {code}")
+            what = "never fails" if code is None else f"fails first at code {code}"
+            raise CasesError(f"the first run gives no part that {what}")
     clean, late, early = by_fail[None], by_fail[FASTEST], by_fail[SLOWEST - 1]
     return [
         Case(f"hold2_{clean.name}", clean.answers, hold=2),

@@ -31,7 +31,7 @@ module trim_search
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       state          <= IDLE;
-      start_seen     <= 1'b0;
+      start_seen     <= 1'b1;
       code           <= CODE_BITS'(SLOWEST);
       last_passing   <= '0;
       failed_slowest <= 1'b0;
