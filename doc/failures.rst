@@ -91,3 +91,6 @@ Delay deck pulse shorter than the slowest code
 
 CPU time over the budget
   The fresh-clone run of the sense timing with the extracted slice and delay line took 200.7 CPU-minutes and 36.7 minutes on 8 cores, over the 180 CPU-minutes allowed. The trim bench (ten runs of a 65-cycle deck on the 1200-device critical path) and the macro bench (five runs of a 129-cycle deck on the 2778-device macro) take 79 and 78 of them; a step of either costs about 31 us a device, and their step counts are set by the events of each cycle, not by the step cap. Attempts: trtol 20 (stopped on a timestep too small, see above); the trapezoidal rule in the macro and address decks (about 5 % less per macro run); the delay deck in one transient (11 s a run against 19 s); reltol 1e-3 with a 25 ps cap in the trim deck (the same time as reltol 3e-4 at 50 ps) and a 100 ps cap there (no time saved, splits moved by up to 10 %), neither kept; abstol, vntol and KLU in the macro deck (no time saved). With eight runs at once a deck took up to 1.5 times as long as alone (the trim deck at tt 8.0 minutes early in the run against 6.3 alone). The sign-off now runs six simulations at a time: two fresh-clone runs then took 178.3 and 146.4 CPU-minutes (37.9 and 31.6 minutes), with the same figures; the spread between runs of the same work is that large on this machine, so the slower figure is the one to hold under the budget.
+
+Model split from an idealised column
+  The first model fitted the bitline slope on a column of 16 cells read through the slice with the wordline, the read mux gate and SAE from bench drivers. At tt it predicted 251 mV at code 9 where the critical path read 130 mV, and its access was 7 % short. The bitline itself fell at about 1.8 mV/ps in both, but in the critical path the read mux gate only reaches about 0.3 V, because the opening pull-down stops when WLEN rises and a weak device holds it, and the mux begins to close about 100 ps after the wordline, so the amplifier inputs follow the bitline late and stop early. SAE also rises over about 150 ps from the delay line's gate into eight slices, against 50 ps from a bench driver, so SAE to Q came out short. Replaying the control block's waveforms onto the column was tried next and still read 232 mV, because a stand-in of lumped gates without the slices' extracted wire let the mux gate fall to 0 V. The model now fits the slope and the lost time from two reads of a reduced read path (control, decoder, delay line, one real slice and column, the other slices as gate loads with their extracted wire read from the netlist), and predicts 177.2 mV at code 10 at tt against 177.0 mV on the critical path, with the access 2.4 % short.
