@@ -73,15 +73,79 @@ XMdrain_blb14 BLB14 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
 XMdrain_bl15 BL15 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
 XMdrain_blb15 BLB15 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
 
-* the seven slices without a data path, real so that SAE, PRE_N, RSEL, WSEL and WEN carry their gates
-* they write 0 into row 15 and read it back
-Xslice1 BL2 BLB2 BL3 BLB3 PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 VSS VDD WEN SAE OUT1 OUT_N1 VDD VDDM VSS column_slice
-Xslice2 BL4 BLB4 BL5 BLB5 PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 VSS VDD WEN SAE OUT2 OUT_N2 VDD VDDM VSS column_slice
-Xslice3 BL6 BLB6 BL7 BLB7 PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 VSS VDD WEN SAE OUT3 OUT_N3 VDD VDDM VSS column_slice
-Xslice4 BL8 BLB8 BL9 BLB9 PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 VSS VDD WEN SAE OUT4 OUT_N4 VDD VDDM VSS column_slice
-Xslice5 BL10 BLB10 BL11 BLB11 PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 VSS VDD WEN SAE OUT5 OUT_N5 VDD VDDM VSS column_slice
-Xslice6 BL12 BLB12 BL13 BLB13 PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 VSS VDD WEN SAE OUT6 OUT_N6 VDD VDDM VSS column_slice
-Xslice7 BL14 BLB14 BL15 BLB15 PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 VSS VDD WEN SAE OUT7 OUT_N7 VDD VDDM VSS column_slice
+* precharge and equalise of the other bitlines, as in the slice
+* these and the gates below take pre_layout=0 and one finger, as in the extracted slice
+* pre_layout=1 adds overlap that the slice's wire below already holds, and the kit divides the gate fringe by ng,
+* so either default moved the gate charge of a control line by up to 30 % against the seven slices
+XMpre_bl2 BL2 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMpre_blb2 BLB2 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMeq2 BL2 PRE_N BLB2 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl3 BL3 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMpre_blb3 BLB3 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMeq3 BL3 PRE_N BLB3 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl4 BL4 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMpre_blb4 BLB4 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMeq4 BL4 PRE_N BLB4 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl5 BL5 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMpre_blb5 BLB5 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMeq5 BL5 PRE_N BLB5 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl6 BL6 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMpre_blb6 BLB6 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMeq6 BL6 PRE_N BLB6 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl7 BL7 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMpre_blb7 BLB7 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMeq7 BL7 PRE_N BLB7 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl8 BL8 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMpre_blb8 BLB8 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMeq8 BL8 PRE_N BLB8 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl9 BL9 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMpre_blb9 BLB9 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMeq9 BL9 PRE_N BLB9 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl10 BL10 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMpre_blb10 BLB10 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMeq10 BL10 PRE_N BLB10 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl11 BL11 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMpre_blb11 BLB11 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMeq11 BL11 PRE_N BLB11 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl12 BL12 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMpre_blb12 BLB12 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMeq12 BL12 PRE_N BLB12 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl13 BL13 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMpre_blb13 BLB13 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMeq13 BL13 PRE_N BLB13 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl14 BL14 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMpre_blb14 BLB14 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMeq14 BL14 PRE_N BLB14 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl15 BL15 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMpre_blb15 BLB15 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
+XMeq15 BL15 PRE_N BLB15 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
+
+* the seven sense amplifiers, as one of seven times the width
+* its inputs are held a full swing apart, so that it resolves as on a read of 0 and never sits metastable
+* a gate-only tail and resets left SAE with a fifth less charge than the slices, and SAE 3.5 ps early at ff
+XMsa_tail sa_tail SAE VSS VSS sg13_lv_nmos w=28u l=0.13u pre_layout=0 $ seven 4 um tails
+XMsa_in_bl sa_drain_bl VSS sa_tail VSS sg13_lv_nmos w=28u l=0.25u pre_layout=0 $ seven pairs of 2 um input fingers
+XMsa_in_blb sa_drain_blb VDDM sa_tail VSS sg13_lv_nmos w=28u l=0.25u pre_layout=0 $ seven pairs of 2 um input fingers
+XMsa_lat_n_bl sa_lat_bl sa_lat_blb sa_drain_bl VSS sg13_lv_nmos w=14u l=0.25u pre_layout=0 $ seven 2 um latch devices
+XMsa_lat_n_blb sa_lat_blb sa_lat_bl sa_drain_blb VSS sg13_lv_nmos w=14u l=0.25u pre_layout=0 $ seven 2 um latch devices
+XMsa_lat_p_bl sa_lat_bl sa_lat_blb VDD VDD sg13_lv_pmos w=14u l=0.13u pre_layout=0 $ seven 2 um latch devices
+XMsa_lat_p_blb sa_lat_blb sa_lat_bl VDD VDD sg13_lv_pmos w=14u l=0.13u pre_layout=0 $ seven 2 um latch devices
+XMsa_rst_lat_bl sa_lat_bl SAE VDD VDD sg13_lv_pmos w=3.5u l=0.13u pre_layout=0 $ seven 0.5 um resets
+XMsa_rst_lat_blb sa_lat_blb SAE VDD VDD sg13_lv_pmos w=3.5u l=0.13u pre_layout=0 $ seven 0.5 um resets
+XMsa_rst_drn_bl sa_drain_bl SAE VDD VDD sg13_lv_pmos w=3.5u l=0.13u pre_layout=0 $ seven 0.5 um resets
+XMsa_rst_drn_blb sa_drain_blb SAE VDD VDD sg13_lv_pmos w=3.5u l=0.13u pre_layout=0 $ seven 0.5 um resets
+
+* other gates of the seven slices
+* row 15 is never written on columns 2 to 15, because their write drivers are left out with the rest of the slice
+XMpre_sa VDDM PRE_N VDDM VDDM sg13_lv_pmos w=10.5u l=0.13u pre_layout=0 $ three 0.5 um amplifier input precharge devices a slice
+XMrsel0 VDDM RSEL0_N VDDM VDDM sg13_lv_pmos w=14u l=0.13u pre_layout=0 $ two 1 um read-mux devices a slice
+XMrsel1 VDDM RSEL1_N VDDM VDDM sg13_lv_pmos w=14u l=0.13u pre_layout=0 $ two 1 um read-mux devices a slice
+XMwsel0_bl VSS WSEL0 VSS VSS sg13_lv_nmos w=10.5u l=0.13u pre_layout=0 $ seven 1.5 um write-mux devices on the BL side, whose data line a 0 pulls low
+XMwsel0_blb VDDM WSEL0 VDDM VSS sg13_lv_nmos w=10.5u l=0.13u pre_layout=0 $ seven on the BLB side, whose data line stays high
+XMwsel1_bl VSS WSEL1 VSS VSS sg13_lv_nmos w=10.5u l=0.13u pre_layout=0 $ as WSEL0
+XMwsel1_blb VDDM WSEL1 VDDM VSS sg13_lv_nmos w=10.5u l=0.13u pre_layout=0 $ as WSEL0
+XMwen_n VSS WEN VSS VSS sg13_lv_nmos w=42u l=0.13u pre_layout=0 $ two 3 um driver pull-downs a slice
+XMwen_p VDD WEN VDD VDD sg13_lv_pmos w=7u l=0.13u pre_layout=0 $ two 0.5 um driver pull-ups a slice
 
 * gate loads of the 30 access devices left out of rows 0 to 14
 XMwl_load0 VSS WL0 VSS VSS sg13_lv_nmos w=4.5u l=0.25u $ 30 access gates
@@ -188,6 +252,23 @@ XCwsel0 WSEL0 VSS cparasitic c=7.7f
 XCwsel1 WSEL1 VSS cparasitic c=7.7f
 XCwen WEN VSS cparasitic c=7.7f
 XCsae SAE VSS cparasitic c=7.7f
+
+* wire inside the seven slices, from the extracted slice
+* the select pairs run side by side through the slice, so their coupling is kept between the lines
+XCsae_slices SAE VSS cparasitic c=17.2f
+XCsae_tail SAE sa_tail cparasitic c=0.92f
+XCsae_drain_bl SAE sa_drain_bl cparasitic c=0.78f
+XCsae_drain_blb SAE sa_drain_blb cparasitic c=0.86f
+XCsae_lat_bl SAE sa_lat_bl cparasitic c=1.24f
+XCsae_lat_blb SAE sa_lat_blb cparasitic c=1.31f
+XCpre_n_slices PRE_N VSS cparasitic c=37.0f
+XCrsel0_n_slices RSEL0_N VSS cparasitic c=8.3f
+XCrsel1_n_slices RSEL1_N VSS cparasitic c=12.6f
+XCrsel_slices RSEL0_N RSEL1_N cparasitic c=14.8f
+XCwsel0_slices WSEL0 VSS cparasitic c=7.4f
+XCwsel1_slices WSEL1 VSS cparasitic c=9.3f
+XCwsel_slices WSEL0 WSEL1 cparasitic c=14.8f
+XCwen_slices WEN VSS cparasitic c=12.8f
 
 * outputs without a data path are held low
 XMtie_q1 Q1 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ keeps the pin at a level for the bench load
