@@ -120,10 +120,17 @@ XMpre_bl15 BL15 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the s
 XMpre_blb15 BLB15 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
 XMeq15 BL15 PRE_N BLB15 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
 
-* the seven sense amplifiers, as one of seven times the width
-* its inputs are held a full swing apart, so that it resolves as on a read of 0 and never sits metastable
-* a gate-only tail and resets left SAE with a fifth less charge than the slices, and SAE 3.5 ps early at ff
-XMsa_tail sa_tail SAE VSS VSS sg13_lv_nmos w=28u l=0.13u pre_layout=0 $ seven 4 um tails
+* the seven sense amplifiers, merged into one of seven times the width
+* gate-only tails and resets gave SAE a fifth less charge than the slices, and SAE came 3.5 ps early at ff
+* the inputs are held a full swing apart, so that the amplifier resolves as on a read of 0 and never sits metastable
+* the tails stay seven devices, because one 28 um tail turned on at a lower SAE and made SAE 2.6 ps late at tt
+XMsa_tail1 sa_tail SAE VSS VSS sg13_lv_nmos w=4u l=0.13u pre_layout=0 $ a slice's tail
+XMsa_tail2 sa_tail SAE VSS VSS sg13_lv_nmos w=4u l=0.13u pre_layout=0 $ a slice's tail
+XMsa_tail3 sa_tail SAE VSS VSS sg13_lv_nmos w=4u l=0.13u pre_layout=0 $ a slice's tail
+XMsa_tail4 sa_tail SAE VSS VSS sg13_lv_nmos w=4u l=0.13u pre_layout=0 $ a slice's tail
+XMsa_tail5 sa_tail SAE VSS VSS sg13_lv_nmos w=4u l=0.13u pre_layout=0 $ a slice's tail
+XMsa_tail6 sa_tail SAE VSS VSS sg13_lv_nmos w=4u l=0.13u pre_layout=0 $ a slice's tail
+XMsa_tail7 sa_tail SAE VSS VSS sg13_lv_nmos w=4u l=0.13u pre_layout=0 $ a slice's tail
 XMsa_in_bl sa_drain_bl VSS sa_tail VSS sg13_lv_nmos w=28u l=0.25u pre_layout=0 $ seven pairs of 2 um input fingers
 XMsa_in_blb sa_drain_blb VDDM sa_tail VSS sg13_lv_nmos w=28u l=0.25u pre_layout=0 $ seven pairs of 2 um input fingers
 XMsa_lat_n_bl sa_lat_bl sa_lat_blb sa_drain_bl VSS sg13_lv_nmos w=14u l=0.25u pre_layout=0 $ seven 2 um latch devices
@@ -254,6 +261,37 @@ XCwen WEN VSS cparasitic c=7.7f
 XCsae SAE VSS cparasitic c=7.7f
 
 * wire inside the seven slices, from the extracted slice
+* bitlines
+XCbl2_slice BL2 VSS cparasitic c=3.78f
+XCblb2_slice BLB2 VSS cparasitic c=3.78f
+XCbl3_slice BL3 VSS cparasitic c=3.82f
+XCblb3_slice BLB3 VSS cparasitic c=3.82f
+XCbl4_slice BL4 VSS cparasitic c=3.78f
+XCblb4_slice BLB4 VSS cparasitic c=3.78f
+XCbl5_slice BL5 VSS cparasitic c=3.82f
+XCblb5_slice BLB5 VSS cparasitic c=3.82f
+XCbl6_slice BL6 VSS cparasitic c=3.78f
+XCblb6_slice BLB6 VSS cparasitic c=3.78f
+XCbl7_slice BL7 VSS cparasitic c=3.82f
+XCblb7_slice BLB7 VSS cparasitic c=3.82f
+XCbl8_slice BL8 VSS cparasitic c=3.78f
+XCblb8_slice BLB8 VSS cparasitic c=3.78f
+XCbl9_slice BL9 VSS cparasitic c=3.82f
+XCblb9_slice BLB9 VSS cparasitic c=3.82f
+XCbl10_slice BL10 VSS cparasitic c=3.78f
+XCblb10_slice BLB10 VSS cparasitic c=3.78f
+XCbl11_slice BL11 VSS cparasitic c=3.82f
+XCblb11_slice BLB11 VSS cparasitic c=3.82f
+XCbl12_slice BL12 VSS cparasitic c=3.78f
+XCblb12_slice BLB12 VSS cparasitic c=3.78f
+XCbl13_slice BL13 VSS cparasitic c=3.82f
+XCblb13_slice BLB13 VSS cparasitic c=3.82f
+XCbl14_slice BL14 VSS cparasitic c=3.78f
+XCblb14_slice BLB14 VSS cparasitic c=3.78f
+XCbl15_slice BL15 VSS cparasitic c=3.82f
+XCblb15_slice BLB15 VSS cparasitic c=3.82f
+
+* control lines
 * the select pairs run side by side through the slice, so their coupling is kept between the lines
 XCsae_slices SAE VSS cparasitic c=17.2f
 XCsae_tail SAE sa_tail cparasitic c=0.92f

@@ -56,7 +56,7 @@ Findings of the plan's review, and of the review of the first landing, with wher
      - trim bench, which prints the split at every code of the search and at codes 0 and 15 at every corner; own rows split_code0 (at most 100 mV at tt) and split_code15 (at least 150 mV at every corner)
    * - The critical path under-loads SAE, RSEL and PRE_N
      - serious
-     - the seven slices without a data path are real column_slice instances on the critical path's bitlines, so every control line carries the slice's own gates
+     - the seven slices without a data path stand in as their bitline precharge, one sense amplifier seven times as wide with seven tails, gate loads of their sizes and their extracted wire, so every control line carries the slices' own gate charge (within 1 % on SAE, PRE_N and RSEL, 8 % on WSEL)
      - cp bench split error (own row critical_path_split, 5 %); planted fault critical_path_drain_loads
    * - Isolation follows SAE in the macro but not in the offset bench
      - serious

@@ -26,7 +26,7 @@ Sense amplifier offset
   The first offset sigma was 13.1 mV because the latch NMOS mismatch is referred almost one to one to the input. Latch NMOS of 2/0.25 gave 9.8 mV.
 
 Critical path split
-  The critical path's split at sense enable was 5.96 % off the full array's at tt, because lumped capacitors stood in for the seven slices without a data path and carried less charge than their gates, so SAE and the isolation edge came early. The seven slices are now real column_slice instances on the critical path's bitlines, and the split error is 0.71 %.
+  The critical path's split at sense enable was 5.96 % off the full array's at tt, because lumped capacitors stood in for the seven slices without a data path and carried less charge than their gates, so SAE and the isolation edge came early. The seven slices were then made real column_slice instances on the critical path's bitlines, and the split error was 0.71 %.
 
 Sense amplifier input sag
   With the read mux open at evaluation, the amplifier input gates dropped from 1.2 V to about 0.56 V, because the channel charge of the large input pair is drawn from about 5 fF of input node. A capacitor on the input or a boost from SAE did not speed resolution, so neither was kept; isolation at SAE leaves the sag in place.
@@ -94,3 +94,6 @@ CPU time over the budget
 
 Model split from an idealised column
   The first model fitted the bitline slope on a column of 16 cells read through the slice with the wordline, the read mux gate and SAE from bench drivers. At tt it predicted 251 mV at code 9 where the critical path read 130 mV, and its access was 7 % short. The bitline itself fell at about 1.8 mV/ps in both, but in the critical path the read mux gate only reaches about 0.3 V, because the opening pull-down stops when WLEN rises and a weak device holds it, and the mux begins to close about 100 ps after the wordline, so the amplifier inputs follow the bitline late and stop early. SAE also rises over about 150 ps from the delay line's gate into eight slices, against 50 ps from a bench driver, so SAE to Q came out short. Replaying the control block's waveforms onto the column was tried next and still read 232 mV, because a stand-in of lumped gates without the slices' extracted wire let the mux gate fall to 0 V. The model now fits the slope and the lost time from two reads of a reduced read path (control, decoder, delay line, one real slice and column, the other slices as gate loads with their extracted wire read from the netlist), and predicts 177.2 mV at code 10 at tt against 177.0 mV on the critical path, with the access 2.4 % short.
+
+Critical path slices as gate loads
+  To save CPU time the seven slices without a data path were replaced by their bitline precharge and gate-only devices of their total size. Gate-only tail and resets left SAE with a fifth less charge than seven real slices, because they miss the Miller charge as the amplifier's inner nodes fall; the split error passed at tt (1.82 %) and failed at ff (6.96 %, SAE 3.5 ps early). The kit's default pre_layout=1 added overlap that the extracted wire already holds (PRE_N 32 % heavy), and ng=14 lost 20 to 30 % of the gate fringe. The stand-in now keeps one amplifier seven times as wide with seven separate tails, inputs held a full swing apart so that it resolves every read, pre_layout=0 and one finger on every device, and the extracted wire of seven slices; the control lines' charge matches seven extracted slices within 1 % (8 % on WSEL). The critical path has 991 devices against 1238, the trim search at tt runs about 17 % faster, the split error is 1.44 % at tt, and the planted drain-load fault still reads 6.33 %.
