@@ -97,3 +97,6 @@ Model split from an idealised column
 
 Critical path slices as gate loads
   To save CPU time the seven slices without a data path were replaced by their bitline precharge and gate-only devices of their total size. Gate-only tail and resets left SAE with a fifth less charge than seven real slices, because they miss the Miller charge as the amplifier's inner nodes fall; the split error passed at tt (1.82 %) and failed at ff (6.96 %, SAE 3.5 ps early). The kit's default pre_layout=1 added overlap that the extracted wire already holds (PRE_N 32 % heavy), and ng=14 lost 20 to 30 % of the gate fringe. The stand-in now keeps one amplifier seven times as wide with seven separate tails, inputs held a full swing apart so that it resolves every read, pre_layout=0 and one finger on every device, and the extracted wire of seven slices; the control lines' charge matches seven extracted slices within 1 % (8 % on WSEL). The critical path has 991 devices against 1238, the trim search at tt runs about 17 % faster, the split error is 1.44 % at tt, and the planted drain-load fault still reads 6.33 %.
+
+Address deck with the predecoder fault stopped during the power-up
+  In the fresh-clone run of 724dbe3 the planted predecoder fault was not judged: its address deck stopped 0.7 ns into the power-up, before the first clock edge, on a timestep too small at the clock driver (trapezoidal rule, 100 ps cap), so function_tt had no value and the fault counted as missed. The same deck ran with gear at 100 ps and with the trapezoidal rule at 50 ps. The address deck now runs at 50 ps; both its runs (fault and product) then ran to the end in 366 s each, about what they took at 100 ps, the fault with 48 of 256 bits wrong and the product with none.
