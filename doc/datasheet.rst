@@ -60,7 +60,7 @@ is t_clock + D(code) + t_sense.
 Electrical characteristics
 --------------------------
 
-The figures below come from the fresh-clone sign-off run of commit 724dbe3, at the production code. "Extracted" means the column slice and the delay line from their extracted
+The figures below come from the fresh-clone sign-off run of commit 15c67df, at the production code. "Extracted" means the column slice and the delay line from their extracted
 layouts with every other block from its schematic, "schematic" means schematics only, and
 "model" the read-fail model fitted to block simulations made in the same run.
 
@@ -77,17 +77,17 @@ Every figure is at the production code, code 10 at every corner, and holds at th
      - Source
    * - Read access, CLK to Q, 10 fF load
      - 4.0 ns max
-     - 2.176 ns (tt 1.319 ns)
+     - 2.170 ns (tt 1.316 ns)
      - ss
      - extracted, trim bench on the critical path
    * - Bitline split at SAE
      - 100 mV min
-     - 126.0 mV
+     - 127.6 mV
      - ff
      - extracted, trim bench
    * - Split at code 0 at tt, code 15 at every corner
      - 100 mV max, 150 mV min
-     - 38.3 mV, 209.4 mV
+     - 38.5 mV, 216.1 mV
      - tt, ff
      - extracted, trim bench
    * - Sense-amplifier offset sigma, 30 mismatch samples
@@ -122,7 +122,7 @@ Every figure is at the production code, code 10 at every corner, and holds at th
      - extracted, macro bench
    * - Model access against the transistors
      - 10 % max
-     - -3.36 %
+     - -3.17 %
      - ss
      - model against one read of the critical path, model bench
    * - Read-fail probability of a word, log10
@@ -154,8 +154,8 @@ The guard (``GUARD`` in ``trim_search_pkg``) is 10, the larger of two guards:
 - The floor guard, which keeps at least 100 mV of split at every corner for a part that never fails.
   With a guard of 9 the trim bench measured 110.9 mV at code 9 at ff, the corner with the smallest
   splits, and its mismatch samples at typical lost up to 9.2 % of their split, which would leave
-  100.7 mV at ff. The guard is 10, which gives 126.0 mV at ff. In the run of 724dbe3 the fifth mismatch
-  sample lost 18.9 % (137.5 against 169.5 mV at tt), which would leave about 102 mV at ff.
+  100.7 mV at ff. The guard is 10, which gives 127.6 mV at ff. In the run of 15c67df the fifth mismatch
+  sample lost 19.3 % (136.8 against 169.5 mV at tt), which would leave about 103 mV at ff.
 
 The model bench prints guard_margin_codes, the package's guard minus the larger of the model's
 guard and its own estimate of the floor guard, and a row holds it at 0 or more at every corner.
@@ -171,19 +171,19 @@ every one took code 10.
 Part      Last passing    Production code    Split (mV)
 ========  ==============  =================  ============
 tt        0               10                 169.5
-ss        0               10                 139.6
-ff        0               10                 126.0
-sf        0               10                 157.1
-fs        0               10                 170.6
-sample 1  0               10                 166.9
-sample 2  0               10                 177.2
-sample 3  0               10                 171.5
-sample 4  0               10                 153.3
-sample 5  0               10                 137.5
+ss        0               10                 140.6
+ff        0               10                 127.6
+sf        0               10                 154.0
+fs        0               10                 170.7
+sample 1  0               10                 170.0
+sample 2  0               10                 176.4
+sample 3  0               10                 172.0
+sample 4  0               10                 154.2
+sample 5  0               10                 136.8
 ========  ==============  =================  ============
 
 With the measured offset sigma of 7.8 mV and a mean of +12 mV, the search-condition split at code 0
-(38.3 mV) fails about one part in 330 (eight amplifiers), so most parts ship at code 10. The
+(38.5 mV) fails about one part in 330 (eight amplifiers), so most parts ship at code 10. The
 model's fail figure takes the specification's 15 mV instead, for which about one part in four fails
 at code 0 and is trimmed to a higher code. The spread over a production lot has not been simulated
 beyond these five samples.
@@ -209,15 +209,15 @@ Curves
 .. figure:: model_split_access.png
 
    Split at SAE and access time against code at the five corners, from the model, with the
-   transistor read of the critical path at the production code marked x (run of 724dbe3).
+   transistor read of the critical path at the production code marked x (run of 15c67df).
 
 .. figure:: model_fail.png
 
-   Read-fail probability of a word against code at the five corners, from the model (run of 724dbe3).
+   Read-fail probability of a word against code at the five corners, from the model (run of 15c67df).
 
 .. figure:: butterfly.png
 
-   Butterfly of the bitcell in the read condition at tt, 1.08 V and 100 C, schematic (run of 724dbe3).
+   Butterfly of the bitcell in the read condition at tt, 1.08 V and 100 C, schematic (run of 15c67df).
 
 Layout
 ------
