@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
@@ -351,22 +350,15 @@ def condition(folder, tag, header, netlist, vdd, samples):
         offset=systematic, offset_samples=tuple(measured), noise=noise)
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        header = Path(environment("SIGNOFF_HEADER"))
-        netlist = Path(environment("SIGNOFF_NETLIST"))
-        vdd = float(environment("SIGNOFF_VDD"))
-        temperature = float(environment("SIGNOFF_TEMP"))
+        folder = Path(trim.environment("SIGNOFF_DIR"))
+        header = Path(trim.environment("SIGNOFF_HEADER"))
+        netlist = Path(trim.environment("SIGNOFF_NETLIST"))
+        vdd = float(trim.environment("SIGNOFF_VDD"))
+        temperature = float(trim.environment("SIGNOFF_TEMP"))
         guard = stimulus.guard()
         trim.write_spiceinit(folder)
 
