@@ -13,6 +13,16 @@ XMPW1 wlen_b wlen_in vdd vdd sg13_lv_pmos w=2u l=0.13u $ bench driver
 XMNW2 wlen wlen_b 0 0 sg13_lv_nmos w=2u l=0.13u $ bench driver, like the control block output
 XMPW2 wlen wlen_b vdd vdd sg13_lv_pmos w=4u l=0.13u $ bench driver, like the control block output
 
+* access and precharge enable from the same pulse, so the node is restored and SAE reset once WLEN falls
+XMNA1 act_b wlen_in 0 0 sg13_lv_nmos w=0.5u l=0.13u $ bench driver
+XMPA1 act_b wlen_in vdd vdd sg13_lv_pmos w=1u l=0.13u $ bench driver
+XMNA2 act act_b 0 0 sg13_lv_nmos w=0.5u l=0.13u $ bench driver, like the access register
+XMPA2 act act_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ bench driver, like the access register
+XMNP1 pre_b wlen_in 0 0 sg13_lv_nmos w=0.5u l=0.13u $ bench driver
+XMPP1 pre_b wlen_in vdd vdd sg13_lv_pmos w=1u l=0.13u $ bench driver
+XMNP2 pre_n pre_b 0 0 sg13_lv_nmos w=1.5u l=0.13u $ bench driver, like the control block output
+XMPP2 pre_n pre_b vdd vdd sg13_lv_pmos w=3u l=0.13u $ bench driver, like the control block output
+
 * trim drivers, the code stepping down from 15 to 0 after the first pulse; the driver input of bit k
 * rises half way through the low phase before code 15 - 2^k and toggles every 2^k pulses
 vtrim0 trim0_b 0 pulse(0 {vdd} 5.20n 50p 50p 2.75n 5.6n)
@@ -33,15 +43,15 @@ vread read_b 0 0
 XMNR read read_b 0 0 sg13_lv_nmos w=1u l=0.13u $ bench driver, like the control block output
 XMPR read read_b vdd vdd sg13_lv_pmos w=2u l=0.13u $ bench driver, like the control block output
 
-xdut wlen read trim0 trim1 trim2 trim3 done sae rsel_en vdd 0 delay_line
+xdut wlen act pre_n read trim0 trim1 trim2 trim3 done sae rsel_en vdd 0 delay_line
 
 * sense enable load, the gates of eight slices and their wire
 .subckt slice_sae SAE VDD VSS
-XMtail VSS SAE VSS VSS sg13_lv_nmos w=4u l=0.13u $ the slice's tail
-XMrst1 VDD SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ the slice's latch and drain resets
-XMrst2 VDD SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMrst3 VDD SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMrst4 VDD SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMtail VSS SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ the slice's tail
+XMrst1 VDD SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ the slice's latch and drain resets
+XMrst2 VDD SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMrst3 VDD SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMrst4 VDD SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 .ends slice_sae
 xsae0 sae vdd 0 slice_sae
 xsae1 sae vdd 0 slice_sae
@@ -55,11 +65,11 @@ XCsae sae 0 cparasitic c=7.7f
 
 * control block inputs on the isolation enable and DONE
 XMNE0 0 rsel_en 0 0 sg13_lv_nmos w=0.3u l=0.5u $ column 0 mux gate
-XMPE0 vdd rsel_en vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 $ column 0 mux gate
+XMPE0 vdd rsel_en vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ column 0 mux gate
 XMNE1 0 rsel_en 0 0 sg13_lv_nmos w=0.3u l=0.5u $ column 1 mux gate
-XMPE1 vdd rsel_en vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 $ column 1 mux gate
-XMND done_b done 0 0 sg13_lv_nmos w=0.6u l=0.13u $ reset gate
-XMPD done_b done vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ reset gate
+XMPE1 vdd rsel_en vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ column 1 mux gate
+XMND done_b done 0 0 sg13_lv_nmos w=1u l=0.13u $ the control block's end-of-cycle gate
+XMPD done_b done vdd vdd sg13_lv_pmos w=2u l=0.13u $ the control block's end-of-cycle gate
 
 .control
 set num_threads=1

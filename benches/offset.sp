@@ -26,6 +26,7 @@ vsae sae_in 0 pwl(0 0 1.8n 0 1.85n {vdd})
 xdrv_pre_n pre_n_in pre_n vdd 0 bench_driver
 xdrv_rsel0_n rsel0_n_in rsel0_n vdd 0 bench_driver
 xdrv_rsel1_n vdd rsel1_n vdd 0 bench_driver
+xdrv_restore_n vdd restore_n vdd 0 bench_driver
 xdrv_wsel0 0 wsel0 vdd 0 bench_driver
 xdrv_wsel1 0 wsel1 vdd 0 bench_driver
 xdrv_wdata 0 wdata vdd 0 bench_driver
@@ -48,7 +49,7 @@ bsrc_blb src_blb 0 v = v(vddm) - v(develop)*max(0, v(diff))
 XRsrc_bl src_bl bl0 0 rppd w=0.5u l=4u
 XRsrc_blb src_blb blb0 0 rppd w=0.5u l=4u
 
-xdut bl0 blb0 bl1 blb1 pre_n rsel0_n rsel1_n wsel0 wsel1 wdata wdata_n wen sae out out_n vdd vddm 0 column_slice
+xdut bl0 blb0 bl1 blb1 pre_n restore_n rsel0_n rsel1_n wsel0 wsel1 wdata wdata_n wen sae out out_n vdd vddm 0 column_slice
 
 * next stage, one NOR input and 10 fF of wire each
 xload_out out vdd 0 nor_input

@@ -1,10 +1,10 @@
 .subckt critical_path CLK CE WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 TRIM0 TRIM1 TRIM2 TRIM3 VDD VDDM VSS
 
-Xcontrol CLK CE WE A0 A1 A2 A3 A4 RA0 RA1 RA2 RA3 WLEN READ DWL DONE RSEL_EN PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 WEN VDD VSS control
+Xcontrol CLK CE WE A0 A1 A2 A3 A4 RA0 RA1 RA2 RA3 WLEN READ ACT DWL DONE RSEL_EN PRE_N RESTORE_N RSEL0_N RSEL1_N WSEL0 WSEL1 WEN WCLK VDD VSS control
 Xdecoder RA0 RA1 RA2 RA3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 DWL VDD VSS row_decoder
-Xdelay WLEN READ TRIM0 TRIM1 TRIM2 TRIM3 DONE SAE RSEL_EN VDD VSS delay_line
-Xslice0 BL0 BLB0 BL1 BLB1 PRE_N RSEL0_N RSEL1_N WSEL0 WSEL1 WDATA0 WDATA_N0 WEN SAE OUT0 OUT_N0 VDD VDDM VSS column_slice
-Xio0 D0 WDATA0 WDATA_N0 OUT0 OUT_N0 Q0 CLK VDD VSS data_io
+Xdelay WLEN ACT PRE_N READ TRIM0 TRIM1 TRIM2 TRIM3 DONE SAE RSEL_EN VDD VSS delay_line
+Xslice0 BL0 BLB0 BL1 BLB1 PRE_N RESTORE_N RSEL0_N RSEL1_N WSEL0 WSEL1 WDATA0 WDATA_N0 WEN SAE OUT0 OUT_N0 VDD VDDM VSS column_slice
+Xio0 D0 WDATA0 WDATA_N0 OUT0 OUT_N0 Q0 WCLK VDD VSS data_io
 
 * row 15, real cells on every column
 Xrow_0 BL0 BLB0 WL15 VDDM VSS bitcell
@@ -77,70 +77,99 @@ XMdrain_blb15 BLB15 VSS VSS VSS sg13_lv_nmos w=2.25u l=0.25u $ 15 access drains
 * these and the gates below take pre_layout=0 and one finger, as in the extracted slice
 * pre_layout=1 adds overlap that the slice's wire below already holds, and the kit divides the gate fringe by ng,
 * so either default moved the gate charge of a control line by up to 30 % against the seven slices
-XMpre_bl2 BL2 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMpre_blb2 BLB2 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMeq2 BL2 PRE_N BLB2 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
-XMpre_bl3 BL3 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMpre_blb3 BLB3 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMeq3 BL3 PRE_N BLB3 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
-XMpre_bl4 BL4 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMpre_blb4 BLB4 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMeq4 BL4 PRE_N BLB4 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
-XMpre_bl5 BL5 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMpre_blb5 BLB5 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMeq5 BL5 PRE_N BLB5 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
-XMpre_bl6 BL6 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMpre_blb6 BLB6 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMeq6 BL6 PRE_N BLB6 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
-XMpre_bl7 BL7 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMpre_blb7 BLB7 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMeq7 BL7 PRE_N BLB7 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
-XMpre_bl8 BL8 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMpre_blb8 BLB8 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMeq8 BL8 PRE_N BLB8 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
-XMpre_bl9 BL9 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMpre_blb9 BLB9 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMeq9 BL9 PRE_N BLB9 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
-XMpre_bl10 BL10 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMpre_blb10 BLB10 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMeq10 BL10 PRE_N BLB10 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
-XMpre_bl11 BL11 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMpre_blb11 BLB11 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMeq11 BL11 PRE_N BLB11 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
-XMpre_bl12 BL12 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMpre_blb12 BLB12 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMeq12 BL12 PRE_N BLB12 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
-XMpre_bl13 BL13 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMpre_blb13 BLB13 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMeq13 BL13 PRE_N BLB13 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
-XMpre_bl14 BL14 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMpre_blb14 BLB14 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMeq14 BL14 PRE_N BLB14 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
-XMpre_bl15 BL15 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMpre_blb15 BLB15 PRE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline precharge
-XMeq15 BL15 PRE_N BLB15 VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl2 BL2 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMpre_blb2 BLB2 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMeq2 BL2 PRE_N BLB2 VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl3 BL3 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMpre_blb3 BLB3 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMeq3 BL3 PRE_N BLB3 VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl4 BL4 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMpre_blb4 BLB4 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMeq4 BL4 PRE_N BLB4 VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl5 BL5 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMpre_blb5 BLB5 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMeq5 BL5 PRE_N BLB5 VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl6 BL6 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMpre_blb6 BLB6 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMeq6 BL6 PRE_N BLB6 VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl7 BL7 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMpre_blb7 BLB7 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMeq7 BL7 PRE_N BLB7 VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl8 BL8 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMpre_blb8 BLB8 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMeq8 BL8 PRE_N BLB8 VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl9 BL9 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMpre_blb9 BLB9 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMeq9 BL9 PRE_N BLB9 VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl10 BL10 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMpre_blb10 BLB10 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMeq10 BL10 PRE_N BLB10 VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl11 BL11 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMpre_blb11 BLB11 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMeq11 BL11 PRE_N BLB11 VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl12 BL12 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMpre_blb12 BLB12 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMeq12 BL12 PRE_N BLB12 VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl13 BL13 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMpre_blb13 BLB13 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMeq13 BL13 PRE_N BLB13 VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl14 BL14 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMpre_blb14 BLB14 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMeq14 BL14 PRE_N BLB14 VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's equaliser
+XMpre_bl15 BL15 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMpre_blb15 BLB15 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
+XMeq15 BL15 PRE_N BLB15 VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's equaliser
+
+XMres_bl2 BL2 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb2 BLB2 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl3 BL3 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb3 BLB3 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl4 BL4 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb4 BLB4 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl5 BL5 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb5 BLB5 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl6 BL6 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb6 BLB6 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl7 BL7 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb7 BLB7 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl8 BL8 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb8 BLB8 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl9 BL9 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb9 BLB9 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl10 BL10 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb10 BLB10 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl11 BL11 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb11 BLB11 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl12 BL12 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb12 BLB12 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl13 BL13 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb13 BLB13 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl14 BL14 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb14 BLB14 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl15 BL15 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb15 BLB15 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
 
 * the seven sense amplifiers, merged into one of seven times the width
 * gate-only tails and resets gave SAE a fifth less charge than the slices, and SAE came 3.5 ps early at ff
 * the inputs are held a full swing apart, so that the amplifier resolves as on a read of 0 and never sits metastable
-* the tails stay seven devices, because one 28 um tail turned on at a lower SAE and made SAE 2.6 ps late at tt
-XMsa_tail1 sa_tail SAE VSS VSS sg13_lv_nmos w=4u l=0.13u pre_layout=0 $ a slice's tail
-XMsa_tail2 sa_tail SAE VSS VSS sg13_lv_nmos w=4u l=0.13u pre_layout=0 $ a slice's tail
-XMsa_tail3 sa_tail SAE VSS VSS sg13_lv_nmos w=4u l=0.13u pre_layout=0 $ a slice's tail
-XMsa_tail4 sa_tail SAE VSS VSS sg13_lv_nmos w=4u l=0.13u pre_layout=0 $ a slice's tail
-XMsa_tail5 sa_tail SAE VSS VSS sg13_lv_nmos w=4u l=0.13u pre_layout=0 $ a slice's tail
-XMsa_tail6 sa_tail SAE VSS VSS sg13_lv_nmos w=4u l=0.13u pre_layout=0 $ a slice's tail
-XMsa_tail7 sa_tail SAE VSS VSS sg13_lv_nmos w=4u l=0.13u pre_layout=0 $ a slice's tail
-XMsa_in_bl sa_drain_bl VSS sa_tail VSS sg13_lv_nmos w=28u l=0.25u pre_layout=0 $ seven pairs of 2 um input fingers
-XMsa_in_blb sa_drain_blb VDDM sa_tail VSS sg13_lv_nmos w=28u l=0.25u pre_layout=0 $ seven pairs of 2 um input fingers
-XMsa_lat_n_bl sa_lat_bl sa_lat_blb sa_drain_bl VSS sg13_lv_nmos w=14u l=0.25u pre_layout=0 $ seven 2 um latch devices
-XMsa_lat_n_blb sa_lat_blb sa_lat_bl sa_drain_blb VSS sg13_lv_nmos w=14u l=0.25u pre_layout=0 $ seven 2 um latch devices
-XMsa_lat_p_bl sa_lat_bl sa_lat_blb VDD VDD sg13_lv_pmos w=14u l=0.13u pre_layout=0 $ seven 2 um latch devices
-XMsa_lat_p_blb sa_lat_blb sa_lat_bl VDD VDD sg13_lv_pmos w=14u l=0.13u pre_layout=0 $ seven 2 um latch devices
-XMsa_rst_lat_bl sa_lat_bl SAE VDD VDD sg13_lv_pmos w=3.5u l=0.13u pre_layout=0 $ seven 0.5 um resets
-XMsa_rst_lat_blb sa_lat_blb SAE VDD VDD sg13_lv_pmos w=3.5u l=0.13u pre_layout=0 $ seven 0.5 um resets
-XMsa_rst_drn_bl sa_drain_bl SAE VDD VDD sg13_lv_pmos w=3.5u l=0.13u pre_layout=0 $ seven 0.5 um resets
-XMsa_rst_drn_blb sa_drain_blb SAE VDD VDD sg13_lv_pmos w=3.5u l=0.13u pre_layout=0 $ seven 0.5 um resets
+* the tails stay seven devices, because one tail of seven times the width turned on at a lower SAE and made SAE 2.6 ps late at tt
+XMsa_tail1 sa_tail SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u pre_layout=0 $ a slice's tail
+XMsa_tail2 sa_tail SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u pre_layout=0 $ a slice's tail
+XMsa_tail3 sa_tail SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u pre_layout=0 $ a slice's tail
+XMsa_tail4 sa_tail SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u pre_layout=0 $ a slice's tail
+XMsa_tail5 sa_tail SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u pre_layout=0 $ a slice's tail
+XMsa_tail6 sa_tail SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u pre_layout=0 $ a slice's tail
+XMsa_tail7 sa_tail SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u pre_layout=0 $ a slice's tail
+XMsa_in_bl sa_drain_bl VSS sa_tail VSS sg13_lv_nmos w=21u l=0.25u pre_layout=0 $ seven pairs of 1.5 um input fingers
+XMsa_in_blb sa_drain_blb VDDM sa_tail VSS sg13_lv_nmos w=21u l=0.25u pre_layout=0 $ seven pairs of 1.5 um input fingers
+XMsa_lat_n_bl sa_lat_bl sa_lat_blb sa_drain_bl VSS sg13_lv_nmos w=10.5u l=0.25u pre_layout=0 $ seven 1.5 um latch devices
+XMsa_lat_n_blb sa_lat_blb sa_lat_bl sa_drain_blb VSS sg13_lv_nmos w=10.5u l=0.25u pre_layout=0 $ seven 1.5 um latch devices
+XMsa_lat_p_bl sa_lat_bl sa_lat_blb VDD VDD sg13_lv_pmos w=7u l=0.13u pre_layout=0 $ seven 1 um latch devices
+XMsa_lat_p_blb sa_lat_blb sa_lat_bl VDD VDD sg13_lv_pmos w=7u l=0.13u pre_layout=0 $ seven 1 um latch devices
+XMsa_rst_lat_bl sa_lat_bl SAE VDD VDD sg13_lv_pmos w=2.1u l=0.13u pre_layout=0 $ seven 0.3 um resets
+XMsa_rst_lat_blb sa_lat_blb SAE VDD VDD sg13_lv_pmos w=2.1u l=0.13u pre_layout=0 $ seven 0.3 um resets
+XMsa_rst_drn_bl sa_drain_bl SAE VDD VDD sg13_lv_pmos w=2.1u l=0.13u pre_layout=0 $ seven 0.3 um resets
+XMsa_rst_drn_blb sa_drain_blb SAE VDD VDD sg13_lv_pmos w=2.1u l=0.13u pre_layout=0 $ seven 0.3 um resets
 
 * other gates of the seven slices
 * row 15 is never written on columns 2 to 15, because their write drivers are left out with the rest of the slice
@@ -222,37 +251,38 @@ XCwl14 WL14 VSS cparasitic c=7.68f
 XCwl15 WL15 VSS cparasitic c=7.68f
 
 * clock inputs of the seven data registers left out
-XMclk_n1 clk_b1 CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the register's clock inverter
-XMclk_p1 clk_b1 CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the register's clock inverter
+XMclk_n1 clk_b1 WCLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the register's clock inverter
+XMclk_p1 clk_b1 WCLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the register's clock inverter
 XMclk_bn1 clk_c1 clk_b1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ its second inverter, the first one's load
 XMclk_bp1 clk_c1 clk_b1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ its second inverter, the first one's load
-XMclk_n2 clk_b2 CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the register's clock inverter
-XMclk_p2 clk_b2 CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the register's clock inverter
+XMclk_n2 clk_b2 WCLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the register's clock inverter
+XMclk_p2 clk_b2 WCLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the register's clock inverter
 XMclk_bn2 clk_c2 clk_b2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ its second inverter, the first one's load
 XMclk_bp2 clk_c2 clk_b2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ its second inverter, the first one's load
-XMclk_n3 clk_b3 CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the register's clock inverter
-XMclk_p3 clk_b3 CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the register's clock inverter
+XMclk_n3 clk_b3 WCLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the register's clock inverter
+XMclk_p3 clk_b3 WCLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the register's clock inverter
 XMclk_bn3 clk_c3 clk_b3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ its second inverter, the first one's load
 XMclk_bp3 clk_c3 clk_b3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ its second inverter, the first one's load
-XMclk_n4 clk_b4 CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the register's clock inverter
-XMclk_p4 clk_b4 CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the register's clock inverter
+XMclk_n4 clk_b4 WCLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the register's clock inverter
+XMclk_p4 clk_b4 WCLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the register's clock inverter
 XMclk_bn4 clk_c4 clk_b4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ its second inverter, the first one's load
 XMclk_bp4 clk_c4 clk_b4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ its second inverter, the first one's load
-XMclk_n5 clk_b5 CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the register's clock inverter
-XMclk_p5 clk_b5 CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the register's clock inverter
+XMclk_n5 clk_b5 WCLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the register's clock inverter
+XMclk_p5 clk_b5 WCLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the register's clock inverter
 XMclk_bn5 clk_c5 clk_b5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ its second inverter, the first one's load
 XMclk_bp5 clk_c5 clk_b5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ its second inverter, the first one's load
-XMclk_n6 clk_b6 CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the register's clock inverter
-XMclk_p6 clk_b6 CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the register's clock inverter
+XMclk_n6 clk_b6 WCLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the register's clock inverter
+XMclk_p6 clk_b6 WCLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the register's clock inverter
 XMclk_bn6 clk_c6 clk_b6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ its second inverter, the first one's load
 XMclk_bp6 clk_c6 clk_b6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ its second inverter, the first one's load
-XMclk_n7 clk_b7 CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the register's clock inverter
-XMclk_p7 clk_b7 CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the register's clock inverter
+XMclk_n7 clk_b7 WCLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the register's clock inverter
+XMclk_p7 clk_b7 WCLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ the register's clock inverter
 XMclk_bn7 clk_c7 clk_b7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ its second inverter, the first one's load
 XMclk_bp7 clk_c7 clk_b7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ its second inverter, the first one's load
 
 * control lines along the eight slices, as in the macro
 XCpre_n PRE_N VSS cparasitic c=7.7f
+XCrestore_n RESTORE_N VSS cparasitic c=7.7f
 XCrsel0_n RSEL0_N VSS cparasitic c=7.7f
 XCrsel1_n RSEL1_N VSS cparasitic c=7.7f
 XCwsel0 WSEL0 VSS cparasitic c=7.7f

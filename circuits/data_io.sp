@@ -1,7 +1,7 @@
-.subckt data_io D WDATA WDATA_N OUT OUT_N Q CLK VDD VSS
+.subckt data_io D WDATA WDATA_N OUT OUT_N Q WCLK VDD VSS
 
 * write data register
-Xfd D CLK VSS dq dq_n VDD VSS flop
+Xfd D WCLK VSS dq dq_n VDD VSS flop
 XMwdn WDATA dq_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ write driver gates and wire, about 8 fF
 XMwdp WDATA dq_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ write driver gates and wire, about 8 fF
 XMwbn WDATA_N dq VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ write driver gates and wire, about 8 fF

@@ -113,22 +113,25 @@ def read_energy(waves, sequence, vdd):
     return float(numpy.mean(energies))
 
 
-def energy_by_supply(waves, sequence, vdd):
-    """Mean energy a read from each supply source, named by the source's current vector."""
+def energy_by_supply(waves, sequence, vdd, first=0):
+    """Mean energy a read from each supply source, named by the source's current vector.
+
+    Reads before the first-th are left out of the mean."""
     time = waves["time"]
     sources = [name for name in waves if name.startswith("i(")]
     if not sources:
         raise WaveformError("no supply current is saved")
     energies = {name[2:-1]: [] for name in sources}
-    for cycle, _, _ in stimulus.expected_reads(sequence):
+    reads = stimulus.expected_reads(sequence)[first:]
+    if not reads:
+        raise WaveformError("the sequence has no read to measure")
+    for cycle, _, _ in reads:
         start = stimulus.edge_ns(cycle) * 1e-9
         window = (time >= start) & (time <= start + stimulus.PERIOD_NS * 1e-9)
         if numpy.count_nonzero(window) < 2:
             raise WaveformError(f"no samples in the read of cycle {cycle}")
         for name in sources:
             energies[name[2:-1]].append(-numpy.trapezoid(waves[name][window], time[window]) * vdd)
-    if not stimulus.expected_reads(sequence):
-        raise WaveformError("the sequence has no read")
     return {name: float(numpy.mean(values)) for name, values in energies.items()}
 
 
@@ -307,7 +310,8 @@ def main_energy(waves_path, vdd):
     try:
         waves = load_waves(waves_path)
         errors, bits, _ = judge_reads(waves, sequence, vdd)
-        energies = energy_by_supply(waves, sequence, vdd)
+        # the first read only sets Q to the complement of the next one
+        energies = energy_by_supply(waves, sequence, vdd, first=1)
     except (WaveformError, KeyError) as error:
         print(f"readback: {error}", file=sys.stderr)
         return 1

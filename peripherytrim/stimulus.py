@@ -329,11 +329,16 @@ def split_supplies(netlist):
 
 
 def energy_sequence():
-    """Two words written, then read back to back with opposite data on every amplifier."""
+    """Two words written, the complement of the power-up Q read first, then both read back to back.
+
+    The power-up leaves Q high, so the 0x00 word is read first; the measured reads then raise and
+    lower every Q.
+    """
     return [
         IDLE,
         Access(True, True, CP_ADDRESS, 0xFF),
         Access(True, True, CP_NEIGHBOUR, 0x00),
+        Access(True, False, CP_NEIGHBOUR, 0),
         Access(True, False, CP_ADDRESS, 0),
         Access(True, False, CP_NEIGHBOUR, 0),
     ]

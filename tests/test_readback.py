@@ -181,3 +181,38 @@ def test_writes_fail_on_a_second_wlen_pulse():
     waves["v(xdut.wlen)"] = numpy.clip(waves["v(xdut.wlen)"] + pulse(time, edge + 1.5e-9, edge + 1.8e-9), 0, VDD)
     missed, _ = readback.judge_writes(waves, sequence, VDD)
     assert missed == 1
+
+
+def energy_waves(sequence, charges):
+    """A supply current of a fixed charge in each read cycle, 1 ns after its edge."""
+    cycles = len(sequence) + 1
+    waves = ramp_waves(stimulus.edge_ns(cycles) * 1e-9, 5e-12)
+    current = numpy.zeros_like(waves["time"])
+    for (cycle, _, _), charge in zip(stimulus.expected_reads(sequence), charges):
+        pulse = (waves["time"] >= stimulus.edge_ns(cycle) * 1e-9 + 1e-9)
+        pulse &= waves["time"] < stimulus.edge_ns(cycle) * 1e-9 + 1.1e-9
+        current[pulse] = -charge / 100e-12
+    waves["i(vvdd_slices)"] = current
+    return waves
+
+
+def test_energy_by_supply_leaves_out_the_first_reads():
+    sequence = stimulus.energy_sequence()
+    waves = energy_waves(sequence, [9e-12, 1e-12, 3e-12])
+    energies = readback.energy_by_supply(waves, sequence, VDD, first=1)
+    assert energies["vvdd_slices"] == pytest.approx(2e-12 * VDD, rel=0.03)
+    energies = readback.energy_by_supply(waves, sequence, VDD)
+    assert energies["vvdd_slices"] == pytest.approx(13e-12 / 3 * VDD, rel=0.03)
+
+
+def test_energy_sequence_reads_the_complement_of_the_power_up_first():
+    reads = stimulus.expected_reads(stimulus.energy_sequence())
+    # Q powers up high, so the measured reads after the first one raise and lower every bit
+    assert [word for _, _, word in reads] == [0x00, 0xFF, 0x00]
+
+
+def test_energy_by_supply_fails_without_a_read_to_measure():
+    sequence = stimulus.energy_sequence()
+    waves = energy_waves(sequence, [1e-12, 1e-12, 1e-12])
+    with pytest.raises(readback.WaveformError):
+        readback.energy_by_supply(waves, sequence, VDD, first=3)
