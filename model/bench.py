@@ -142,9 +142,11 @@ Xslice0 BL0 BLB0 BL1 BLB1 PRE_N RESTORE_N RSEL0_N RSEL1_N WSEL0 WSEL1 WDATA0 WDA
 Xio0 D0 WDATA0 WDATA_N0 OUT0 OUT_N0 Q0 WCLK VDD VSS data_io
 Xcell_a BL0 BLB0 WL15 VDDM VSS bitcell
 Xcell_b BL1 BLB1 WL15 VDDM VSS bitcell
-XMsae_n VSS SAE VSS VSS sg13_lv_nmos w=28u l=0.13u ng=7 $ seven amplifier tails
-XMsae_p VDD SAE VDD VDD sg13_lv_pmos w=14u l=0.13u ng=7 $ seven slices' latch and drain resets
-XMpre VDD PRE_N VDD VDD sg13_lv_pmos w=60.9u l=0.13u ng=14 $ seven slices' bitline and input precharge
+XMsae_n VSS SAE VSS VSS sg13_lv_nmos w=10.5u l=0.13u ng=7 $ seven amplifier tails
+XMsae_p VDD SAE VDD VDD sg13_lv_pmos w=8.4u l=0.13u ng=28 $ seven slices' latch and drain resets
+XMpre VDD PRE_N VDD VDD sg13_lv_pmos w=12.6u l=0.13u ng=42 $ seven slices' bitline precharge and equalisers
+XMpre_sa VDD PRE_N VDD VDD sg13_lv_pmos w=4.2u l=0.13u ng=21 $ seven slices' input precharge and equaliser
+XMrestore VDD RESTORE_N VDD VDD sg13_lv_pmos w=33.6u l=0.13u ng=28 $ seven slices' bitline restore
 XMrsel0 VDDM RSEL0_N VDDM VDDM sg13_lv_pmos w=14u l=0.13u ng=7 $ seven slices' column 0 mux
 XMrsel1 VDDM RSEL1_N VDDM VDDM sg13_lv_pmos w=14u l=0.13u ng=7 $ seven slices' column 1 mux
 XMwsel0 VSS WSEL0 VSS VSS sg13_lv_nmos w=21u l=0.13u ng=7 $ seven slices' column 0 write mux
@@ -163,11 +165,11 @@ XCblb1 BLB1 VSS cparasitic c=5.12f
     "XMwl15 VSS WL15 VSS VSS sg13_lv_nmos w=4.2u l=0.25u $ 28 access gates\n"
     "XCwl15 WL15 VSS cparasitic c=7.68f\n")
 for bit in range(1, 8):
-    FRONT += (f"XMclk_n{bit} clk_b{bit} CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ data register clock\n"
-              f"XMclk_p{bit} clk_b{bit} CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ data register clock\n"
+    FRONT += (f"XMclk_n{bit} clk_b{bit} WCLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ data register clock\n"
+              f"XMclk_p{bit} clk_b{bit} WCLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ data register clock\n"
               f"XMclk_bn{bit} clk_c{bit} clk_b{bit} VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ its second inverter\n"
               f"XMclk_bp{bit} clk_c{bit} clk_b{bit} VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ its second inverter\n")
-CONTROL_LINES = ("PRE_N", "RSEL0_N", "RSEL1_N", "WSEL0", "WSEL1", "WEN", "SAE")
+CONTROL_LINES = ("PRE_N", "RESTORE_N", "RSEL0_N", "RSEL1_N", "WSEL0", "WSEL1", "WEN", "SAE")
 
 
 def slice_wire(netlist):

@@ -169,6 +169,7 @@ def stage_times(waves, vdd, clock, stop, address):
 
     enable = crossing("v(xdut.wlen)", clock)
     wordline = crossing(f"v(xdut.wl{address >> 1})", enable)
+    closed = crossing(f"v(xdut.wl{address >> 1})", wordline + 1e-12)
     sense = crossing("v(xdut.sae)", clock)
     output = crossing("v(q0)", clock)
     select = f"v(xdut.rsel{address & 1}_n)"
@@ -182,8 +183,18 @@ def stage_times(waves, vdd, clock, stop, address):
         "wlen_to_wl_ps": wordline - enable,
         "wl_to_sae_ps": sense - wordline,
         "sae_to_q_ps": output - sense,
+        "sae_to_wordline_off_ps": closed - sense,
         "isolation_to_sae_ps": sense - isolated,
     }
+
+
+def bitline_swing(waves, vdd, column, start, stop):
+    """Deepest fall of either bitline of a column below the supply between start and stop."""
+    window = (waves["time"] >= start) & (waves["time"] <= stop)
+    if numpy.count_nonzero(window) < 2:
+        raise WaveformError(f"no samples between {start:.3e} and {stop:.3e} s")
+    low = min(float(numpy.min(waves[f"v(xdut.{side}{column})"][window])) for side in ("bl", "blb"))
+    return vdd - low
 
 
 def worst_stages(stages):
@@ -221,7 +232,9 @@ def compare_paths(waves, vdd):
             accesses.append(q - clock)
             splits.append(split_at_sense(waves, instance, vdd, clock, stop))
         full_access, cp_access = accesses
-        stages.append(stage_times(waves, vdd, clock, stop, address))
+        stage = stage_times(waves, vdd, clock, stop, address)
+        stage["bitline_swing_mv"] = bitline_swing(waves, vdd, address & 1, clock, stop)
+        stages.append(stage)
         full_split, cp_split = splits
         if abs(full_split) < 1e-3:
             raise WaveformError(f"no split in the full array at cycle {cycle}")
@@ -348,7 +361,8 @@ def main_cp(waves_path, vdd):
     print(f"error_pct = {access_error:.3f}")
     print(f"split_error_pct = {split_error:.3f}")
     for name, value in stages.items():
-        print(f"{name} = {value * 1e12:.1f}")
+        scale = 1e3 if name.endswith("_mv") else 1e12
+        print(f"{name} = {value * scale:.1f}")
     return 0
 
 

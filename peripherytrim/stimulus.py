@@ -250,7 +250,8 @@ def cp_deck(code):
     for bit in range(BITS):
         lines.append(f"cqc{bit} qc{bit} 0 {Q_LOAD_FF}f")
     saved = ["v(clk)", "v(q0)", "v(qc0)", "v(xdut.sae)", "v(xcp.sae)", "v(xdut.wlen)",
-             f"v(xdut.wl{CP_ADDRESS >> 1})", "v(xdut.rsel0_n)", "v(xdut.rsel1_n)"]
+             f"v(xdut.wl{CP_ADDRESS >> 1})", "v(xdut.rsel0_n)", "v(xdut.rsel1_n)",
+             "v(xdut.bl0)", "v(xdut.blb0)", "v(xdut.bl1)", "v(xdut.blb1)"]
     for instance in ("xdut", "xcp"):
         saved += [f"v({instance}.xslice0.sa_bl)", f"v({instance}.xslice0.sa_blb)"]
     # 3e-4, as in the trim decks, because both netlists share the solver's error

@@ -23,7 +23,6 @@ SAVED = ["v(clk)", "v(q0)", "v(xdut.wlen)", "v(xdut.sae)",
 # 3e-4 moved a split by 1.5 % and an access by 1.5 % against 3e-5, and takes 0.7 of the time of 1e-4
 RELTOL = "3e-4"
 STEP_CAP_PS = 50
-CORNER_PERIOD_NS = 4.0
 
 ROOT = stimulus.ROOT
 
@@ -147,6 +146,34 @@ def judge(waves, sequence, vdd, start_code=SLOWEST):
     return results
 
 
+def cycle_failures(waves, sequence, vdd, start_code=SLOWEST):
+    """Accesses that raised no WLEN in their own period, and reads at the slowest code whose Q is
+    wrong at the next rising clock edge."""
+    codes = cycle_codes(sequence, start_code)
+    expected = {cycle: word for cycle, _, word in stimulus.expected_reads(sequence)}
+    failures = 0
+    for cycle, access in enumerate(sequence):
+        if not access.enable:
+            continue
+        edge = stimulus.edge_ns(cycle) * 1e-9
+        next_edge = stimulus.edge_ns(cycle + 1) * 1e-9
+        if next_edge + 0.5e-9 > waves["time"][-1]:
+            raise TrimError(f"the run ends before the clock edge after cycle {cycle}")
+        clock = readback.crossing_after(waves, "v(clk)", vdd / 2, edge - 0.2e-9, edge + 0.5e-9)
+        following = readback.crossing_after(waves, "v(clk)", vdd / 2, next_edge - 0.2e-9, next_edge + 0.5e-9)
+        if clock is None or following is None:
+            raise TrimError(f"no clock edge at cycle {cycle} or after it")
+        if readback.crossing_after(waves, "v(xdut.wlen)", vdd / 2, clock, following) is None:
+            failures += 1
+            continue
+        if cycle in expected and codes[cycle] == SLOWEST:
+            final = readback.value_at(waves, "v(q0)", following)
+            bit = expected[cycle] & 1
+            if not (final > 0.8 * vdd if bit else final < 0.2 * vdd):
+                failures += 1
+    return failures
+
+
 def passes_by_code(reads):
     passes = {}
     for read in reads:
@@ -264,22 +291,19 @@ def main(argv=None):
             # at the production test condition the search's own blocks are the corner's reads,
             # except the first block, whose first read starts from an unknown Q
             slowest, fastest, chosen = (by_code[code] for code in (SLOWEST, FASTEST, production))
+            failures = cycle_failures(waves, sequence, vdd)
         else:
-            # a read at code 15 at ss, 1.08 V and 100 C takes 3.2 ns from the clock to the end of its
-            # cycle, so the corner reads run at a longer period than the search
-            stimulus.PERIOD_NS, search_period = CORNER_PERIOD_NS, stimulus.PERIOD_NS
-            try:
-                sequence = corner_sequence(production)
-                waves = simulate(folder, "corner", deck("peripherytrim reads at the production code",
-                                                        sequence, header, netlist))
-                slowest, fastest, chosen = blocks(judge(waves, sequence, vdd), 3)
-            finally:
-                stimulus.PERIOD_NS = search_period
+            sequence = corner_sequence(production)
+            waves = simulate(folder, "corner", deck("peripherytrim reads at the production code",
+                                                    sequence, header, netlist))
+            slowest, fastest, chosen = blocks(judge(waves, sequence, vdd), 3)
+            failures = cycle_failures(waves, sequence, vdd)
         access, split = production_figures(chosen)
         print(f"access_ns = {access * 1e9:.4f}")
         print(f"split_mv = {split * 1e3:.2f}")
         print(f"split_code0_mv = {1e3 * smallest_split(fastest):.2f}")
         print(f"split_code15_mv = {1e3 * smallest_split(slowest):.2f}")
+        print(f"cycle_failures = {failures}")
         print(f"residual_mv = {1e3 * worst_residual(search_reads + slowest + fastest + chosen):.2f}")
     except (TrimError, readback.WaveformError, KeyError, ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)

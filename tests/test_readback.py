@@ -121,6 +121,21 @@ def test_stage_times_known_answer():
     assert stages["wl_to_sae_ps"] == pytest.approx(250e-12, abs=2e-12)
     assert stages["sae_to_q_ps"] == pytest.approx(300e-12, abs=2e-12)
     assert stages["isolation_to_sae_ps"] == pytest.approx(50e-12, abs=2e-12)
+    assert stages["sae_to_wordline_off_ps"] == pytest.approx(900e-12, abs=2e-12)
+
+
+def test_bitline_swing_takes_the_lower_side_of_the_column():
+    waves = ramp_waves(3e-9)
+    time = waves["time"]
+    falling = VDD - numpy.clip((time - 1e-9) / 1e-9, 0, 1) * 0.4
+    for name, values in (("bl0", falling), ("blb0", numpy.full_like(time, VDD)),
+                         ("bl1", numpy.full_like(time, VDD)), ("blb1", falling - 0.2)):
+        waves[f"v(xdut.{name})"] = values
+    assert readback.bitline_swing(waves, VDD, 0, 0, 3e-9) == pytest.approx(0.4, abs=1e-3)
+    assert readback.bitline_swing(waves, VDD, 1, 0, 3e-9) == pytest.approx(0.6, abs=1e-3)
+    assert readback.bitline_swing(waves, VDD, 0, 0, 1.5e-9) == pytest.approx(0.2, abs=2e-3)
+    with pytest.raises(KeyError):
+        readback.bitline_swing({"time": time}, VDD, 0, 0, 3e-9)
 
 
 def test_isolation_after_sense_is_negative():
