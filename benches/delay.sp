@@ -64,9 +64,9 @@ xsae7 sae vdd 0 slice_sae
 XCsae sae 0 cparasitic c=7.7f
 
 * control block inputs on the isolation enable and DONE
-XMNE0 0 rsel_en 0 0 sg13_lv_nmos w=0.3u l=0.5u $ column 0 mux gate
+XMNE0 0 rsel_en 0 0 sg13_lv_nmos w=1u l=0.13u $ column 0 mux gate
 XMPE0 vdd rsel_en vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ column 0 mux gate
-XMNE1 0 rsel_en 0 0 sg13_lv_nmos w=0.3u l=0.5u $ column 1 mux gate
+XMNE1 0 rsel_en 0 0 sg13_lv_nmos w=1u l=0.13u $ column 1 mux gate
 XMPE1 vdd rsel_en vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ column 1 mux gate
 XMND done_b done 0 0 sg13_lv_nmos w=1u l=0.13u $ the control block's end-of-cycle gate
 XMPD done_b done vdd vdd sg13_lv_pmos w=2u l=0.13u $ the control block's end-of-cycle gate

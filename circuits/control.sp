@@ -78,23 +78,23 @@ XMopn opening WLEN VSS VSS sg13_lv_nmos w=1u l=0.13u $ two mux pull-downs
 XMopp opening WLEN VDD VDD sg13_lv_pmos w=2u l=0.13u $ two mux pull-downs
 
 * mux gates, opened before WLEN and closed by the delay line's RSEL_EN
-* the strong pull-down through opening ends when WLEN rises, so only the weak RSEL_EN device holds the
-* mux open while the bitline develops and the isolation edge meets little contention. opening has no
-* matching pull-up because act falls before WLEN does.
+* the strong pull-down through opening ends when WLEN rises, and the RSEL_EN device then holds the gate
+* near VSS while the bitline develops; it turns off as the node falls, so the isolation edge meets
+* little contention. opening has no matching pull-up because act falls before WLEN does.
 XMr0n1 RSEL0_N act_mux r0s1 VSS sg13_lv_nmos w=3u l=0.13u $ sixteen mux gates and wire, about 40 fF
 XMr0n2 r0s1 rdc0 r0s2 VSS sg13_lv_nmos w=3u l=0.13u $ stack
 XMr0n3 r0s2 opening VSS VSS sg13_lv_nmos w=3u l=0.13u $ opens the mux within 150 ps at ss
-XMr0n4 r0s2 RSEL_EN VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ holds the mux open
+XMr0n4 r0s2 RSEL_EN VSS VSS sg13_lv_nmos w=1u l=0.13u $ holds the mux gate near VSS until isolation, so the inputs follow the bitline
 XMr0p1 RSEL0_N act_mux VDD VDD sg13_lv_pmos w=1u l=0.13u $ idle pull-up
 XMr0p2 RSEL0_N rdc0 VDD VDD sg13_lv_pmos w=1u l=0.13u $ unselected pull-up
-XMr0p3 RSEL0_N RSEL_EN VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 $ isolation edge, leads SAE by about 50 ps at tt
+XMr0p3 RSEL0_N RSEL_EN VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 $ isolation edge, leads SAE by about 80 ps at tt
 XMr1n1 RSEL1_N act_mux r1s1 VSS sg13_lv_nmos w=3u l=0.13u $ sixteen mux gates and wire, about 40 fF
 XMr1n2 r1s1 rdc1 r1s2 VSS sg13_lv_nmos w=3u l=0.13u $ stack
 XMr1n3 r1s2 opening VSS VSS sg13_lv_nmos w=3u l=0.13u $ opens the mux within 150 ps at ss
-XMr1n4 r1s2 RSEL_EN VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ holds the mux open
+XMr1n4 r1s2 RSEL_EN VSS VSS sg13_lv_nmos w=1u l=0.13u $ holds the mux gate near VSS until isolation, so the inputs follow the bitline
 XMr1p1 RSEL1_N act_mux VDD VDD sg13_lv_pmos w=1u l=0.13u $ idle pull-up
 XMr1p2 RSEL1_N rdc1 VDD VDD sg13_lv_pmos w=1u l=0.13u $ unselected pull-up
-XMr1p3 RSEL1_N RSEL_EN VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 $ isolation edge, leads SAE by about 50 ps at tt
+XMr1p3 RSEL1_N RSEL_EN VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 $ isolation edge, leads SAE by about 80 ps at tt
 
 * write driver and write mux, held until the dummy wordline has fallen
 XMwen1 wen_n PRE_N wes VSS sg13_lv_nmos w=0.6u l=0.13u $ nand2 of busy and write
