@@ -13,6 +13,9 @@ BENCHES = ROOT / "tests" / "logic"
 CASES = ROOT / "tests" / "cases" / "trim_search.cases"
 TIMEOUT_S = 300
 
+# the testbench runs every listed case once in each kind, named KIND/NAME, and the plain kind by its own name
+KINDS = ("",)
+
 CASE_LINE = re.compile(r"^case (\S+): (pass|miss), (.+)$")
 UNKNOWN_LINE = re.compile(r"^unknown output .+$")
 FIGURE_LINE = re.compile(r"^(\w+) = (\d+)$")
@@ -51,7 +54,12 @@ def figures_of(text, names, other):
     return figures, matched
 
 
-def search_figures(text, listed):
+def kind_of(line):
+    name = CASE_LINE.match(line).group(1)
+    return name.split("/", 1)[0] if "/" in name else ""
+
+
+def search_figures(text, listed, kinds=("",)):
     """failures and cases of the search testbench, and its miss lines, checked against each other."""
     figures, lines = figures_of(text, ("failures", "cases"), CASE_LINE)
     misses = [line for line in lines if CASE_LINE.match(line).group(2) == "miss"]
@@ -59,8 +67,13 @@ def search_figures(text, listed):
         raise LogicError(f"cases = {figures['cases']} with {len(lines)} case lines")
     if figures["failures"] != len(misses):
         raise LogicError(f"failures = {figures['failures']} with {len(misses)} missed cases")
-    if figures["cases"] != listed:
-        raise LogicError(f"the testbench ran {figures['cases']} cases of the {listed} listed")
+    unknown = sorted({kind_of(line) for line in lines} - set(kinds))
+    if unknown:
+        raise LogicError(f"cases of an unknown kind: {', '.join(unknown)}")
+    for kind in kinds:
+        ran = sum(1 for line in lines if kind_of(line) == kind)
+        if ran != listed:
+            raise LogicError(f"the testbench ran {ran} {kind or 'plain'} cases of the {listed} listed")
     return figures, misses
 
 
@@ -103,7 +116,8 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
         cases = arguments.cases.resolve()
         listed = listed_cases(cases)
-        search, misses = search_figures(simulate(folder, "trim_search_tb", [f"+cases={cases}"]), listed)
+        search, misses = search_figures(simulate(folder, "trim_search_tb", [f"+cases={cases}"]), listed,
+                                        KINDS)
         reset, unknowns = reset_figures(simulate(folder, "reset_tb"))
     except (LogicError, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)

@@ -42,6 +42,22 @@ def test_a_figure_printed_twice_fails_in_either_order(values):
         logic.search_figures(text, 1)
 
 
+def test_every_kind_counts_the_listed_cases():
+    chain = PASS.replace("case ", "case chain/")
+    text = "\n".join([PASS, chain, "failures = 0", "cases = 2"])
+    figures, misses = logic.search_figures(text, 1, ("", "chain"))
+    assert figures == {"failures": 0, "cases": 2}
+    assert misses == []
+
+
+@pytest.mark.parametrize("lines", [[PASS, "failures = 0", "cases = 1"],
+                                   [PASS, PASS.replace("case ", "case chian/"), "failures = 0", "cases = 2"],
+                                   [PASS, PASS, "failures = 0", "cases = 2"]])
+def test_a_kind_short_of_cases_fails(lines):
+    with pytest.raises(logic.LogicError):
+        logic.search_figures("\n".join(lines), 1, ("", "chain"))
+
+
 def test_fewer_cases_than_listed_fail():
     with pytest.raises(logic.LogicError):
         logic.search_figures("\n".join([PASS, "failures = 0", "cases = 1"]), 2)
