@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases" / "trim_search.cases"
 TIMEOUT_S = 300
 
 # the testbench runs every listed case once in each kind, named KIND/NAME, and the plain kind by its own name
-KINDS = ("",)
+KINDS = ("", "chain", "pulse", "stale_reset", "early_start")
 
 CASE_LINE = re.compile(r"^case (\S+): (pass|miss), (.+)$")
 UNKNOWN_LINE = re.compile(r"^unknown output .+$")

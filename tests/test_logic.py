@@ -85,7 +85,9 @@ def test_the_testbench_reports_a_wrong_expectation(tmp_path, monkeypatch, capsys
     path.write_text(CASES.replace("6 15 1 1", "6 15 1 0"))
     assert logic.main(["--cases", str(path)]) == 0
     printed = capsys.readouterr().out.splitlines()
-    assert printed[-3:] == ["failures = 1", "cases = 2", "unknown_outputs = 0"]
+    kinds = len(logic.KINDS)
+    assert printed[-3:] == [f"failures = {kinds}", f"cases = {2 * kinds}", "unknown_outputs = 0"]
+    assert all("tt_offset_91.5mv: miss" in line for line in printed[:-3])
     assert printed[0].startswith("case tt_offset_91.5mv: miss")
 
 
@@ -95,7 +97,7 @@ def test_an_unreadable_case_is_a_miss(tmp_path, monkeypatch, capsys):
     path = tmp_path / "garbled.cases"
     path.write_text(CASES.replace("pppppppppppppppp", "ppppppppxppppppp"))
     assert logic.main(["--cases", str(path)]) == 0
-    assert "failures = 1" in capsys.readouterr().out
+    assert f"failures = {len(logic.KINDS)}" in capsys.readouterr().out
 
 
 def test_a_missing_case_file_fails(tmp_path, monkeypatch, capsys):
