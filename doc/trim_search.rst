@@ -28,8 +28,10 @@ Operation
 ---------
 
 After reset the search is idle with ``code`` at 15, the slowest code, and ``request``, ``done`` and
-``reject`` low. A rising edge of ``start``, in the idle state or after a search has ended, clears
-``done`` and ``reject`` and begins at code 15. A start during a search is ignored.
+``reject`` low. A search starts on a rising edge of ``start``, seen as ``start`` low at one rising
+edge of ``clock`` and high at the next. A pulse of one cycle is enough. The edge is taken in the idle
+state or after a search has ended, and it clears ``done`` and ``reject`` and begins at code 15. A
+start during a search is ignored, and a ``start`` held high begins no further search.
 
 The tester is asked through a four-phase handshake. ``request`` rises only while ``result_valid``
 is low, and ``code`` is stable while ``request`` is high. The tester runs the test at ``code`` and
@@ -48,6 +50,10 @@ part is rejected when it failed at code 15 or when the sum exceeds 15. On ``done
 ``code`` holds the production code, or 15 for a rejected part, and stays there until the next
 search or reset. Reset in the middle of a search returns to the idle state at once, drops
 ``request`` and sets ``code`` to 15, so the tester must abandon the test it is running.
+
+The search takes ``start`` as already high at the first rising edge of ``clock`` after ``reset_n``
+rises. A ``start`` held through reset, or one that rises in the first cycle after reset, therefore
+begins no search, and ``start`` must fall and rise again.
 
 State diagram
 -------------
