@@ -42,6 +42,22 @@ def test_a_figure_printed_twice_fails_in_either_order(values):
         logic.search_figures(text, 1)
 
 
+def test_every_kind_counts_the_listed_cases():
+    chain = PASS.replace("case ", "case chain/")
+    text = "\n".join([PASS, chain, "failures = 0", "cases = 2"])
+    figures, misses = logic.search_figures(text, 1, ("", "chain"))
+    assert figures == {"failures": 0, "cases": 2}
+    assert misses == []
+
+
+@pytest.mark.parametrize("lines", [[PASS, "failures = 0", "cases = 1"],
+                                   [PASS, PASS.replace("case ", "case chian/"), "failures = 0", "cases = 2"],
+                                   [PASS, PASS, "failures = 0", "cases = 2"]])
+def test_a_kind_short_of_cases_fails(lines):
+    with pytest.raises(logic.LogicError):
+        logic.search_figures("\n".join(lines), 1, ("", "chain"))
+
+
 def test_fewer_cases_than_listed_fail():
     with pytest.raises(logic.LogicError):
         logic.search_figures("\n".join([PASS, "failures = 0", "cases = 1"]), 2)
@@ -69,7 +85,9 @@ def test_the_testbench_reports_a_wrong_expectation(tmp_path, monkeypatch, capsys
     path.write_text(CASES.replace("6 15 1 1", "6 15 1 0"))
     assert logic.main(["--cases", str(path)]) == 0
     printed = capsys.readouterr().out.splitlines()
-    assert printed[-3:] == ["failures = 1", "cases = 2", "unknown_outputs = 0"]
+    kinds = len(logic.KINDS)
+    assert printed[-3:] == [f"failures = {kinds}", f"cases = {2 * kinds}", "unknown_outputs = 0"]
+    assert all("tt_offset_91.5mv: miss" in line for line in printed[:-3])
     assert printed[0].startswith("case tt_offset_91.5mv: miss")
 
 
@@ -79,7 +97,7 @@ def test_an_unreadable_case_is_a_miss(tmp_path, monkeypatch, capsys):
     path = tmp_path / "garbled.cases"
     path.write_text(CASES.replace("pppppppppppppppp", "ppppppppxppppppp"))
     assert logic.main(["--cases", str(path)]) == 0
-    assert "failures = 1" in capsys.readouterr().out
+    assert f"failures = {len(logic.KINDS)}" in capsys.readouterr().out
 
 
 def test_a_missing_case_file_fails(tmp_path, monkeypatch, capsys):
