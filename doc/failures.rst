@@ -100,3 +100,18 @@ Critical path slices as gate loads
 
 Address deck with the predecoder fault stopped during the power-up
   In the fresh-clone run of 724dbe3 the planted predecoder fault was not judged: its address deck stopped 0.7 ns into the power-up, before the first clock edge, on a timestep too small at the clock driver (trapezoidal rule, 100 ps cap), so function_tt had no value and the fault counted as missed. The same deck ran with gear at 100 ps and with the trapezoidal rule at 50 ps. The address deck now runs at 50 ps; both its runs (fault and product) then ran to the end in 366 s each, about what they took at 100 ps, the fault with 48 of 256 bits wrong and the product with none.
+
+Weak logic bench
+  Every case of the trim search testbench began with a reset, the tester answered after exactly two cycles, and start stayed high for the whole search. A search that ignored start once done, and one whose new start left reject set, both passed all 43 cases. The testbench now reruns every case from the last search's done with random latencies from a fixed seed, one-cycle start pulses, a stale answer held across a reset and a start in the first cycle after reset. Those two searches now fail 129 and 100 of 215 cases. The RTL itself was correct.
+
+Sense enable reset at the next access
+  With SAE held through the precharge and reset only when the next access raised act, the amplifier's reset came after the input precharge had ended, and its kickback lifted both inputs and the open bitlines to about 1.6 V. The next read then resolved 27 mV of input split the wrong way at tt. SAE is now reset by PRE at the start of the precharge, after the row has closed, so the precharge takes up the kickback.
+
+Stacked access units
+  With the starved node's capacitor removed, the units were weakened by stacking two, three and four access devices in series. The stacks turned on late in the rise of WLEN and lost current as the node fell, so the fixed part grew with the stack (81, 141 and 173 ps at tt for one, three and four devices) and the range stayed at 2.08 to 2.13. A unit is now an access device of the bitcell over a 0.15 by 1.2 um pull-down, which sets a nearly constant current as the node falls; the range is 2.46 to 2.54 over the corners on the schematic, with code 0 at about 30 mV of split at tt.
+
+Faster wordline end
+  To cut the bitline energy, the row drivers' pull-downs and their WLEN pull-ups were doubled, which ended the wordline 114 ps after WLEN instead of 195 ps. The bitlines of the open row still reached 0 V, because they fall at about 3 mV/ps and stay open for more than 400 ps even at code 0, so the array energy moved by 1.5 % while WLEN took 0.035 pJ more. The decoder was set back.
+
+Sense amplifier without drain reset
+  Leaving out the two drain reset devices would have saved about 0.07 pJ a read, but the offset sigma rose from 11.3 to 15.0 mV over 28 samples on the schematic, because the pair's drains then start each evaluation near VDD less a threshold and the latch's own mismatch weighs more. The reset devices stay, at 0.3 um.
