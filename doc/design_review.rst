@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings of the plan's review, and of the review of the first landing, with where the project covers them. "Open" means the part that covers it is not built yet and stands in the pending list.
+Findings of the plan's review and of the reviews of the first and third landings, with where the project covers them.
 
 .. list-table::
    :header-rows: 1
@@ -25,14 +25,14 @@ Findings of the plan's review, and of the review of the first landing, with wher
    * - Trim search has no reject outcome
      - serious
      - reject when code 15 fails or the last passing code plus the guard exceeds 15
-     - trim bench prints reject, with unit tests of both reject cases; the SystemVerilog search and its bench are open
+     - trim bench prints reject, with unit tests of both reject cases; logic bench cases that fail at code 15 and above 15 minus the guard
    * - Nominal search never fails, so the row is judged at the guard
      - serious
-     - guard of 12 in the search package, an estimate until the model exists
-     - trim bench at every corner (access and split rows); the guard from the model is open
+     - the guard is the larger of the model's guard and the floor guard taken from the trim bench's measured splits
+     - trim bench at every corner (access and split rows); model bench guard_margin_codes
    * - Offset budget and offset bench
      - serious
-     - input pair of two 2/0.25 fingers a side, latch NMOS 2/0.25; the search fails unless its ends decide opposite
+     - input pair of two 1.5/0.25 fingers a side, latch NMOS 1.5/0.25; the search fails unless its ends decide opposite
      - offset bench, 30 samples; tests of the unbracketed search
    * - Critical path blind to bitline errors
      - serious
@@ -52,7 +52,7 @@ Findings of the plan's review, and of the review of the first landing, with wher
      - macro bench at every corner
    * - The trim window is dead: code 0 gives 190 to 242 mV of split
      - serious
-     - the units discharge the delay line's node directly and SAE comes from it through one NOR2, so code 0 gives about 33 mV at tt; the guard of 9 comes from the trim bench's splits at the five corners
+     - the units discharge the delay line's node directly and SAE comes from it through one NOR2; the guard comes from the trim bench's splits at the five corners
      - trim bench, which prints the split at every code of the search and at codes 0 and 15 at every corner; own rows split_code0 (at most 100 mV at tt) and split_code15 (at least 150 mV at every corner)
    * - The critical path under-loads SAE, RSEL and PRE_N
      - serious
@@ -60,12 +60,12 @@ Findings of the plan's review, and of the review of the first landing, with wher
      - cp bench split error (own row critical_path_split, 5 %); planted fault critical_path_drain_loads
    * - Isolation follows SAE in the macro but not in the offset bench
      - serious
-     - the mux gate is closed by a 32 um pull-up on RSEL_EN and leads SAE; the offset bench drives the mux gate that many ps before SAE and says so in its title line
+     - the mux gate is closed by a 16 um pull-up on RSEL_EN and leads SAE; the offset bench drives the mux gate ahead of SAE and says so in its title line
      - cp bench isolation_to_sae_ps (own row isolation_lead, at least 0 ps at tt); offset bench
    * - Read energy 2.53 pJ, with the delay line on after it has fired
      - serious
-     - the units stop at DONE, the precharge devices are sized for the 24 fF bitline, and WLEN ends two gates after DONE; still over the limit, see the failure log
-     - macro bench read_energy row and the energy bench's table by block (own row energy_blocks, 1.8 pJ), both unmet and pending
+     - see the findings of the third landing below
+     - macro bench read_energy row and the energy bench's table by block (own row energy_blocks, 1.8 pJ)
    * - Stage budget two to three times over
      - minor
      - the cp bench prints the stage times; CLK to WLEN and SAE to Q stay over their budgets
@@ -145,3 +145,63 @@ in them, working each case by hand and the model's numbers in Python. The findin
      - minor
      - the package names the run and the measurement of each source
      - rtl/trim_search_pkg.sv
+
+Review of the third landing
+---------------------------
+
+The landed macro, with the column slice and the delay line extracted, was simulated at typical and at
+the corners' ends, with an energy deck that gives every driver a supply of its own, the search logic
+was driven by an independent bench, and the revised plan was read after it. The findings and their
+fixes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ss, 1.08 V, code 15 and 14, the access after a long cycle was dropped at a 3.0 ns period, because DONE and the access register's reset were still high at the next clock edge
+     - serious
+     - the access register is reset by a pulse from DONE, which falls as soon as act is low, and the node is restored only then; SAE is held by a latch of its own until precharge starts
+     - trim bench corner reads at 3.0 ns with back-to-back writes and reads of opposite data at code 15 at every corner (own row cycle_every_code)
+   * - Every read discharged all 16 bitlines to 0 V
+     - serious
+     - none that holds: the wordline now ends about 380 ps after SAE at tt, but the bitlines fall at about 3 mV/ps and still reach 0 V; a faster decoder was tried and dropped, see the failure log under Faster wordline end
+     - cp bench bitline_swing_mv and sae_to_wordline_off_ps; energy bench by block
+   * - The starved node drove about 0.3 pF and cost 0.35 pJ a read, SAE another 0.29 pJ
+     - serious
+     - no capacitor on the node, a smaller amplifier and a 16 um SAE driver, units that stop at DONE
+     - energy bench by block; delay bench range, steps and mismatch rows
+   * - The failure log put 0.1 pJ of crowbar current on the slow SAE ramp, which eight extracted slices did not show
+     - minor
+     - the crowbar statement is withdrawn; the read energy section of the failure log keeps the measured shares
+     - energy bench by block
+   * - The energy bench read 0xFF after a power-up that left Q at 0xFF, so its Q drivers never rose
+     - moderate
+     - the bench reads the complement word first and measures the two reads after it
+     - energy bench, unit test of the reads it measures
+   * - The amplifier saw 135 mV of a 335 mV bitline split, because the mux gate was held near 0.4 V
+     - serious
+     - the mux gate is held near VSS by a 1 um device until isolation, and the window is centred with the current-source units
+     - cp bench split error and isolation lead; trim bench splits at codes 0 and 15
+   * - The logic bench never started a search from done, answered after a fixed latency and held start
+     - serious
+     - cases from done, random answer latencies, one-cycle start pulses, a stale answer across a reset and a start in the first cycle after reset; the reference states the start rule
+     - logic bench, 215 cases
+   * - Stale figures, and no statement of stability or start-up
+     - minor
+     - the documents take the last run's figures; the datasheet states that the macro holds no feedback amplifier and no self-biased block
+     - datasheet, README
+   * - A sense path of several gates would pull the range below 2:1
+     - serious
+     - one gate from the node to SAE, the holder beside it, and a near-constant unit current
+     - delay bench range row at both ends of supply and temperature
+   * - The first energy budget could not close from its loads
+     - moderate
+     - a budget built from the loads, the read precharge sized for reads with a write restore of its own, and the data registers clocked on writes only
+     - energy bench by block, macro bench read_energy
+   * - Code 15 at ss left no room in a 3.0 ns cycle
+     - serious
+     - the pulsed reset and the SAE holder; the cycle row holds every access at the 3.0 ns period
+     - trim bench cycle_every_code at every corner
