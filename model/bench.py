@@ -236,7 +236,9 @@ def path_fit(waves, vdd, delay):
         clock = crossing(waves, "v(clk)", vdd / 2, edge - 0.2e-9, stop)
         enable = crossing(waves, "v(xdut.wlen)", vdd / 2, clock, stop)
         wordline = crossing(waves, f"v(xdut.wl{trim.ADDRESS >> 1})", vdd / 2, enable, stop)
-        sense = crossing(waves, "v(xdut.sae)", vdd / 2, enable, stop)
+        sense = readback.rising_after(waves, "v(xdut.sae)", vdd / 2, enable, stop)
+        if sense is None:
+            raise BenchError(f"SAE does not rise in the read at code {code}")
         output = crossing(waves, "v(q0)", vdd / 2, sense, stop)
         split = (readback.value_at(waves, "v(xdut.xslice0.sa_bl)", sense)
                  - readback.value_at(waves, "v(xdut.xslice0.sa_blb)", sense))
@@ -314,7 +316,9 @@ def transistor_read(folder, header, netlist, vdd, code):
         if (final > 0.8 * vdd) != bool(expected) or 0.2 * vdd < final < 0.8 * vdd:
             raise BenchError(f"the read of a {expected} at code {code} failed")
         accesses.append(crossing(waves, "v(q0)", vdd / 2, clock, stop) - clock)
-        sense = crossing(waves, "v(xdut.sae)", vdd / 2, clock, stop)
+        sense = readback.rising_after(waves, "v(xdut.sae)", vdd / 2, clock, stop)
+        if sense is None:
+            raise BenchError(f"SAE does not rise in the read of a {expected} at code {code}")
         splits.append(trim.signed_split(waves, sense, expected))
     return max(accesses), min(splits)
 

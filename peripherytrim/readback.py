@@ -56,6 +56,21 @@ def crossing_after(waves, name, level, start, stop):
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
 
 
+def rising_after(waves, name, level, start, stop):
+    """First time in (start, stop) at which a waveform rises through level, or None.
+
+    SAE of a read stays high until the precharge starts, which at the slowest code comes after the
+    next clock edge, so the sense point of a read is its first rising crossing."""
+    while True:
+        edge = crossing_after(waves, name, level, start, stop)
+        if edge is None:
+            return None
+        later = numpy.searchsorted(waves["time"], edge, side="right")
+        if later >= len(waves["time"]) or waves[name][later] > level:
+            return edge
+        start = waves["time"][later]
+
+
 def read_word(waves, time, vdd):
     word = 0
     undecided = 0
@@ -152,7 +167,7 @@ def wordline_disturb(waves, sequence):
 
 def split_at_sense(waves, instance, vdd, start, stop):
     """Amplifier input differential, BL side minus BLB side, when SAE rises through VDD/2."""
-    sense = crossing_after(waves, f"v({instance}.sae)", vdd / 2, start, stop)
+    sense = rising_after(waves, f"v({instance}.sae)", vdd / 2, start, stop)
     if sense is None:
         raise WaveformError(f"{instance} never raises SAE between {start:.3e} and {stop:.3e} s")
     return (value_at(waves, f"v({instance}.xslice0.sa_bl)", sense)
@@ -170,7 +185,9 @@ def stage_times(waves, vdd, clock, stop, address):
     enable = crossing("v(xdut.wlen)", clock)
     wordline = crossing(f"v(xdut.wl{address >> 1})", enable)
     closed = crossing(f"v(xdut.wl{address >> 1})", wordline + 1e-12)
-    sense = crossing("v(xdut.sae)", clock)
+    sense = rising_after(waves, "v(xdut.sae)", vdd / 2, clock, stop)
+    if sense is None:
+        raise WaveformError(f"v(xdut.sae) does not rise in the read after {clock:.3e} s")
     output = crossing("v(q0)", clock)
     select = f"v(xdut.rsel{address & 1}_n)"
     # the selected mux gate falls to open the column, then rises to isolate it

@@ -138,7 +138,7 @@ def judge(waves, sequence, vdd, start_code=SLOWEST):
         if wordline is not None:
             residual = (readback.value_at(waves, "v(xdut.xslice0.sa_bl)", wordline)
                         - readback.value_at(waves, "v(xdut.xslice0.sa_blb)", wordline))
-        sense = readback.crossing_after(waves, "v(xdut.sae)", vdd / 2, clock, strobe)
+        sense = readback.rising_after(waves, "v(xdut.sae)", vdd / 2, clock, strobe)
         split = math.nan if sense is None else signed_split(waves, sense, expected)
         if sense is None or wordline is None:
             passed = False

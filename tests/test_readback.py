@@ -18,6 +18,15 @@ def test_crossing_known_time():
     assert crossing == pytest.approx(1.05e-9, abs=1e-12)
 
 
+def test_rising_after_skips_a_falling_edge():
+    waves = ramp_waves(3e-9)
+    # high from the last read until 0.5 ns, then a new rise at 2 ns
+    waves["v(x)"] = VDD - pulse(waves["time"], 0.5e-9, 2e-9)
+    assert readback.crossing_after(waves, "v(x)", VDD / 2, 0, 3e-9) == pytest.approx(0.5e-9, abs=2e-12)
+    assert readback.rising_after(waves, "v(x)", VDD / 2, 0, 3e-9) == pytest.approx(2e-9, abs=2e-12)
+    assert readback.rising_after(waves, "v(x)", VDD / 2, 0, 1.5e-9) is None
+
+
 def test_crossing_falling_edge_and_none():
     waves = ramp_waves(2e-9)
     waves["v(x)"] = VDD - numpy.clip((waves["time"] - 0.5e-9) / 200e-12, 0, 1) * VDD
