@@ -129,10 +129,10 @@ class Drawing:
 
     # device terminals, rotated devices
 
-    def strip_to(self, device, i, x):
+    def strip_to(self, device, i, x, half_width=0.145):
         y = device.strip(i)
-        self.box(METAL1, min(device.x, x - 0.145), y - 0.08, max(device.x1, x + 0.145), y + 0.08)
-        self.via1(x, y)
+        self.box(METAL1, min(device.x, x - half_width), y - 0.08, max(device.x1, x + half_width), y + 0.08)
+        self.via1(x, y, half_width)
         return y
 
     def gate_to(self, device, j, x):
@@ -204,16 +204,57 @@ def column_slice(sizes):
     bitline_x = {"BL1": column(-3), "BL0": column(-1), "BLB0": column(1), "BLB1": column(3)}
     bitline_ys = {net: [] for net in bitline_x}
 
-    # bitline precharge and equaliser
+    # bitline restore, a two-finger pmos under each half, its VDDM strip on the shield
     vddm_rail = -0.4
     drawing.tap(width, vddm_rail, substrate=False)
-    precharge = drawing.mos("pmos", 7.2, 0.13, 6, axis - 0.3, -4.36)
-    vddm = [vddm_rail] + [drawing.strip_to(precharge, i, axis) for i in (0, 3, 6)]
-    for i, net in ((1, "BL0"), (2, "BLB0"), (4, "BL1"), (5, "BLB1")):
-        bitline_ys[net].append(drawing.strip_to(precharge, i, bitline_x[net]))
-    pre_n = [drawing.gate_to(precharge, j, pre_n_x) for j in range(6)]
-    drawing.control("PRE_N", pre_n_x, pre_n[3], width)
-    drawing.box(NWELL, 0, 0, width, precharge.y - 0.31)
+    restore_n_row = vddm_rail - 0.5
+    restore = [drawing.mos("pmos", 2.4, 0.13, 2, column(k) - 0.15, restore_n_row - 1.55, rotated=False) for k in (-3, 1)]
+    for device in restore:
+        for j in (0, 1):
+            drawing.gate_at(device, j, restore_n_row)
+    # the bar spans the bitlines symmetrically, so that both of a pair see RESTORE_N alike
+    drawing.box(METAL1, width - select_x, restore_n_row - 0.145, select_x, restore_n_row + 0.145)
+    drawing.stack(select_x, restore_n_row, (METAL1, METAL2, METAL3), across=(METAL2, METAL3))
+    drawing.line(restore_n_row, 0, width)
+    drawing.label(METAL3, "RESTORE_N", 0.2, restore_n_row)
+    strip_y = restore[0].y + 0.6
+    strip_nets = {-3: "BL1", -2: "VDDM", -1: "BL0", 1: "BLB0", 2: "VDDM", 3: "BLB1"}
+    for k, net in strip_nets.items():
+        drawing.via1(column(k), strip_y)
+        if net != "VDDM":
+            bitline_ys[net].append(strip_y)
+
+    # bitline precharge and equaliser 0 on one diffusion under the restore strips; equaliser 0
+    # spans the middle shield with no contact between its gate and the BL0 and BLB0 strips
+    row = restore[0].y - 0.84
+    pre_row = row - 0.35
+    strips = [column(k) for k in strip_nets]
+    gates = [column(k) for k in (-2.5, -1.5, 0, 1.5, 2.5)]
+    drawing.box(ACTIV, strips[0] - 0.15, row, strips[-1] + 0.15, row + 0.3)
+    for x in strips:
+        drawing.square(CONT, x, row + 0.15, 0.16)
+        drawing.box(METAL1, x - 0.08, row, x + 0.08, restore[0].y)
+    for x in gates:
+        drawing.box(GATPOLY, x - 0.065, pre_row, x + 0.065, row + 0.48)
+    drawing.box(GATPOLY, gates[0] - 0.065, pre_row - 0.15, gates[-1] + 0.065, pre_row + 0.15)
+    for k in (-2, 2):
+        drawing.contact(column(k), pre_row)
+    # the Metal1 runs out to both sides alike, so that PRE_N crosses every bitline the same
+    drawing.box(METAL1, pre_n_x - 0.145, pre_row - 0.145, width - pre_n_x + 0.145, pre_row + 0.145)
+    drawing.via1(pre_n_x, pre_row)
+    pre_n = [pre_row]
+
+    # equaliser 1 below, on the same poly as equaliser 0
+    equaliser = drawing.mos("pmos", 0.3, 0.13, 1, axis - 0.405, pre_row - 0.65, rotated=False)
+    drawing.box(GATPOLY, axis - 0.065, equaliser.y1, axis + 0.065, pre_row)
+    jog = equaliser.y + 0.15
+    for k, i in ((-3, 0), (3, 1)):
+        x = equaliser.strip(i)
+        drawing.box(METAL1, min(x, column(k)) - 0.08, jog - 0.08, max(x, column(k)) + 0.08, jog + 0.08)
+        drawing.via1(column(k), jog)
+        bitline_ys[strip_nets[k]].append(jog)
+    drawing.box(PSD, strips[0] - 0.33, equaliser.y - 0.3, strips[-1] + 0.33, restore[0].y1 + 0.18)
+    drawing.box(NWELL, 0, 0, width, equaliser.y - 0.31)
 
     def mux(make, top, nets):
         devices = [make(column(k) - 0.15, top) for k in (-3, 1)]
@@ -230,7 +271,12 @@ def column_slice(sizes):
     def write_device(x, top):
         return drawing.mos("nmos", 3.0, 0.13, 2, x, top - 1.5, rotated=False)
 
-    wsel1 = precharge.y - 0.35
+    wsel1 = equaliser.y - 0.35
+
+    # the PRE_N line runs midway between RESTORE_N and WSEL1, because at the precharge row it lay
+    # 1 um from WSEL1 and took 0.47 fF of it
+    pre_n.append((restore_n_row + wsel1) / 2)
+    drawing.control("PRE_N", pre_n_x, pre_n[-1], width)
     write = mux(write_device, wsel1 - 0.88, (("WSEL0", wsel1 - 0.48), ("WSEL1", wsel1)))
     middle = write[0].y + 0.75
     for device, nets in zip(write, (("BL1", "BL0"), ("BLB0", "BLB1"))):
@@ -288,8 +334,8 @@ def column_slice(sizes):
         drawing.via1(x, tie)
 
     # amplifier input precharge and equaliser
-    input_pre = drawing.mos("pmos", 1.5, 0.13, 3, axis - 0.25, read[0].y - 0.8 - 1.83)
-    vddm += [drawing.strip_to(input_pre, i, axis) for i in (0, 3)]
+    input_pre = drawing.mos("pmos", 0.6, 0.13, 3, axis - 0.15, read[0].y - 0.8 - 2.01)
+    vddm = [vddm_rail] + [drawing.strip_to(input_pre, i, axis, half_width=0.16) for i in (0, 3)]
     for i, net in ((1, "SA_BL"), (2, "SA_BLB")):
         x, ys = inputs[net]
         ys.append(drawing.strip_to(input_pre, i, x))
