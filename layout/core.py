@@ -429,7 +429,7 @@ def sense_amplifier(drawing, axis, vss, width, inputs):
 
     # tail, SAE strap on Metal4
     tail_row = vss - 0.485
-    tail = drawing.mos("nmos", 4.0, 0.13, 2, axis - 0.66, tail_row - 2.45, rotated=False)
+    tail = drawing.mos("nmos", 1.5, 0.13, 2, axis - 0.66, tail_row - 1.2, rotated=False)
     for i in (0, 2):
         drawing.extend(tail, i, vss)
     xs = [tail.gate(j) for j in (0, 1)]
@@ -439,62 +439,66 @@ def sense_amplifier(drawing, axis, vss, width, inputs):
     drawing.contact(axis, tail_row)
     drawing.stack(axis, tail_row, (METAL1, METAL2, METAL3, METAL4), across=(METAL2, METAL3))
 
-    # input pair gates, A B B A
-    bl_row = tail.y - 0.65
-    blb_row = bl_row - 0.5
-    pair = drawing.mos("nmos", 8.0, 0.25, 4, axis - 1.41, blb_row - 2.35, rotated=False)
-    dummy_left = drawing.mos("nmos", 2.0, 0.25, 1, axis - 2.76, pair.y, rotated=False)
-    dummy_right = drawing.mos("nmos", 2.0, 0.25, 1, axis + 1.83, pair.y, rotated=False)
+    # input pair, A B B A on two mirrored diffusions, so that each drain has one end strip in each
+    blb_row = tail.y - 0.65
+    bl_row = blb_row - 0.5
+    top = bl_row - 0.8
+    left = drawing.mos("nmos", 3.0, 0.25, 2, axis - 1.665, top - 1.5, rotated=False)
+    right = drawing.mos("nmos", 3.0, 0.25, 2, axis + 0.105, left.y, rotated=False)
+    dummy_left = drawing.mos("nmos", 1.5, 0.25, 1, left.x - 1.35, left.y, rotated=False)
+    dummy_right = drawing.mos("nmos", 1.5, 0.25, 1, right.x1 + 0.42, left.y, rotated=False)
+    a_gates = [left.gate(0), right.gate(1)]
+    b_gates = [left.gate(1), right.gate(0)]
     bl_x, blb_x = inputs["SA_BL"][0], inputs["SA_BLB"][0]
-    for j in range(4):
-        x = pair.gate(j)
-        drawing.box(GATPOLY, x - 0.125, pair.y1, x + 0.125, bl_row if j in (0, 3) else blb_row)
-    drawing.box(GATPOLY, bl_x, bl_row - 0.065, pair.gate(3) + 0.125, bl_row + 0.065)
-    drawing.contact(bl_x, bl_row)
+
+    # the outer gates are joined on Metal1 low down, the inner ones by a poly bar above it that runs
+    # out towards the BL track, so that both inputs carry about as much poly and Metal1
+    for x in a_gates:
+        drawing.box(GATPOLY, x - 0.065, left.y1, x + 0.065, bl_row)
+        drawing.contact(x, bl_row)
+    drawing.box(METAL1, a_gates[0], bl_row - 0.08, a_gates[1], bl_row + 0.08)
     drawing.via1(bl_x, bl_row)
-
-    # the inner pair's bar runs on to the left and is contacted there, so that the BLB input's
-    # longer Metal1 matches the BL input's longer poly: under 1 % apart, against 7 % with a short bar
-    drawing.box(GATPOLY, pair.gate(0) + 0.305, blb_row - 0.065, pair.gate(2) + 0.125, blb_row + 0.065)
-    blb_contact = pair.gate(0) + 0.455
-    drawing.contact(blb_contact, blb_row)
-    drawing.box(METAL1, blb_contact - 0.155, blb_row - 0.145, blb_x + 0.145, blb_row + 0.145)
+    for x in b_gates:
+        drawing.box(GATPOLY, x - 0.065, left.y1, x + 0.065, blb_row)
+    drawing.box(GATPOLY, 2 * axis - blb_x + 0.17, blb_row - 0.065, blb_x, blb_row + 0.065)
+    drawing.contact(blb_x, blb_row)
     drawing.via1(blb_x, blb_row)
-    for net, row in (("SA_BL", bl_row), ("SA_BLB", blb_row)):
+    for net, y in (("SA_BL", bl_row), ("SA_BLB", blb_row)):
         x, ys = inputs[net]
-        drawing.track(x, row, *ys)
+        drawing.track(x, y, *ys)
 
-    # the tail's track to the pair spans the whole tail, so that it screens the inputs from each other
-    drawing.via1(axis, tail.y + 0.3)
-    drawing.track(axis, tail.y1 - 0.3, pair.y1 - 0.3)
-    for i in (1, 3):
-        drawing.via1(pair.strip(i), pair.y1 - 0.3)
-    drawing.box(METAL2, pair.strip(1), pair.y1 - 0.4, pair.strip(3), pair.y1 - 0.2)
+    # TAIL reaches the pair on Metal3, because on Metal2 across the inputs' rows it took 0.08 fF
+    # more of the BL input than of the BLB input, against 0.03 fF on Metal3
+    drawing.stack(axis, tail.y + 0.375, (METAL1, METAL2, METAL3))
+    drawing.stack(axis, left.y1 - 0.3, (METAL2, METAL3))
+    drawing.track(axis, tail.y + 0.375, left.y1 - 0.3, layer=METAL3)
+    for device in (left, right):
+        drawing.via1(device.strip(1), left.y1 - 0.3)
+    drawing.box(METAL2, left.strip(1), left.y1 - 0.4, right.strip(1), left.y1 - 0.2)
 
     # dummies tie gate, source and drain to the rail
     for dummy in (dummy_left, dummy_right):
         drawing.gate_at(dummy, 0, dummy.y1 + 0.35)
-        drawing.box(METAL1, dummy.strip(0) - 0.08, dummy.y1 - 0.01, dummy.strip(1) + 0.08, vss)
+        drawing.box(METAL1, dummy.strip(0) - 0.08, dummy.y, dummy.strip(1) + 0.08, vss)
 
     # latch and output nmos
-    drain_bl_row = pair.y - 0.35
-    drain_blb_row = drain_bl_row - 0.45
-    latch_top = drain_blb_row - 0.3
-    out_nmos = drawing.mos("nmos", 2.0, 0.13, 1, axis - 3.21, latch_top - 2.0, rotated=False)
-    latch_n_bl = drawing.mos("nmos", 2.0, 0.25, 1, axis - 1.29, latch_top - 2.0, rotated=False)
-    latch_n_blb = drawing.mos("nmos", 2.0, 0.25, 1, axis + 0.36, latch_top - 2.0, rotated=False)
-    out_n_nmos = drawing.mos("nmos", 2.0, 0.13, 1, axis + 2.40, latch_top - 2.0, rotated=False)
+    drain_row = left.y - 0.35
+    latch_top = drain_row - 0.3
+    latch_n_bl = drawing.mos("nmos", 1.5, 0.25, 1, axis - 1.29, latch_top - 1.5, rotated=False)
+    latch_n_blb = drawing.mos("nmos", 1.5, 0.25, 1, axis + 0.36, latch_n_bl.y, rotated=False)
+    out_nmos = drawing.mos("nmos", 1.0, 0.13, 1, axis - 3.21, latch_n_bl.y, rotated=False)
+    out_n_nmos = drawing.mos("nmos", 1.0, 0.13, 1, axis + 2.40, latch_n_bl.y, rotated=False)
     knee = latch_n_bl.y - 0.2
     cross_bl = knee - 0.4
     cross_blb = cross_bl - 0.5
 
     # reset, latch and output pmos, bottoms in line over the VDD rail
-    base = cross_blb - 0.35 - 2.0
-    out_pmos = drawing.mos("pmos", 1.0, 0.13, 1, axis - 3.21, base, rotated=False)
-    reset_bl = drawing.mos("pmos", 1.0, 0.13, 2, axis - 2.19, base, rotated=False)
-    latch_p = drawing.mos("pmos", 4.0, 0.13, 2, axis - 0.66, base, rotated=False)
-    reset_blb = drawing.mos("pmos", 1.0, 0.13, 2, axis + 0.87, base, rotated=False)
-    out_n_pmos = drawing.mos("pmos", 1.0, 0.13, 1, axis + 2.40, base, rotated=False)
+    base = cross_blb - 0.35 - 1.0
+    out_pmos = drawing.mos("pmos", 0.5, 0.13, 1, axis - 3.21, base, rotated=False)
+    reset_bl = drawing.mos("pmos", 0.6, 0.13, 2, axis - 2.19, base, rotated=False)
+    latch_p = drawing.mos("pmos", 2.0, 0.13, 2, axis - 0.66, base, rotated=False)
+    reset_blb = drawing.mos("pmos", 0.6, 0.13, 2, axis + 0.87, base, rotated=False)
+    out_n_pmos = drawing.mos("pmos", 0.5, 0.13, 1, axis + 2.40, base, rotated=False)
     rail = base - 0.63
     drawing.tap(width, rail, substrate=False)
     for device, i in ((out_pmos, 1), (reset_bl, 1), (latch_p, 1), (reset_blb, 1), (out_n_pmos, 0)):
@@ -505,11 +509,13 @@ def sense_amplifier(drawing, axis, vss, width, inputs):
     drawing.box(NWELL, 0, latch_p.y1 + 0.31, width, rail - 0.39)
 
     # reset gates
-    sae_row = base + 0.85
+    sae_row = reset_bl.y1 + 0.35
     for device, stack_x in ((reset_bl, axis - 1.02), (reset_blb, axis + 1.02)):
         xs = [drawing.gate_at(device, j, sae_row) for j in (0, 1)]
         drawing.box(METAL1, min(xs + [stack_x]) - 0.145, sae_row - 0.145, max(xs + [stack_x]) + 0.145, sae_row + 0.145)
         drawing.stack(stack_x, sae_row, (METAL1, METAL2, METAL3))
+    # the BL side's pad reaches as far under the upper crossing row as the BLB side's under the lower
+    drawing.track(axis - 1.02, sae_row, cross_bl - 0.335 - 0.365 + 0.145)
     drawing.line(sae_row, 0, width)
     drawing.label(METAL3, "SAE", 0.2, sae_row)
     drawing.stack(axis, sae_row, (METAL3, METAL4), across=(METAL3,))
@@ -543,31 +549,34 @@ def sense_amplifier(drawing, axis, vss, width, inputs):
         drawing.via1(x, nmos.y + 0.25)
         outputs.append((x, nmos.y + 0.25))
 
-    # drains of the input pair and latch
-    drain_bl = reset_bl.strip(0)
-    drawing.via1(drain_bl, reset_bl.y1 - 0.25)
-    drawing.via1(drain_bl, drain_bl_row)
-    drawing.track(drain_bl, reset_bl.y1 - 0.25, drain_bl_row)
-    drawing.box(METAL1, drain_bl - 0.145, drain_bl_row - 0.08, pair.strip(4) + 0.08, drain_bl_row + 0.08)
-    for device, i in ((latch_n_bl, 0), (pair, 0), (pair, 4)):
-        drawing.extend(device, i, drain_bl_row)
-    drain_blb = reset_blb.strip(2)
-    drawing.via1(drain_blb, reset_blb.y1 - 0.25)
-    drawing.via1(drain_blb, drain_blb_row)
-    drawing.track(drain_blb, reset_blb.y1 - 0.25, drain_blb_row)
-    drawing.extend(latch_n_blb, 1, drain_blb_row)
-    drawing.box(METAL1, pair.strip(2) - 0.145, drain_blb_row - 0.08, drain_blb, drain_blb_row + 0.08)
-    drawing.via1(pair.strip(2), drain_blb_row)
-    drawing.via1(pair.strip(2), pair.y + 0.3)
-    drawing.track(pair.strip(2), drain_blb_row, pair.y + 0.3)
+    # drains: DRAIN_BL joins the outer strips over the pair on Metal2, DRAIN_BLB the inner ones below it
+    drain_bl, drain_blb = reset_bl.strip(0), reset_blb.strip(2)
+    for x in (left.strip(0), right.strip(2)):
+        drawing.via1(x, left.y + 0.3)
+    drawing.box(METAL2, left.strip(0), left.y + 0.2, right.strip(2), left.y + 0.4)
+    drawing.box(METAL1, drain_bl - 0.145, drain_row - 0.08, latch_n_bl.strip(0) + 0.08, drain_row + 0.08)
+    drawing.box(METAL1, left.strip(2) - 0.08, drain_row - 0.08, drain_blb + 0.145, drain_row + 0.08)
+    for device, i in ((left, 0), (latch_n_bl, 0), (left, 2), (right, 0), (latch_n_blb, 1)):
+        drawing.extend(device, i, drain_row)
+    for x, device in ((drain_bl, reset_bl), (drain_blb, reset_blb)):
+        drawing.via1(x, device.y + 0.15, half_width=0.16)
+        drawing.via1(x, drain_row)
+        drawing.track(x, device.y + 0.15, drain_row)
+
+    # DRAIN_BLB's track runs on up beside the pair, wide, to carry as much wire as DRAIN_BL's bar
+    # across the pair
+    drawing.box(METAL2, drain_blb - 0.18, drain_row, drain_blb + 0.18, blb_row)
 
     # output nmos sources reach the dummies
     for nmos, i, dummy in ((out_nmos, 1, dummy_left), (out_n_nmos, 0, dummy_right)):
         x = nmos.strip(i)
-        near = min((dummy.strip(0), dummy.strip(1)), key=lambda v: abs(v - x))
-        drawing.box(METAL1, min(x, near) - 0.08, nmos.y1, max(x, near) + 0.08, dummy.y + 0.1)
+        drawing.box(METAL1, x - 0.08, nmos.y1, x + 0.08, dummy.y)
+    # the substrate tie's strap is mirrored by a stub down to the VDD rail, so that both drains
+    # and both outputs see it alike
     vss_strap = out_nmos.strip(1)
     drawing.via1(vss_strap, out_nmos.y + 0.5)
+    drawing.via1(out_n_nmos.strip(0), out_nmos.y + 0.5)
+    drawing.track(out_n_nmos.strip(0), out_nmos.y + 0.5, rail)
     return {"vdd": rail, "vss": (vss_strap, out_nmos.y + 0.5), "outputs": outputs}
 
 
