@@ -292,51 +292,52 @@ XCsae SAE VSS cparasitic c=7.7f
 
 * wire inside the seven slices, from the extracted slice
 * bitlines
-XCbl2_slice BL2 VSS cparasitic c=3.78f
-XCblb2_slice BLB2 VSS cparasitic c=3.78f
-XCbl3_slice BL3 VSS cparasitic c=3.82f
-XCblb3_slice BLB3 VSS cparasitic c=3.82f
-XCbl4_slice BL4 VSS cparasitic c=3.78f
-XCblb4_slice BLB4 VSS cparasitic c=3.78f
-XCbl5_slice BL5 VSS cparasitic c=3.82f
-XCblb5_slice BLB5 VSS cparasitic c=3.82f
-XCbl6_slice BL6 VSS cparasitic c=3.78f
-XCblb6_slice BLB6 VSS cparasitic c=3.78f
-XCbl7_slice BL7 VSS cparasitic c=3.82f
-XCblb7_slice BLB7 VSS cparasitic c=3.82f
-XCbl8_slice BL8 VSS cparasitic c=3.78f
-XCblb8_slice BLB8 VSS cparasitic c=3.78f
-XCbl9_slice BL9 VSS cparasitic c=3.82f
-XCblb9_slice BLB9 VSS cparasitic c=3.82f
-XCbl10_slice BL10 VSS cparasitic c=3.78f
-XCblb10_slice BLB10 VSS cparasitic c=3.78f
-XCbl11_slice BL11 VSS cparasitic c=3.82f
-XCblb11_slice BLB11 VSS cparasitic c=3.82f
-XCbl12_slice BL12 VSS cparasitic c=3.78f
-XCblb12_slice BLB12 VSS cparasitic c=3.78f
-XCbl13_slice BL13 VSS cparasitic c=3.82f
-XCblb13_slice BLB13 VSS cparasitic c=3.82f
-XCbl14_slice BL14 VSS cparasitic c=3.78f
-XCblb14_slice BLB14 VSS cparasitic c=3.78f
-XCbl15_slice BL15 VSS cparasitic c=3.82f
-XCblb15_slice BLB15 VSS cparasitic c=3.82f
+XCbl2_slice BL2 VSS cparasitic c=3.84f
+XCblb2_slice BLB2 VSS cparasitic c=3.84f
+XCbl3_slice BL3 VSS cparasitic c=4.24f
+XCblb3_slice BLB3 VSS cparasitic c=4.37f
+XCbl4_slice BL4 VSS cparasitic c=3.84f
+XCblb4_slice BLB4 VSS cparasitic c=3.84f
+XCbl5_slice BL5 VSS cparasitic c=4.24f
+XCblb5_slice BLB5 VSS cparasitic c=4.37f
+XCbl6_slice BL6 VSS cparasitic c=3.84f
+XCblb6_slice BLB6 VSS cparasitic c=3.84f
+XCbl7_slice BL7 VSS cparasitic c=4.24f
+XCblb7_slice BLB7 VSS cparasitic c=4.37f
+XCbl8_slice BL8 VSS cparasitic c=3.84f
+XCblb8_slice BLB8 VSS cparasitic c=3.84f
+XCbl9_slice BL9 VSS cparasitic c=4.24f
+XCblb9_slice BLB9 VSS cparasitic c=4.37f
+XCbl10_slice BL10 VSS cparasitic c=3.84f
+XCblb10_slice BLB10 VSS cparasitic c=3.84f
+XCbl11_slice BL11 VSS cparasitic c=4.24f
+XCblb11_slice BLB11 VSS cparasitic c=4.37f
+XCbl12_slice BL12 VSS cparasitic c=3.84f
+XCblb12_slice BLB12 VSS cparasitic c=3.84f
+XCbl13_slice BL13 VSS cparasitic c=4.24f
+XCblb13_slice BLB13 VSS cparasitic c=4.37f
+XCbl14_slice BL14 VSS cparasitic c=3.84f
+XCblb14_slice BLB14 VSS cparasitic c=3.84f
+XCbl15_slice BL15 VSS cparasitic c=4.24f
+XCblb15_slice BLB15 VSS cparasitic c=4.37f
 
 * control lines
 * the select pairs run side by side through the slice, so their coupling is kept between the lines
-XCsae_slices SAE VSS cparasitic c=17.2f
-XCsae_tail SAE sa_tail cparasitic c=0.92f
-XCsae_drain_bl SAE sa_drain_bl cparasitic c=0.78f
-XCsae_drain_blb SAE sa_drain_blb cparasitic c=0.86f
-XCsae_lat_bl SAE sa_lat_bl cparasitic c=1.24f
-XCsae_lat_blb SAE sa_lat_blb cparasitic c=1.31f
-XCpre_n_slices PRE_N VSS cparasitic c=37.0f
+XCsae_slices SAE VSS cparasitic c=15.5f
+XCsae_tail SAE sa_tail cparasitic c=1.20f
+XCsae_drain_bl SAE sa_drain_bl cparasitic c=1.03f
+XCsae_drain_blb SAE sa_drain_blb cparasitic c=0.85f
+XCsae_lat_bl SAE sa_lat_bl cparasitic c=2.34f
+XCsae_lat_blb SAE sa_lat_blb cparasitic c=2.29f
+XCpre_n_slices PRE_N VSS cparasitic c=38.1f
+XCrestore_n_slices RESTORE_N VSS cparasitic c=20.1f
 XCrsel0_n_slices RSEL0_N VSS cparasitic c=8.3f
 XCrsel1_n_slices RSEL1_N VSS cparasitic c=12.6f
 XCrsel_slices RSEL0_N RSEL1_N cparasitic c=14.8f
 XCwsel0_slices WSEL0 VSS cparasitic c=7.4f
-XCwsel1_slices WSEL1 VSS cparasitic c=9.3f
+XCwsel1_slices WSEL1 VSS cparasitic c=10.8f
 XCwsel_slices WSEL0 WSEL1 cparasitic c=14.8f
-XCwen_slices WEN VSS cparasitic c=12.8f
+XCwen_slices WEN VSS cparasitic c=12.9f
 
 * outputs without a data path are held low
 XMtie_q1 Q1 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ keeps the pin at a level for the bench load
