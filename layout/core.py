@@ -525,9 +525,17 @@ def sense_amplifier(drawing, axis, vss, width, inputs):
     return {"vdd": rail, "vss": (vss_strap, out_nmos.y + 0.5), "outputs": outputs}
 
 
+def flat_via1(drawing, x, y):
+    # pads long in x, so that the via stays inside a 0.2 um line. The RSEL_EN bar and the WLEN strap lie
+    # too close together for the usual pads
+    drawing.square(VIA1, x, y, 0.19)
+    drawing.box(METAL1, x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+    drawing.box(METAL2, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+
+
 def delay_line(sizes):
     drawing = Drawing("delay_line", sizes)
-    width = 29.5
+    width = 26.2
     vdd_rail = -0.4
     drawing.tap(width, vdd_rail, substrate=False)
     drawing.label(METAL1, "VDD", 0.5, vdd_rail)
@@ -535,109 +543,155 @@ def delay_line(sizes):
     # sense-enable pull-up: both devices on one diffusion, SNP strips shared at the joint
     left = 0.4
     top = vdd_rail - 0.85
-    series = drawing.mos("pmos", 48.0, 0.13, 8, left, top - 6.0, rotated=False)
-    select = drawing.mos("pmos", 48.0, 0.13, 8, left + 8 * series.pitch, series.y, rotated=False)
-    for i in (1, 3, 5, 7):
+    series = drawing.mos("pmos", 16.0, 0.13, 4, left, top - 4.0, rotated=False)
+    select = drawing.mos("pmos", 16.0, 0.13, 4, left + 4 * series.pitch, series.y, rotated=False)
+    for i in (1, 3):
         drawing.extend(series, i, vdd_rail)
-    middle = series.y + 3.0
-    for device in (series, select):
-        for i in (0, 2, 4, 6, 8):
-            drawing.via1(device.strip(i), middle)
-    drawing.box(METAL2, series.strip(0) - 0.1, middle - 0.145, select.strip(8) + 0.1, middle + 0.145)
+    middle = series.y + 2.0
+    snp = [series.strip(i) for i in (0, 2, 4)] + [select.strip(i) for i in (2, 4)]
+    for x in snp:
+        drawing.via1(x, middle)
+    drawing.box(METAL2, snp[0] - 0.1, middle - 0.145, snp[-1] + 0.1, middle + 0.145)
 
     # gate bars, READ_N above and RSEL_EN below
     read_n_row = top + 0.365
-    rsel_low_row = series.y - 0.365
-    for device, row, edge in ((series, read_n_row, series.y1), (select, rsel_low_row, series.y)):
-        xs = [device.gate(j) for j in range(8)]
-        for x in xs:
+    rsel_row = series.y - 0.365
+    for device, row, edge in ((series, read_n_row, series.y1), (select, rsel_row, series.y)):
+        for j in range(4):
+            x = device.gate(j)
             drawing.box(GATPOLY, x - 0.065, edge, x + 0.065, row)
-        drawing.box(GATPOLY, xs[0] - 0.065, row - 0.15, xs[-1] + 0.065, row + 0.15)
-        for i in (2, 4, 6):
-            drawing.contact(device.strip(i), row)
-            drawing.stack(device.strip(i), row, (METAL1, METAL2, METAL3), across=(METAL3,) if row == read_n_row else (METAL2, METAL3))
-    sae_row = rsel_low_row - 0.465
-    for i in (1, 3, 5, 7):
-        drawing.extend(select, i, sae_row)
-
-    # restore pmos beside the pull-up, its drain joins the two RSEL_EN rows
-    rsel_up_row = -2.3
-    restore = drawing.mos("pmos", 4.0, 0.13, 1, 9.4, -1.1 - 4.0, rotated=False)
-    drawing.extend(restore, 0, vdd_rail)
-    drain = restore.strip(1)
-    drawing.stack(drain, rsel_up_row, (METAL1, METAL2, METAL3), across=(METAL3,))
-    drawing.track(drain, rsel_up_row, rsel_low_row)
-    drawing.via2(drain, rsel_low_row)
-    wlen_x = drawing.gate_at(restore, 0, restore.y - 0.4, offset=-0.16)
-    drawing.stack(wlen_x, restore.y - 0.4, (METAL1, METAL2, METAL3, METAL4))
-    drawing.box(PSD, select.x1, restore.y - 0.3, restore.x, restore.y1 + 0.3)
-    deep_well = restore.x1 + 0.31
+    drawing.box(GATPOLY, series.gate(0) - 0.065, read_n_row - 0.15, series.gate(3) + 0.065, read_n_row + 0.15)
+    drawing.contact(series.strip(2), read_n_row)
+    drawing.stack(series.strip(2), read_n_row, (METAL1, METAL2, METAL3), across=(METAL3,))
+    rsel_x = select.strip(4)
+    drawing.box(GATPOLY, select.gate(0) - 0.065, rsel_row - 0.15, rsel_x + 0.15, rsel_row + 0.15)
+    drawing.contact(rsel_x, rsel_row)
+    deep_well = select.x1 + 0.31
     drawing.box(NWELL, 0, 0, deep_well, series.y - 0.31)
 
     # logic row: pmos hang from VDD, nmos stand on the middle VSS rail
-    first = 10.9
     p_top, n_bottom = -1.1, -4.95
     gate_row = -3.525
+    sae_row = n_bottom + 0.5
     middle_rail = n_bottom - 0.55
+    units_top = middle_rail - 0.45
+    rsel_bar = units_top - 0.05
     drawing.tap(width, middle_rail, substrate=True, left=deep_well - 0.02)
+    drawing.box(METAL1, rsel_x - 0.155, rsel_bar, rsel_x + 0.155, rsel_row)
     outputs = {}
 
     def column(x, wp, wn, kind="inverter"):
         chain = 2 if kind == "nor" else 1
-        pmos = [drawing.mos("pmos", wp, 0.13, 1, x + k * 0.51, p_top - wp, rotated=False) for k in range(chain)] if wp else []
+        pmos = [drawing.mos("pmos", wp, 0.13, 1, x + k * 0.51, p_top - wp, rotated=False) for k in range(chain)]
         nmos = [drawing.mos("nmos", wn, 0.13, 1, x + k * 0.51, n_bottom, rotated=False) for k in range(chain)]
-        if pmos:
-            drawing.extend(pmos[0], 0, vdd_rail)
+        drawing.extend(pmos[0], 0, vdd_rail)
         drawing.extend(nmos[0], 0, middle_rail)
         if kind == "nor":
             drawing.extend(nmos[1], 1, middle_rail)
         gates = []
         for k, device in enumerate(nmos):
             x_gate = device.gate(0)
-            end = pmos[k].y if pmos else gate_row
-            drawing.box(GATPOLY, x_gate - 0.065, device.y1, x_gate + 0.065, end)
+            drawing.box(GATPOLY, x_gate - 0.065, device.y1, x_gate + 0.065, pmos[k].y)
             offset = 0.16 if k else -0.16
             drawing.contact(x_gate + offset, gate_row)
             gates.append(x_gate + offset)
         return pmos, nmos, gates
+
+    def inverter(x, wp, wn):
+        pmos, nmos, gates = column(x, wp, wn)
+        out = nmos[0].strip(1)
+        drawing.box(METAL1, out - 0.08, nmos[0].y1, out + 0.08, pmos[0].y)
+        return pmos[0], gates[0], out
 
     def output_down(x, net):
         y = n_bottom + 0.15
         drawing.stack(x, y, (METAL1, METAL2, METAL3, METAL4))
         outputs[net] = (x, y)
 
-    # RSEL_EN to DONE
-    pmos, nmos, gates = column(first, 2.0, 0.5)
-    out = nmos[0].strip(1)
-    drawing.box(METAL1, out - 0.08, nmos[0].y1, out + 0.08, pmos[0].y)
-    drawing.via1(gates[0], gate_row)
-    drawing.track(gates[0], gate_row, rsel_up_row)
-    drawing.via2(gates[0], rsel_up_row)
-    drawing.via1(out, pmos[0].y + 0.4)
-    drawing.track(out, pmos[0].y + 0.4, gate_row)
+    inputs = {}
+
+    # SAE reset and write hold-down, 1 um fingers on one diffusion
+    reset = drawing.mos("nmos", 4.0, 0.13, 4, deep_well + 0.36, n_bottom, rotated=False)
+    hold = drawing.mos("nmos", 2.0, 0.13, 2, reset.x + 4 * reset.pitch, n_bottom, rotated=False)
+    for device, strips in ((reset, (0, 2, 4)), (hold, (2,))):
+        for i in strips:
+            drawing.extend(device, i, middle_rail)
+    sae = [select.strip(1), select.strip(3), reset.strip(1), reset.strip(3), hold.strip(1)]
+    for device, fingers, x in ((reset, 4, reset.strip(2)), (hold, 2, hold.strip(1))):
+        xs = [device.gate(j) for j in range(fingers)]
+        for x_gate in xs:
+            drawing.box(GATPOLY, x_gate - 0.065, device.y1, x_gate + 0.065, gate_row)
+        drawing.box(GATPOLY, xs[0] - 0.065, gate_row - 0.15, xs[-1] + 0.065, gate_row + 0.15)
+        drawing.contact(x, gate_row)
+    pre_start = reset.strip(2)
+    drawing.stack(pre_start, gate_row, (METAL1, METAL2, METAL3), across=(METAL3,))
+    drawing.via1(hold.strip(1), gate_row)
+    drawing.track(hold.strip(1), gate_row, read_n_row)
+    drawing.via2(hold.strip(1), read_n_row)
+
+    # SAE holder and its weak feedback
+    holder_x = hold.x1 + 0.49
+    holder, holder_gate, sae_n = inverter(holder_x, 0.6, 0.3)
+    drawing.via1(holder_gate, gate_row)
+    drawing.track(holder_gate, gate_row, sae_row)
+    _, feedback_gate, feedback_out = inverter(holder_x + 1.3, 0.3, 0.3)
+    drawing.box(METAL1, sae_n - 0.08, gate_row - 0.08, feedback_gate, gate_row + 0.08)
+    sae.append(feedback_out)
+    for x in sae:
+        drawing.via1(x, sae_row)
+    drawing.line(sae_row, sae[0] - 0.1, feedback_out + 0.1, layer=METAL2)
+    drawing.label(METAL2, "SAE", sae[0], sae_row)
+
+    # PRE_N to PRE
+    pmos, gate, out = inverter(holder_x + 2.6, 1.0, 0.5)
+    inputs["PRE_N"] = gate
+    drawing.via1(out, pmos.y + 0.4)
+    drawing.track(out, pmos.y + 0.4, gate_row)
+    drawing.via2(out, gate_row)
+    drawing.line(gate_row, pre_start - 0.365, out + 0.145)
+
+    # READ to READ_N, which also reaches the pull-up's series gates and the write hold-down
+    pmos, gate, out = inverter(holder_x + 3.9, 1.0, 0.5)
+    inputs["READ"] = gate
+    drawing.via1(out, pmos.y + 0.5)
+    drawing.track(out, pmos.y + 0.5, read_n_row)
+    drawing.via2(out, read_n_row)
+    drawing.line(read_n_row, series.strip(2) - 0.365, out + 0.145)
+
+    # node restore as two 2 um fingers, so that it fits the logic row and RSEL_EN takes only the middle strip
+    restore = drawing.mos("pmos", 4.0, 0.13, 2, holder_x + 5.25, p_top - 2.0, rotated=False)
+    for i in (0, 2):
+        drawing.extend(restore, i, vdd_rail)
+    act_x = restore.x - 0.15
+    for j in range(2):
+        x = restore.gate(j)
+        drawing.box(GATPOLY, x - 0.065, gate_row, x + 0.065, restore.y)
+    drawing.box(GATPOLY, act_x - 0.15, gate_row - 0.15, restore.gate(1) + 0.065, gate_row + 0.15)
+    drawing.contact(act_x, gate_row)
+    inputs["ACT"] = act_x
+    drain = restore.strip(1)
+    drawing.box(METAL1, drain - 0.08, gate_row, drain + 0.08, restore.y)
+
+    # RSEL_EN to DONE, its gate on the restore drain and one riser to the units
+    pmos, gate, out = inverter(restore.x1 + 0.48, 2.0, 0.5)
+    drawing.box(METAL1, drain - 0.08, gate_row - 0.08, gate, gate_row + 0.08)
+    drawing.via1(drain, gate_row)
+    drawing.box(METAL2, drain - WIRE / 2, rsel_bar, drain + WIRE / 2, gate_row)
+    flat_via1(drawing, drain, rsel_bar)
+    drawing.via1(out, pmos.y + 0.4)
+    drawing.track(out, pmos.y + 0.4, gate_row)
     drawing.via2(out, gate_row)
     done_start = out
 
-    # keeper
-    pmos, nmos, gates = column(12.2, 0, 0.3)
-    drawing.stack(gates[0], gate_row, (METAL1, METAL2, METAL3), across=(METAL3,))
-    keep = nmos[0].strip(1)
-    drawing.via1(keep, n_bottom + 0.15, half_width=0.16)
-    drawing.track(keep, n_bottom + 0.15, rsel_up_row)
-    drawing.via2(keep, rsel_up_row)
-    drawing.line(rsel_up_row, drain - 0.145, keep + 0.145)
-
     # DONE to DONE_N
-    pmos, nmos, gates = column(13.5, 0.6, 0.3)
-    drawing.stack(gates[0], gate_row, (METAL1, METAL2, METAL3), across=(METAL3,))
-    out = nmos[0].strip(1)
-    drawing.box(METAL1, out - 0.08, nmos[0].y1, out + 0.08, pmos[0].y)
+    x = restore.x1 + 1.78
+    _, gate, out = inverter(x, 0.6, 0.3)
+    drawing.stack(gate, gate_row, (METAL1, METAL2, METAL3), across=(METAL3,))
     output_down(out, "DONE_N")
 
     # trim gates, TRIMk nor DONE
-    inputs = {}
-    for bit, x in enumerate((14.8, 18.9, 20.7, 22.5)):
-        pmos, nmos, gates = column(x, 0.6, 0.3, kind="nor")
+    for bit in range(4):
+        pmos, nmos, gates = column(x + 1.3 + bit * 1.8, 0.6, 0.3, kind="nor")
         drawing.stack(gates[1], gate_row, (METAL1, METAL2, METAL3), across=(METAL3,))
         inputs[f"TRIM{bit}"] = gates[0]
         out_p, out_n = pmos[1].strip(1), nmos[0].strip(1)
@@ -650,128 +704,97 @@ def delay_line(sizes):
     drawing.line(gate_row, done_start - 0.145, done_end + 0.145)
     drawing.label(METAL3, "DONE", done_end, gate_row)
 
-    # READ to READ_N, which also reaches the SAE hold-down below
-    pmos, nmos, gates = column(17.64, 1.0, 0.5)
-    inputs["READ"] = gates[0]
-    out = nmos[0].strip(1)
-    drawing.box(METAL1, out - 0.08, nmos[0].y1, out + 0.08, pmos[0].y)
-    drawing.via1(out, pmos[0].y + 0.5)
-    drawing.via2(out, read_n_row)
-    drawing.line(read_n_row, series.strip(2) - 0.145, out + 0.145)
-    read_n = out
+    # inputs from the top edge
     for net, x in inputs.items():
         drawing.via1(x, gate_row)
         drawing.track(x, gate_row, -0.145)
         drawing.label(METAL2, net, x, -0.1)
     drawing.box(NWELL, 0, 0, width, p_top - 2.0 - 0.31)
-    drawing.box(PSD, first - 0.18, p_top + 0.3, done_end + 0.5, p_top - 2.0 - 0.3)
+    drawing.box(PSD, holder.x - 0.18, p_top + 0.3, pmos[1].x1 + 0.18, p_top - 2.0 - 0.3)
 
-    # SAE pull-downs and the starving load, on the lower VSS rail
-    vss_rail = -8.58
-    sae_pull = drawing.mos("nmos", 4.0, 0.13, 1, first, rsel_low_row - 0.405, rotated=True)
-    sae_hold = drawing.mos("nmos", 2.0, 0.13, 1, read_n - 2.4, rsel_low_row - 0.405, rotated=True)
-    drawing.box(METAL1, select.strip(1) - 0.08, sae_row - 0.13, sae_hold.x1, sae_row + 0.13)
-    drawing.label(METAL1, "SAE", select.strip(1), sae_row)
-    for device in (sae_pull, sae_hold):
-        for x in (device.x + 0.3, device.x1 - 0.3):
-            drawing.box(METAL1, x - 0.15, device.strip(1), x + 0.15, middle_rail)
-    rsel_x = sae_pull.x1 + 0.4
-    drawing.gate_to(sae_pull, 0, rsel_x)
-    drawing.stack(rsel_x, rsel_low_row, (METAL2, METAL3), across=(METAL3,))
-    drawing.gate_to(sae_hold, 0, read_n)
-    drawing.track(read_n, read_n_row, rsel_low_row)
-    load = drawing.mos("nmos", 9.0, 1.0, 1, 18.9, -7.85, rotated=True)
-    for x in (load.x + 0.3, (load.x + load.x1) / 2, load.x1 - 0.3):
-        drawing.box(METAL1, x - 0.15, vss_rail, x + 0.15, load.strip(0))
-        drawing.box(METAL1, x - 0.15, load.strip(1), x + 0.15, middle_rail)
-    load_gate = load.x1 + 0.45
-    drawing.gate_to(load, 0, load_gate)
-    drawing.track(load_gate, load.gate(0), rsel_low_row)
-    drawing.via2(load_gate, rsel_low_row)
-    drawing.line(rsel_low_row, select.strip(2) - 0.365, load_gate + 0.145)
-    drawing.tap(width, vss_rail, substrate=True)
-    drawing.box(METAL1, width - 0.4, vss_rail, width - 0.1, middle_rail)
-    drawing.label(METAL1, "VSS", 0.5, vss_rail)
-
-    starving_units(drawing, vss_rail, outputs, (wlen_x, restore.y - 0.4), rsel_low_row)
+    starving_units(drawing, width, units_top, outputs)
+    drawing.box(METAL1, width - 0.4, units_top - 3.02, width - 0.1, middle_rail)
     return drawing
 
 
-def starving_units(drawing, vss_rail, outputs, wlen, rsel_low_row):
-    # common-centroid order, F fixed and 0 to 3 the trim bits: every group mirrors about the centre, except
-    # the two odd ones, TRIM0 and the seventh fixed unit, which share the middle pair half a unit either side
-    order = "3F23F13F23" + "0F" + "32F31F32F3"
+def starving_units(drawing, width, top, outputs):
+    # mirrored order, F for the fixed units and 0 to 3 for the trim bits. TRIM0 and the seventh fixed unit
+    # share the middle pair. The bit-3 and bit-2 units come in adjacent pairs with one gate contact between
+    # them, because each contact stack adds about 0.13 fF to a slow trim line.
+    order = "33F22F33F1" + "0F" + "1F33F22F33"
     nets = {"F": "DONE_N", "0": "TRIMB0", "1": "TRIMB1", "2": "TRIMB2", "3": "TRIMB3"}
-    top = vss_rail - 0.92
-    bottom = top - 0.3
-    contact_row = top + 0.435
-    wlen_row = bottom - 0.61
-    rsel_row = bottom - 1.095
-    buses = {net: contact_row + 0.41 * k for net, k in zip(("DONE_N", "TRIMB3", "TRIMB2", "TRIMB1", "TRIMB0"), (2, 1, 0, -1, -2))}
+    pitch = 0.97
+    start = 3.6
+    wlen_row = top - 0.495
+    vss_rail = top - 3.02
+    # TRIMB3 rises through the nor's series pmos into eight long gates while the lower bits fall, and it
+    # is the last line to settle after a change of code. Its bus keeps 1.1 um from the WLEN strap and
+    # 1.3 um from the other buses. With every bus at minimum space it carried 14.3 fF of wire, and code 7
+    # came out slower than code 8.
+    buses = {"TRIMB3": top - 1.65, "DONE_N": top - 2.95, "TRIMB2": top - 3.55, "TRIMB1": top - 4.05, "TRIMB0": top - 4.46}
+    # a lone unit's gate contact sits 0.23 um from its diffusion, so it must stay clear of the Metal1 on
+    # the shared and VSS strips, between top - 1.65 and top - 2.05
+    lowest_contact = top - 2.05
 
-    # access and pull-down devices, mirrored in pairs about a shared VSS strip
-    start = 0.55
-    access_gates, sources, drains = [], [], []
+    # one column a unit: RSEL_EN strip on top, access gate, shared strip, long gate, VSS strip
+    xs = [start + k * pitch for k in range(len(order))]
+    for x in xs:
+        drawing.mos("nmos", 0.15, 0.25, 1, x, top - 0.99)
+        source = drawing.mos("nmos", 0.15, 1.2, 1, x, top - 2.63)
+        drawing.box(METAL1, x + 0.07, top - 1.3, x + 0.23, top - 0.79)
+        drawing.box(METAL1, x + 0.07, vss_rail, x + 0.23, source.strip(0))
+
+    # gate contacts in the gap to the right of a lone unit or between a pair, on the bus or on a
+    # track down to it
     reach = {net: [] for net in buses}
-    for pair in range(11):
-        drain = start + pair * 2.4
-        devices = [drawing.mos("nmos", 0.15, 0.25, 1, drain - 0.15, bottom, rotated=False),
-                   drawing.mos("nmos", 0.3, 0.13, 1, drain + 0.54, bottom, rotated=False),
-                   drawing.mos("nmos", 0.3, 0.13, 1, drain + 1.05, bottom, rotated=False),
-                   drawing.mos("nmos", 0.15, 0.25, 1, drain + 1.56, bottom, rotated=False)]
-        access_gates += [devices[0].gate(0), devices[3].gate(0)]
-        drains.append(drain)
-        source = drain + 1.2
-        sources.append(source)
-        drawing.extend(devices[1], 1, vss_rail)
-        for side, device, unit in ((-1, devices[1], order[2 * pair]), (1, devices[2], order[2 * pair + 1])):
-            gate = device.gate(0)
-            middle = source + side * 0.51
-            drawing.box(METAL1, middle - 0.08, bottom - 0.3, middle + 0.08, bottom)
-            drawing.box(GATPOLY, gate - 0.065, top, gate + 0.065, contact_row + 0.15)
-            drawing.box(GATPOLY, min(middle - 0.15, gate - 0.065), contact_row - 0.15, max(middle + 0.15, gate + 0.065), contact_row + 0.15)
-            drawing.contact(middle, contact_row)
-            bus = buses[nets[unit]]
-            reach[nets[unit]].append(middle)
-            if bus == contact_row:
-                drawing.stack(middle, contact_row, (METAL1, METAL2, METAL3), across=(METAL3,))
-            else:
-                drawing.via1(middle, contact_row)
-                drawing.track(middle, contact_row, bus)
-                drawing.via2(middle, bus)
-    drains.append(start + 11 * 2.4)
-    for x in drains:
-        drawing.box(METAL1, x - 0.08, rsel_row, x + 0.08, bottom + 0.1)
+    k = 0
+    while k < len(order):
+        net = nets[order[k]]
+        bus = buses[net]
+        y = max(bus, lowest_contact)
+        x = xs[k]
+        if k + 1 < len(order) and order[k + 1] == order[k]:
+            contact_x = x + 0.3 + (pitch - 0.3) / 2
+            drawing.box(GATPOLY, x + 0.3, y - 0.15, xs[k + 1], y + 0.15)
+            k += 2
+        else:
+            contact_x = x + 0.53
+            drawing.box(GATPOLY, x + 0.3, y - 0.15, contact_x, y + 0.15)
+            k += 1
+        drawing.contact(contact_x, y)
+        if bus >= lowest_contact:
+            drawing.stack(contact_x, y, (METAL1, METAL2, METAL3), across=(METAL3,))
+        else:
+            drawing.via1(contact_x, y)
+            drawing.track(contact_x, y, bus)
+            drawing.via2(contact_x, bus)
+        reach[net].append(contact_x)
 
-    # WLEN bar under the row, strapped on Metal3
-    for x in access_gates:
-        drawing.box(GATPOLY, x - 0.125, wlen_row, x + 0.125, bottom)
-    drawing.box(GATPOLY, access_gates[0] - 0.125, wlen_row - 0.15, access_gates[-1] + 0.125, wlen_row + 0.15)
-    for x in sources:
+    # RSEL_EN bar over the top strips
+    drawing.box(METAL1, xs[0] + 0.02, top - 0.15, xs[-1] + 0.28, top + 0.05)
+    drawing.label(METAL1, "RSEL_EN", xs[0] + 0.15, top - 0.05)
+
+    # WLEN bar through the access gates, strapped on Metal2 at every tenth gap. A contact in every gap
+    # added 1.5 fF between WLEN and RSEL_EN.
+    drawing.box(GATPOLY, xs[0] - 0.105, wlen_row - 0.125, xs[-1] + 0.405, wlen_row + 0.125)
+    gaps = [x + 0.3 + (pitch - 0.3) / 2 for x in xs[:-1:10]]
+    for x in gaps:
         drawing.contact(x, wlen_row)
-        drawing.stack(x, wlen_row, (METAL1, METAL2, METAL3), across=(METAL3,))
-    drawing.line(wlen_row, 0, sources[-1] + 0.365)
-    drawing.label(METAL3, "WLEN", 0.2, wlen_row)
-    wlen_x, wlen_top = wlen
-    drawing.box(METAL4, wlen_x - WIRE / 2, wlen_row, wlen_x + WIRE / 2, wlen_top)
-    drawing.stack(wlen_x, wlen_row, (METAL3, METAL4), across=(METAL3,))
+        flat_via1(drawing, x, wlen_row)
+    drawing.line(wlen_row, 0, gaps[-1] + 0.145, layer=METAL2)
+    drawing.label(METAL2, "WLEN", 0.2, wlen_row)
 
     # unit gate buses, fed from the logic row over Metal4
     for net, y in buses.items():
         x, y_out = outputs[net]
-        xs = reach[net] + [x]
-        drawing.line(y, min(xs) - 0.365, max(xs) + 0.365)
+        ends = reach[net] + [x]
+        drawing.line(y, min(ends) - 0.365, max(ends) + 0.365)
         drawing.box(METAL4, x - WIRE / 2, y, x + WIRE / 2, y_out)
         drawing.stack(x, y, (METAL3, METAL4), across=(METAL3,))
 
-    # RSEL_EN bar, and its riser to the logic's RSEL_EN row
-    drawing.box(METAL1, drains[0] - 0.08, rsel_row - 0.15, drains[-1] + 0.08, rsel_row + 0.15)
-    drawing.label(METAL1, "RSEL_EN", drains[0], rsel_row)
-    riser = drains[5]
-    drawing.via1(riser, rsel_row)
-    drawing.track(riser, rsel_row, rsel_low_row)
-    drawing.via2(riser, rsel_low_row)
-    drawing.bottom = rsel_row - 0.35
+    drawing.tap(width, vss_rail, substrate=True)
+    drawing.label(METAL1, "VSS", 0.5, vss_rail)
+    drawing.bottom = min(buses.values()) - 0.35
 
 
 def main():
