@@ -790,7 +790,7 @@ def starving_units(drawing, width, top, outputs):
         ends = reach[net] + [x]
         drawing.line(y, min(ends) - 0.365, max(ends) + 0.365)
         drawing.box(METAL4, x - WIRE / 2, y, x + WIRE / 2, y_out)
-        drawing.stack(x, y, (METAL3, METAL4), across=(METAL3,))
+        drawing.stack(x, y, (METAL3, METAL4), across=(METAL3, METAL4))
 
     drawing.tap(width, vss_rail, substrate=True)
     drawing.label(METAL1, "VSS", 0.5, vss_rail)
