@@ -74,6 +74,44 @@ Column slice coupling
   The first drawing's extraction put 2.41 fF between the amplifier inputs and 0.93 fF from SA_BL to BLB1, and each input totalled 7.4 fF, because the inputs ran 14 um side by side on Metal2 from the read mux past the write mux and the driver, beside BLB1 and DL. The bitlines sat at minimum space (1.36 to 1.56 fF between neighbours, BL0 and BLB0 29 % apart in total), and the SAE strap ran beside OUT_N (1.43 fF) and DRAIN_BLB (0.81 fF). On the trim bench at tt the split at the production code was 97.2 mV. The read mux now sits directly over the amplifier, which is drawn tail first, and the write driver at the bottom; the bitlines are mirrored about the axis with a VDDM shield on each side, the middle shield runs on between the inputs, and SAE goes down the axis on Metal4. The read mux devices are drawn in the script with the bitline and input strips contacted in opposite halves of the finger, because the kit's cell alone coupled 0.10 fF across each gate; the input precharge gates are mirrored to the right so that PRE_N couples to both inputs alike, and the inner pair's gate bar runs long to match the outer pair's poly. The inputs now total 2.05 and 2.06 fF, with 0.22 fF between them, at most 0.04 fF to a bitline, 0.02 fF to DL or DLB and 0.05 fF to SAE. Neighbouring bitlines couple at most 0.15 fF and each pair is within 1.8 %, and SAE couples 0.03 fF to OUT and OUT_N and at most 0.12 fF to a drain. The split at the production code is now 152.1 mV, the offset sigma 7.80 mV against 9.33 mV, and the cell is 31.09 um tall against 28.11 um.
 
 Column slice systematic offset
+  With no mismatch the offset bench gave +12.1 mV on the previous drawing's extraction, -6.6 mV on the first drawing's and -0.1 mV on the schematic, because DRAIN_BL took the input pair's two outer strips (1.36 um2 of junction) and DRAIN_BLB the shared middle one (0.76 um2). The redrawn pair stands on two mirrored diffusions, so that each drain has one end strip in each (0.51 and 0.51 um2 a side). The first extraction of that drawing gave -7.9 mV. Added capacitors showed about 30 mV/fF on a drain or latch node, 55 to 60 mV/fF on an amplifier input and over 100 mV/fF on the coupling from a latch node to SAE, and averaging each mirrored pair of extracted capacitors brought the offset to -0.1 mV, so the wiring was the cause. The fixes below leave +8.6 mV, about 3 mV of it from RSEL0_N in the read mux and 2.5 mV from TAIL on SA_BL.
+
+Column slice VSS strap
+  The substrate strap to the output nmos ran on the left only, 0.31 um beside the DRAIN_BL track, which gave DRAIN_BL about 0.4 fF more to VSS and shielded it from OUT while DRAIN_BLB took 0.15 fF of OUT_N. A mirrored VSS stub now runs on the right down to the VDD rail.
+
+Column slice input rows
+  With the inner gates' input row 0.35 um above the pair, SA_BLB took 0.27 fF of TAIL against 0.15 fF for SA_BL, and 0.13 fF of its drain against 0.06 fF, from the strip ends. The outer gates are now joined on Metal1 0.8 um above the pair and the inner gates on poly 0.5 um higher, and TAIL crosses the rows on Metal3. The inputs have 0.74 and 0.73 fF to VSS, 0.14 and 0.11 fF to TAIL and 0.25 fF between them. A Metal1 bar on each input 0.5 um apart (0.68 fF between the inputs) and a DRAIN_BLB Metal2 bar across the pair (0.77 fF between the drains, 0.96 fF to TAIL) were tried and dropped.
+
+Column slice latch rows and SAE
+  The LAT_BLB crossing row sits 0.5 um below the LAT_BL row, nearer the SAE via stack, and LAT_BLB took 0.327 fF of SAE against 0.270 fF, worth about -6.5 mV of offset. The left stack's Metal2 pad now reaches as far under the upper row, which gives 0.334 and 0.327 fF.
+
+Column slice PRE_N line
+  At the precharge row the PRE_N Metal3 line lay 1 um from WSEL1 and took 0.47 fF of it. It now runs midway between RESTORE_N and WSEL1 and takes 0.29 fF.
+
+Column slice redraw DRC
+  The first DRC run of the redrawn slice found Metal1 under the minimum area (0.085 against 0.09 um2) at the via pads on the 0.3 um reset strips and the 0.2 um input precharge strips, and 0.125 um of Metal1 between the dummy's VSS plate and the DRAIN_BL via. The pads are now 0.32 um wide and the plate starts at the dummy's diffusion.
+
+Half-selected cells lost at fs. Dropping the delay line's keeper saved 0.04 pJ but left its node floating, and a 1 um SAE reset device saved 0.03 pJ in the delay line while the slices took 0.04 pJ more, so neither was kept. Of the delay line's share, the starved node takes about 0.30 pJ and the sense-enable driver 0.33 pJ, of which about 0.1 pJ is crowbar current on the slow ramp. Still over the limit.
+
+Column slice amplifier input short
+  The first drawing of the column slice failed LVS with SA_BLB and DRAIN_BLB on one net: the amplifier's SA_BLB feed came down in Metal2 across the Metal2 jog that took DRAIN_BLB from the reset pmos to the middle of the input pair. That jog is now Metal1, under the feed.
+
+Column slice first DRC
+  The first DRC run found the NWell of the outer output pmos 0.02 um past the cell's edge, GatPoly notches where the input pair's gate bars met their contacts and where a latch-crossing knee ran 0.085 um under its contact, a DRAIN_BL via 0.155 um above a dummy's strip, Metal2 to Metal4 spacing at the square pads of stacked vias, and too little Metal3 in a 0.4 um jog. The cell is now 7.1 um wide, the gate bars are 0.3 um tall, the knee sits 0.4 um below its contact, the DRAIN_BL row is 0.05 um higher, stacked-via pads are 0.2 um wide along their track, and the jog is 0.5 um.
+
+Column slice tail fingers
+  With the tail drawn as four fingers, each half of the input pair reached only its own tail strip, and LVS found TAIL split in two. A Metal2 bar across the pair's two TAIL strips joins them.
+
+Delay line access drains open
+  The first extraction of the delay line failed LVS with RSEL_EN lacking all 22 access drains. The Metal1 lines from the RSEL_EN bar stopped at the edge of the units' diffusion, but the kit's cell for the 0.15 um access device starts its strip's Metal1 0.02 um inside its 0.3 um contact pad, so every line ended 0.02 um short. The lines now run 0.1 um into the strip.
+
+Delay line first DRC
+  The first DRC run found pSD gaps of 0.12 to 0.18 um between neighbouring pmos of the logic row and between the sense-enable pull-up and the restore pmos, because each device cell ends its pSD 0.18 um past its diffusion and pSD needs 0.31 um; the keeper's drain via pad on its 0.3 um strip, under the 0.09 um2 Metal1 area; and the SAE bar 0.18 um from the lower VSS rail, where the SAE pull-down's strip abuts the bar and makes it wider than 0.3 um, which needs 0.22 um over a run of more than 1 um. One pSD box now spans the logic row's pmos and another the gap beside the restore pmos, the keeper's via pad is 0.32 um wide, and the SAE bar is 0.26 um tall with its lower edge 0.22 um from the rail.
+
+Column slice coupling
+  The first drawing's extraction put 2.41 fF between the amplifier inputs and 0.93 fF from SA_BL to BLB1, and each input totalled 7.4 fF, because the inputs ran 14 um side by side on Metal2 from the read mux past the write mux and the driver, beside BLB1 and DL. The bitlines sat at minimum space (1.36 to 1.56 fF between neighbours, BL0 and BLB0 29 % apart in total), and the SAE strap ran beside OUT_N (1.43 fF) and DRAIN_BLB (0.81 fF). On the trim bench at tt the split at the production code was 97.2 mV. The read mux now sits directly over the amplifier, which is drawn tail first, and the write driver at the bottom; the bitlines are mirrored about the axis with a VDDM shield on each side, the middle shield runs on between the inputs, and SAE goes down the axis on Metal4. The read mux devices are drawn in the script with the bitline and input strips contacted in opposite halves of the finger, because the kit's cell alone coupled 0.10 fF across each gate; the input precharge gates are mirrored to the right so that PRE_N couples to both inputs alike, and the inner pair's gate bar runs long to match the outer pair's poly. The inputs now total 2.05 and 2.06 fF, with 0.22 fF between them, at most 0.04 fF to a bitline, 0.02 fF to DL or DLB and 0.05 fF to SAE. Neighbouring bitlines couple at most 0.15 fF and each pair is within 1.8 %, and SAE couples 0.03 fF to OUT and OUT_N and at most 0.12 fF to a drain. The split at the production code is now 152.1 mV, the offset sigma 7.80 mV against 9.33 mV, and the cell is 31.09 um tall against 28.11 um.
+
+Column slice systematic offset
   With no mismatch the offset bench gives +12.1 mV on the redrawn slice's extraction, -6.6 mV on the first drawing's and -0.1 mV on the schematic. Without any wiring capacitance both extractions give +15.6 mV, because DRAIN_BL takes the input pair's two outer strips (1.36 um2 of junction) and DRAIN_BLB the shared middle one (0.76 um2); the first drawing's coupling happened to pull most of this back. The pair's drains are still unbalanced.
 
 Half-selected cells lost at fs
@@ -115,3 +153,12 @@ Faster wordline end
 
 Sense amplifier without drain reset
   Leaving out the two drain reset devices would have saved about 0.07 pJ a read, but the offset sigma rose from 11.3 to 15.0 mV over 28 samples on the schematic, because the pair's drains then start each evaluation near VDD less a threshold and the latch's own mismatch weighs more. The reset devices stay, at 0.3 um.
+
+Delay line redraw first DRC
+  The first DRC run of the redrawn delay line found a Metal1 notch where a 0.16 um strap joined the pull-up's 0.31 um RSEL_EN contact pad to the unit bar, and Metal2 errors at the RSEL_EN riser's landing on the 0.2 um unit bar, where the riser's track ran 0.145 um past its pad and a WLEN strap via pad stood 0.045 um out of its line. The strap is now as wide as the pad, the track ends at the bar, and both vias have pads along their lines.
+
+Delay line code 7 slower than code 8
+  The first extraction of the redrawn delay line was not monotonic at 1.08 V: at tt and 0 C code 7 took 428 ps against 421 ps for code 8. The TRIMB3 bus ran at minimum space between DONE_N and TRIMB2 and carried 14.3 fF of wire, 5.2 fF of it to TRIMB2, which falls as TRIMB3 rises at that change of code, so TRIMB3 was only at 0.75 V when WLEN rose 0.6 ns after the change. The buses are now spread with TRIMB3 clear of the others, and the bit-3 and bit-2 units share contacts in pairs. TRIMB3 carries 5.2 fF, and the smallest step is 2.0 % at fs, 100 C, 1.08 V, against about 4.2 % on the schematic there, because its nor2 still settles slowly into eight long gates.
+
+Delay line WLEN strap
+  Strapping the WLEN poly bar of the units at every gap put 1.93 fF between WLEN and RSEL_EN. Contacts at every tenth gap cut this to 0.80 fF.
