@@ -47,11 +47,11 @@ xdut wlen act pre_n read trim0 trim1 trim2 trim3 done sae rsel_en vdd 0 delay_li
 
 * sense enable load, the gates of eight slices and their wire
 .subckt slice_sae SAE VDD VSS
-XMtail VSS SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ the slice's tail
-XMrst1 VDD SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ the slice's latch and drain resets
-XMrst2 VDD SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMrst3 VDD SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMrst4 VDD SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMtail VSS SAE VSS VSS sg13_lv_nmos w=1u l=0.13u $ the slice's tail
+XMrst1 VDD SAE VDD VDD sg13_lv_pmos w=0.2u l=0.13u $ the slice's latch and drain resets
+XMrst2 VDD SAE VDD VDD sg13_lv_pmos w=0.2u l=0.13u
+XMrst3 VDD SAE VDD VDD sg13_lv_pmos w=0.2u l=0.13u
+XMrst4 VDD SAE VDD VDD sg13_lv_pmos w=0.2u l=0.13u
 .ends slice_sae
 xsae0 sae vdd 0 slice_sae
 xsae1 sae vdd 0 slice_sae

@@ -10,10 +10,10 @@ XMpre_blb1 BLB1 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u $ as BL0
 XMeq1 BL1 PRE_N BLB1 VDDM sg13_lv_pmos w=0.3u l=0.13u $ as column 0
 
 * bitline restore after a write
-XMres_bl0 BL0 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u $ a written bitline from 0 V before the next write opens its row; 0.6u lost half-selected cells at fs
-XMres_blb0 BLB0 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u $ as BL0
-XMres_bl1 BL1 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u $ as BL0
-XMres_blb1 BLB1 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u $ as BL0
+XMres_bl0 BL0 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u $ with the 0.3u read precharge as strong as the former 1.2u precharge; 0.6u alone lost half-selected cells at fs
+XMres_blb0 BLB0 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u $ as BL0
+XMres_bl1 BL1 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u $ as BL0
+XMres_blb1 BLB1 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u $ as BL0
 
 * read mux and bitline isolation
 XMrd_bl0 SA_BL RSEL0_N BL0 VDDM sg13_lv_pmos w=1u l=0.13u $ amplifier input follows the bitline, selected bitline sees 16 fF of slice (own AC run)
@@ -43,7 +43,7 @@ XMwr_bl1 BL1 WSEL1 DL VSS sg13_lv_nmos w=1.5u l=0.13u $ as BL0
 XMwr_blb1 BLB1 WSEL1 DLB VSS sg13_lv_nmos w=1.5u l=0.13u $ as BL0
 
 * sense amplifier tail
-XMtail TAIL SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ wider tails gave no speed, the latch sets it
+XMtail TAIL SAE VSS VSS sg13_lv_nmos w=1u l=0.13u $ the latch sets the speed; 1u resolved about 40 ps slower than 1.5u at ss
 
 * input pair, common centroid A B B A
 XMin_bl_a DRAIN_BL SA_BL TAIL VSS sg13_lv_nmos w=1.5u l=0.25u $ two fingers give 0.75 um2 a side; the pair's channel is most of the reset charge
@@ -58,10 +58,10 @@ XMlat_p_bl LAT_BL LAT_BLB VDD VDD sg13_lv_pmos w=1u l=0.13u $ restores the winni
 XMlat_p_blb LAT_BLB LAT_BL VDD VDD sg13_lv_pmos w=1u l=0.13u $ as BL side
 
 * reset
-XMrst_lat_bl LAT_BL SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ latch nodes high before the next evaluation, within the precharge
-XMrst_lat_blb LAT_BLB SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ as BL side
-XMrst_drn_bl DRAIN_BL SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ no charge left on the pair drains to skew the next decision
-XMrst_drn_blb DRAIN_BLB SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ as BL side
+XMrst_lat_bl LAT_BL SAE VDD VDD sg13_lv_pmos w=0.2u l=0.13u $ latch nodes high before the next evaluation, within the precharge
+XMrst_lat_blb LAT_BLB SAE VDD VDD sg13_lv_pmos w=0.2u l=0.13u $ as BL side
+XMrst_drn_bl DRAIN_BL SAE VDD VDD sg13_lv_pmos w=0.2u l=0.13u $ no charge left on the pair drains to skew the next decision
+XMrst_drn_blb DRAIN_BLB SAE VDD VDD sg13_lv_pmos w=0.2u l=0.13u $ as BL side
 
 * output buffers
 XMout_p OUT LAT_BL VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ the output latch's nor input and its wire, about 7 fF

@@ -120,56 +120,56 @@ XMpre_bl15 BL15 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the s
 XMpre_blb15 BLB15 PRE_N VDDM VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's read precharge
 XMeq15 BL15 PRE_N BLB15 VDDM sg13_lv_pmos w=0.3u l=0.13u pre_layout=0 $ the slice's equaliser
 
-XMres_bl2 BL2 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_blb2 BLB2 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_bl3 BL3 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_blb3 BLB3 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_bl4 BL4 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_blb4 BLB4 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_bl5 BL5 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_blb5 BLB5 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_bl6 BL6 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_blb6 BLB6 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_bl7 BL7 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_blb7 BLB7 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_bl8 BL8 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_blb8 BLB8 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_bl9 BL9 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_blb9 BLB9 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_bl10 BL10 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_blb10 BLB10 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_bl11 BL11 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_blb11 BLB11 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_bl12 BL12 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_blb12 BLB12 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_bl13 BL13 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_blb13 BLB13 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_bl14 BL14 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_blb14 BLB14 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_bl15 BL15 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
-XMres_blb15 BLB15 RESTORE_N VDDM VDDM sg13_lv_pmos w=1.2u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl2 BL2 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb2 BLB2 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl3 BL3 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb3 BLB3 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl4 BL4 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb4 BLB4 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl5 BL5 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb5 BLB5 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl6 BL6 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb6 BLB6 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl7 BL7 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb7 BLB7 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl8 BL8 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb8 BLB8 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl9 BL9 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb9 BLB9 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl10 BL10 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb10 BLB10 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl11 BL11 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb11 BLB11 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl12 BL12 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb12 BLB12 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl13 BL13 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb13 BLB13 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl14 BL14 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb14 BLB14 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_bl15 BL15 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
+XMres_blb15 BLB15 RESTORE_N VDDM VDDM sg13_lv_pmos w=0.9u l=0.13u pre_layout=0 $ the slice's bitline restore
 
 * the seven sense amplifiers, merged into one of seven times the width
 * gate-only tails and resets gave SAE a fifth less charge than the slices, and SAE came 3.5 ps early at ff
 * the inputs are held a full swing apart, so that the amplifier resolves as on a read of 0 and never sits metastable
 * the tails stay seven devices, because one tail of seven times the width turned on at a lower SAE and made SAE 2.6 ps late at tt
-XMsa_tail1 sa_tail SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u pre_layout=0 $ a slice's tail
-XMsa_tail2 sa_tail SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u pre_layout=0 $ a slice's tail
-XMsa_tail3 sa_tail SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u pre_layout=0 $ a slice's tail
-XMsa_tail4 sa_tail SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u pre_layout=0 $ a slice's tail
-XMsa_tail5 sa_tail SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u pre_layout=0 $ a slice's tail
-XMsa_tail6 sa_tail SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u pre_layout=0 $ a slice's tail
-XMsa_tail7 sa_tail SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u pre_layout=0 $ a slice's tail
+XMsa_tail1 sa_tail SAE VSS VSS sg13_lv_nmos w=1u l=0.13u pre_layout=0 $ a slice's tail
+XMsa_tail2 sa_tail SAE VSS VSS sg13_lv_nmos w=1u l=0.13u pre_layout=0 $ a slice's tail
+XMsa_tail3 sa_tail SAE VSS VSS sg13_lv_nmos w=1u l=0.13u pre_layout=0 $ a slice's tail
+XMsa_tail4 sa_tail SAE VSS VSS sg13_lv_nmos w=1u l=0.13u pre_layout=0 $ a slice's tail
+XMsa_tail5 sa_tail SAE VSS VSS sg13_lv_nmos w=1u l=0.13u pre_layout=0 $ a slice's tail
+XMsa_tail6 sa_tail SAE VSS VSS sg13_lv_nmos w=1u l=0.13u pre_layout=0 $ a slice's tail
+XMsa_tail7 sa_tail SAE VSS VSS sg13_lv_nmos w=1u l=0.13u pre_layout=0 $ a slice's tail
 XMsa_in_bl sa_drain_bl VSS sa_tail VSS sg13_lv_nmos w=21u l=0.25u pre_layout=0 $ seven pairs of 1.5 um input fingers
 XMsa_in_blb sa_drain_blb VDDM sa_tail VSS sg13_lv_nmos w=21u l=0.25u pre_layout=0 $ seven pairs of 1.5 um input fingers
 XMsa_lat_n_bl sa_lat_bl sa_lat_blb sa_drain_bl VSS sg13_lv_nmos w=10.5u l=0.25u pre_layout=0 $ seven 1.5 um latch devices
 XMsa_lat_n_blb sa_lat_blb sa_lat_bl sa_drain_blb VSS sg13_lv_nmos w=10.5u l=0.25u pre_layout=0 $ seven 1.5 um latch devices
 XMsa_lat_p_bl sa_lat_bl sa_lat_blb VDD VDD sg13_lv_pmos w=7u l=0.13u pre_layout=0 $ seven 1 um latch devices
 XMsa_lat_p_blb sa_lat_blb sa_lat_bl VDD VDD sg13_lv_pmos w=7u l=0.13u pre_layout=0 $ seven 1 um latch devices
-XMsa_rst_lat_bl sa_lat_bl SAE VDD VDD sg13_lv_pmos w=2.1u l=0.13u pre_layout=0 $ seven 0.3 um resets
-XMsa_rst_lat_blb sa_lat_blb SAE VDD VDD sg13_lv_pmos w=2.1u l=0.13u pre_layout=0 $ seven 0.3 um resets
-XMsa_rst_drn_bl sa_drain_bl SAE VDD VDD sg13_lv_pmos w=2.1u l=0.13u pre_layout=0 $ seven 0.3 um resets
-XMsa_rst_drn_blb sa_drain_blb SAE VDD VDD sg13_lv_pmos w=2.1u l=0.13u pre_layout=0 $ seven 0.3 um resets
+XMsa_rst_lat_bl sa_lat_bl SAE VDD VDD sg13_lv_pmos w=1.4u l=0.13u pre_layout=0 $ seven 0.2 um resets
+XMsa_rst_lat_blb sa_lat_blb SAE VDD VDD sg13_lv_pmos w=1.4u l=0.13u pre_layout=0 $ seven 0.2 um resets
+XMsa_rst_drn_bl sa_drain_bl SAE VDD VDD sg13_lv_pmos w=1.4u l=0.13u pre_layout=0 $ seven 0.2 um resets
+XMsa_rst_drn_blb sa_drain_blb SAE VDD VDD sg13_lv_pmos w=1.4u l=0.13u pre_layout=0 $ seven 0.2 um resets
 
 * other gates of the seven slices
 * row 15 is never written on columns 2 to 15, because their write drivers are left out with the rest of the slice

@@ -1,41 +1,32 @@
 .subckt delay_line WLEN ACT PRE_N READ TRIM0 TRIM1 TRIM2 TRIM3 DONE SAE RSEL_EN VDD VSS
 
-* unit enables, all off once DONE has fired
-* every unit's pull-down gate falls at DONE, so the line draws no current for the rest of the cycle.
-XMNDN DONE_N DONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ seven pull-down gates, not timing critical
-XMPDN DONE_N DONE VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ stands for the cell's storage node at VDD
-XMNT0A TRIMB0 TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ nor2, minimum
-XMNT0B TRIMB0 DONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ nor2, minimum
-XMPT0A TRIMP0 TRIM0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ nor2 series pull-up
-XMPT0B TRIMB0 DONE TRIMP0 VDD sg13_lv_pmos w=0.6u l=0.13u $ nor2 series pull-up
-XMNT1A TRIMB1 TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ nor2, minimum
-XMNT1B TRIMB1 DONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ nor2, minimum
-XMPT1A TRIMP1 TRIM1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ nor2 series pull-up
-XMPT1B TRIMB1 DONE TRIMP1 VDD sg13_lv_pmos w=0.6u l=0.13u $ nor2 series pull-up
-XMNT2A TRIMB2 TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ nor2, minimum
-XMNT2B TRIMB2 DONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ nor2, minimum
-XMPT2A TRIMP2 TRIM2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ nor2 series pull-up
-XMPT2B TRIMB2 DONE TRIMP2 VDD sg13_lv_pmos w=0.6u l=0.13u $ nor2 series pull-up
-XMNT3A TRIMB3 TRIM3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ nor2, minimum
-XMNT3B TRIMB3 DONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ nor2, minimum
-XMPT3A TRIMP3 TRIM3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ nor2 series pull-up
-XMPT3B TRIMB3 DONE TRIMP3 VDD sg13_lv_pmos w=0.6u l=0.13u $ nor2 series pull-up
+* trim enables, static during an access
+* the units stop when WLEN falls, three gates after DONE, because switching their long gates at DONE
+* cost more energy than the node's deeper discharge in those three gates.
+XMNT0 TRIMB0 TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ one unit gate
+XMPT0 TRIMB0 TRIM0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ one unit gate
+XMNT1 TRIMB1 TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ two unit gates
+XMPT1 TRIMB1 TRIM1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ two unit gates
+XMNT2 TRIMB2 TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ four unit gates
+XMPT2 TRIMB2 TRIM2 VDD VDD sg13_lv_pmos w=1u l=0.13u $ four unit gates, settles well before the next WLEN
+XMNT3 TRIMB3 TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ eight unit gates
+XMPT3 TRIMB3 TRIM3 VDD VDD sg13_lv_pmos w=1.5u l=0.13u $ eight unit gates, settles well before the next WLEN
 
-* fixed units, on from WLEN until DONE
+* fixed units, on while WLEN is high
 XMAF1 RSEL_EN WLEN UF1 VSS sg13_lv_nmos w=0.15u l=0.25u $ bitcell access size, so the unit follows the read stack
-XMDF1 UF1 DONE_N VSS VSS sg13_lv_nmos w=0.15u l=1.2u $ long, so the unit is a current source below the access device
+XMDF1 UF1 VDD VSS VSS sg13_lv_nmos w=0.15u l=1.2u $ long, so the unit is a current source below the access device; gate at VDD as the cell's storage node
 XMAF2 RSEL_EN WLEN UF2 VSS sg13_lv_nmos w=0.15u l=0.25u $ bitcell access size, so the unit follows the read stack
-XMDF2 UF2 DONE_N VSS VSS sg13_lv_nmos w=0.15u l=1.2u $ long, so the unit is a current source below the access device
+XMDF2 UF2 VDD VSS VSS sg13_lv_nmos w=0.15u l=1.2u $ long, so the unit is a current source below the access device; gate at VDD as the cell's storage node
 XMAF3 RSEL_EN WLEN UF3 VSS sg13_lv_nmos w=0.15u l=0.25u $ bitcell access size, so the unit follows the read stack
-XMDF3 UF3 DONE_N VSS VSS sg13_lv_nmos w=0.15u l=1.2u $ long, so the unit is a current source below the access device
+XMDF3 UF3 VDD VSS VSS sg13_lv_nmos w=0.15u l=1.2u $ long, so the unit is a current source below the access device; gate at VDD as the cell's storage node
 XMAF4 RSEL_EN WLEN UF4 VSS sg13_lv_nmos w=0.15u l=0.25u $ bitcell access size, so the unit follows the read stack
-XMDF4 UF4 DONE_N VSS VSS sg13_lv_nmos w=0.15u l=1.2u $ long, so the unit is a current source below the access device
+XMDF4 UF4 VDD VSS VSS sg13_lv_nmos w=0.15u l=1.2u $ long, so the unit is a current source below the access device; gate at VDD as the cell's storage node
 XMAF5 RSEL_EN WLEN UF5 VSS sg13_lv_nmos w=0.15u l=0.25u $ bitcell access size, so the unit follows the read stack
-XMDF5 UF5 DONE_N VSS VSS sg13_lv_nmos w=0.15u l=1.2u $ long, so the unit is a current source below the access device
+XMDF5 UF5 VDD VSS VSS sg13_lv_nmos w=0.15u l=1.2u $ long, so the unit is a current source below the access device; gate at VDD as the cell's storage node
 XMAF6 RSEL_EN WLEN UF6 VSS sg13_lv_nmos w=0.15u l=0.25u $ bitcell access size, so the unit follows the read stack
-XMDF6 UF6 DONE_N VSS VSS sg13_lv_nmos w=0.15u l=1.2u $ long, so the unit is a current source below the access device
+XMDF6 UF6 VDD VSS VSS sg13_lv_nmos w=0.15u l=1.2u $ long, so the unit is a current source below the access device; gate at VDD as the cell's storage node
 XMAF7 RSEL_EN WLEN UF7 VSS sg13_lv_nmos w=0.15u l=0.25u $ bitcell access size, so the unit follows the read stack
-XMDF7 UF7 DONE_N VSS VSS sg13_lv_nmos w=0.15u l=1.2u $ long, so the unit is a current source below the access device
+XMDF7 UF7 VDD VSS VSS sg13_lv_nmos w=0.15u l=1.2u $ long, so the unit is a current source below the access device; gate at VDD as the cell's storage node
 
 * TRIM0 units, removed when the bit is set
 XMA0_1 RSEL_EN WLEN U0_1 VSS sg13_lv_nmos w=0.15u l=0.25u $ bitcell access size
@@ -83,12 +74,12 @@ XMPRD READ_N READ VDD VDD sg13_lv_pmos w=1u l=0.13u $ static during the access
 * the units discharge RSEL_EN from VDD as the selected cell discharges its bitline, so the delay follows
 * Icell. The gates of the sense, isolation and end-of-cycle drivers are its only load.
 * the node is restored only once the access register has been reset, so DONE cannot fall while act is
-* still high and WLEN cannot rise a second time in the same cycle. The units are off from DONE on.
+* still high and WLEN cannot rise a second time in the same cycle. The units are off once WLEN has fallen.
 XMPR RSEL_EN ACT VDD VDD sg13_lv_pmos w=4u l=0.13u $ restores the node within about 150 ps at ss, 1.08 V
 
 * end of cycle, on reads and writes
 XMND DONE RSEL_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ weak, so DONE fires high in the slow ramp, with SAE
-XMPD DONE RSEL_EN VDD VDD sg13_lv_pmos w=2u l=0.13u $ control's reset gate, four trim gates, DONE_N
+XMPD DONE RSEL_EN VDD VDD sg13_lv_pmos w=2u l=0.13u $ the control block's end-of-cycle gates
 
 * sense enable, reads only
 XMPSR SNP READ_N VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 $ static input nearest the rail

@@ -142,11 +142,11 @@ Xslice0 BL0 BLB0 BL1 BLB1 PRE_N RESTORE_N RSEL0_N RSEL1_N WSEL0 WSEL1 WDATA0 WDA
 Xio0 D0 WDATA0 WDATA_N0 OUT0 OUT_N0 Q0 WCLK VDD VSS data_io
 Xcell_a BL0 BLB0 WL15 VDDM VSS bitcell
 Xcell_b BL1 BLB1 WL15 VDDM VSS bitcell
-XMsae_n VSS SAE VSS VSS sg13_lv_nmos w=10.5u l=0.13u ng=7 $ seven amplifier tails
-XMsae_p VDD SAE VDD VDD sg13_lv_pmos w=8.4u l=0.13u ng=28 $ seven slices' latch and drain resets
+XMsae_n VSS SAE VSS VSS sg13_lv_nmos w=7u l=0.13u ng=7 $ seven amplifier tails
+XMsae_p VDD SAE VDD VDD sg13_lv_pmos w=5.6u l=0.13u ng=28 $ seven slices' latch and drain resets
 XMpre VDD PRE_N VDD VDD sg13_lv_pmos w=12.6u l=0.13u ng=42 $ seven slices' bitline precharge and equalisers
 XMpre_sa VDD PRE_N VDD VDD sg13_lv_pmos w=4.2u l=0.13u ng=21 $ seven slices' input precharge and equaliser
-XMrestore VDD RESTORE_N VDD VDD sg13_lv_pmos w=33.6u l=0.13u ng=28 $ seven slices' bitline restore
+XMrestore VDD RESTORE_N VDD VDD sg13_lv_pmos w=25.2u l=0.13u ng=28 $ seven slices' bitline restore
 XMrsel0 VDDM RSEL0_N VDDM VDDM sg13_lv_pmos w=14u l=0.13u ng=7 $ seven slices' column 0 mux
 XMrsel1 VDDM RSEL1_N VDDM VDDM sg13_lv_pmos w=14u l=0.13u ng=7 $ seven slices' column 1 mux
 XMwsel0 VSS WSEL0 VSS VSS sg13_lv_nmos w=21u l=0.13u ng=7 $ seven slices' column 0 write mux
