@@ -20,6 +20,6 @@ XCout OUT VSS cparasitic c=5f $ sense output route to the latch
 XCoutn OUT_N VSS cparasitic c=5f $ sense output route to the latch
 
 * Q driver, 10 fF load
-XMqn Q qb VSS VSS sg13_lv_nmos w=1u l=0.13u $ 10 fF pin load in about one fo4
-XMqp Q qb VDD VDD sg13_lv_pmos w=2u l=0.13u $ 10 fF pin load in about one fo4
+XMqn Q qb VSS VSS sg13_lv_nmos w=0.7u l=0.13u $ 10 fF pin load at a fanout near 4, which keeps qb light
+XMqp Q qb VDD VDD sg13_lv_pmos w=1.4u l=0.13u $ 10 fF pin load at a fanout near 4, which keeps qb light
 .ends data_io
