@@ -39,7 +39,7 @@ The read-path deck holds the control block, the row decoder, the delay line, one
 with its data_io and the 17 cells of the two columns read, and stands in for the other seven slices
 with gate loads of their sizes and their extracted wire. Its two cells and its output latch start in
 a set state, so no write is needed. The fitted Cbit is an effective capacitance: it includes how far
-the amplifier inputs lag the bitline through the partly driven read mux, and t_lost includes the
+the amplifier inputs lag the bitline through the read mux, and t_lost includes the
 wordline's rise and the closing of the mux ahead of SAE.
 
 Equations
