@@ -635,28 +635,17 @@ def delay_line(sizes):
     drawing.box(METAL1, rsel_x - 0.155, rsel_bar, rsel_x + 0.155, rsel_row)
     outputs = {}
 
-    def column(x, wp, wn, kind="inverter"):
-        chain = 2 if kind == "nor" else 1
-        pmos = [drawing.mos("pmos", wp, 0.13, 1, x + k * 0.51, p_top - wp, rotated=False) for k in range(chain)]
-        nmos = [drawing.mos("nmos", wn, 0.13, 1, x + k * 0.51, n_bottom, rotated=False) for k in range(chain)]
-        drawing.extend(pmos[0], 0, vdd_rail)
-        drawing.extend(nmos[0], 0, middle_rail)
-        if kind == "nor":
-            drawing.extend(nmos[1], 1, middle_rail)
-        gates = []
-        for k, device in enumerate(nmos):
-            x_gate = device.gate(0)
-            drawing.box(GATPOLY, x_gate - 0.065, device.y1, x_gate + 0.065, pmos[k].y)
-            offset = 0.16 if k else -0.16
-            drawing.contact(x_gate + offset, gate_row)
-            gates.append(x_gate + offset)
-        return pmos, nmos, gates
-
     def inverter(x, wp, wn):
-        pmos, nmos, gates = column(x, wp, wn)
-        out = nmos[0].strip(1)
-        drawing.box(METAL1, out - 0.08, nmos[0].y1, out + 0.08, pmos[0].y)
-        return pmos[0], gates[0], out
+        pmos = drawing.mos("pmos", wp, 0.13, 1, x, p_top - wp, rotated=False)
+        nmos = drawing.mos("nmos", wn, 0.13, 1, x, n_bottom, rotated=False)
+        drawing.extend(pmos, 0, vdd_rail)
+        drawing.extend(nmos, 0, middle_rail)
+        x_gate = nmos.gate(0)
+        drawing.box(GATPOLY, x_gate - 0.065, nmos.y1, x_gate + 0.065, pmos.y)
+        drawing.contact(x_gate - 0.16, gate_row)
+        out = nmos.strip(1)
+        drawing.box(METAL1, out - 0.08, nmos.y1, out + 0.08, pmos.y)
+        return pmos, x_gate - 0.16, out
 
     def output_down(x, net):
         y = n_bottom + 0.15
@@ -705,16 +694,28 @@ def delay_line(sizes):
     drawing.via2(out, gate_row)
     drawing.line(gate_row, pre_start - 0.365, out + 0.145)
 
+    # TRIM0 and TRIM1 inverters, the TRIM0 output strip right over its one unit's gate contact
+    x = next(x for net, _, x, _ in unit_contacts() if net == "TRIMB0") - 0.66
+    for bit in (0, 1):
+        _, gate, out = inverter(x, 0.6, 0.3)
+        inputs[f"TRIM{bit}"] = gate
+        output_down(out, f"TRIMB{bit}")
+        x += 1.3
+
     # READ to READ_N, which also reaches the pull-up's series gates and the write hold-down
-    pmos, gate, out = inverter(holder_x + 3.9, 1.0, 0.5)
+    pmos, gate, out = inverter(x, 1.0, 0.5)
     inputs["READ"] = gate
     drawing.via1(out, pmos.y + 0.5)
     drawing.track(out, pmos.y + 0.5, read_n_row)
     drawing.via2(out, read_n_row)
     drawing.line(read_n_row, series.strip(2) - 0.365, out + 0.145)
 
-    # node restore as two 2 um fingers, so that it fits the logic row and RSEL_EN takes only the middle strip
-    restore = drawing.mos("pmos", 4.0, 0.13, 2, holder_x + 5.25, p_top - 2.0, rotated=False)
+    # node restore as two 2 um fingers, so that it fits the logic row and RSEL_EN takes only the middle strip.
+    # The drain's riser lands on the RSEL_EN bar midway between two units, because its via pad stands
+    # 0.005 um below the bar and would leave a notch beside a unit's strip.
+    middle = UNIT_START + 0.3 + (UNIT_PITCH - 0.3) / 2
+    drain = middle + math.ceil((pmos.x1 + 1.2 - middle) / UNIT_PITCH) * UNIT_PITCH
+    restore = drawing.mos("pmos", 4.0, 0.13, 2, drain - 0.66, p_top - 2.0, rotated=False)
     for i in (0, 2):
         drawing.extend(restore, i, vdd_rail)
     act_x = restore.x - 0.15
@@ -733,31 +734,24 @@ def delay_line(sizes):
     drawing.via1(drain, gate_row)
     drawing.box(METAL2, drain - WIRE / 2, rsel_bar, drain + WIRE / 2, gate_row)
     flat_via1(drawing, drain, rsel_bar)
-    drawing.via1(out, pmos.y + 0.4)
-    drawing.track(out, pmos.y + 0.4, gate_row)
-    drawing.via2(out, gate_row)
-    done_start = out
 
-    # DONE to DONE_N
-    x = restore.x1 + 1.78
-    _, gate, out = inverter(x, 0.6, 0.3)
-    drawing.stack(gate, gate_row, (METAL1, METAL2, METAL3), across=(METAL3,))
-    output_down(out, "DONE_N")
+    # DONE straight up to the top edge
+    drawing.via1(out, p_top - 0.35)
+    drawing.track(out, p_top - 0.35, -0.145)
+    drawing.label(METAL2, "DONE", out, -0.1)
 
-    # trim gates, TRIMk nor DONE
-    for bit in range(4):
-        pmos, nmos, gates = column(x + 1.3 + bit * 1.8, 0.6, 0.3, kind="nor")
-        drawing.stack(gates[1], gate_row, (METAL1, METAL2, METAL3), across=(METAL3,))
-        inputs[f"TRIM{bit}"] = gates[0]
-        out_p, out_n = pmos[1].strip(1), nmos[0].strip(1)
-        knee = pmos[1].y - 0.34
-        drawing.box(METAL1, out_p - 0.08, knee - 0.08, out_p + 0.08, pmos[1].y)
-        drawing.box(METAL1, out_n - 0.08, knee - 0.08, out_p + 0.08, knee + 0.08)
-        drawing.box(METAL1, out_n - 0.08, nmos[0].y1, out_n + 0.08, knee + 0.08)
-        output_down(out_n, f"TRIMB{bit}")
-    done_end = gates[1]
-    drawing.line(gate_row, done_start - 0.145, done_end + 0.145)
-    drawing.label(METAL3, "DONE", done_end, gate_row)
+    # TRIM2 and TRIM3 inverters
+    x = pmos.x
+    for bit, wp, wn in ((2, 1.0, 0.3), (3, 1.5, 0.5)):
+        x += 1.3
+        pmos, gate, out = inverter(x, wp, wn)
+        inputs[f"TRIM{bit}"] = gate
+        output_down(out, f"TRIMB{bit}")
+
+    # VDD down to the fixed units' long gates
+    vdd_x = pmos.x1 + 0.7
+    drawing.stack(vdd_x, vdd_rail, (METAL1, METAL2, METAL3, METAL4))
+    outputs["VDD"] = (vdd_x, vdd_rail)
 
     # inputs from the top edge
     for net, x in inputs.items():
@@ -765,65 +759,82 @@ def delay_line(sizes):
         drawing.track(x, gate_row, -0.145)
         drawing.label(METAL2, net, x, -0.1)
     drawing.box(NWELL, 0, 0, width, p_top - 2.0 - 0.31)
-    drawing.box(PSD, holder.x - 0.18, p_top + 0.3, pmos[1].x1 + 0.18, p_top - 2.0 - 0.3)
+    drawing.box(PSD, holder.x - 0.18, p_top + 0.3, pmos.x1 + 0.18, p_top - 2.0 - 0.3)
 
     starving_units(drawing, width, units_top, outputs)
     drawing.box(METAL1, width - 0.4, units_top - 3.02, width - 0.1, middle_rail)
     return drawing
 
 
+# mirrored order, F for the fixed units and 0 to 3 for the trim bits. TRIM0 and the seventh fixed unit
+# share the middle pair. The bit-3 and bit-2 units come in adjacent pairs with one gate contact between
+# them, because each contact stack adds about 0.13 fF to a slow trim line.
+UNIT_ORDER = "33F22F33F1" + "0F" + "1F33F22F33"
+UNIT_NETS = {"F": "VDD", "0": "TRIMB0", "1": "TRIMB1", "2": "TRIMB2", "3": "TRIMB3"}
+UNIT_PITCH = 0.97
+UNIT_START = 3.6
+
+
+def unit_contacts():
+    # gate contacts in the gap to the right of a lone unit or between a pair, and the poly's far end
+    contacts = []
+    k = 0
+    while k < len(UNIT_ORDER):
+        x = UNIT_START + k * UNIT_PITCH
+        net = UNIT_NETS[UNIT_ORDER[k]]
+        if UNIT_ORDER[k + 1:k + 2] == UNIT_ORDER[k]:
+            contacts.append((net, x, x + 0.3 + (UNIT_PITCH - 0.3) / 2, x + UNIT_PITCH))
+            k += 2
+        else:
+            contacts.append((net, x, x + 0.53, x + 0.53))
+            k += 1
+    return contacts
+
+
 def starving_units(drawing, width, top, outputs):
-    # mirrored order, F for the fixed units and 0 to 3 for the trim bits. TRIM0 and the seventh fixed unit
-    # share the middle pair. The bit-3 and bit-2 units come in adjacent pairs with one gate contact between
-    # them, because each contact stack adds about 0.13 fF to a slow trim line.
-    order = "33F22F33F1" + "0F" + "1F33F22F33"
-    nets = {"F": "DONE_N", "0": "TRIMB0", "1": "TRIMB1", "2": "TRIMB2", "3": "TRIMB3"}
-    pitch = 0.97
-    start = 3.6
     wlen_row = top - 0.495
     vss_rail = top - 3.02
-    # TRIMB3 rises through the nor's series pmos into eight long gates while the lower bits fall, and it
-    # is the last line to settle after a change of code. Its bus keeps 1.1 um from the WLEN strap and
-    # 1.3 um from the other buses. With every bus at minimum space it carried 14.3 fF of wire, and code 7
-    # came out slower than code 8.
-    buses = {"TRIMB3": top - 1.65, "DONE_N": top - 2.95, "TRIMB2": top - 3.55, "TRIMB1": top - 4.05, "TRIMB0": top - 4.46}
+    # TRIMB3 drives eight long gates and is the last line to settle after a change of code, so its bus
+    # keeps 1.1 um from the WLEN strap and 1.3 um from the others. With every bus at minimum space it
+    # carried 14.3 fF of wire, and code 7 came out slower than code 8. The fixed units' VDD bus over the
+    # VSS rail lies between it and the lower bits. TRIMB0 has no bus, because its riser comes down over
+    # its one unit.
+    buses = {"TRIMB3": top - 1.65, "VDD": top - 2.95, "TRIMB2": top - 3.55, "TRIMB1": top - 4.25}
     # a lone unit's gate contact sits 0.23 um from its diffusion, so it must stay clear of the Metal1 on
     # the shared and VSS strips, between top - 1.65 and top - 2.05
     lowest_contact = top - 2.05
+    # landing of a riser without a bus, between the WLEN strap and the TRIMB3 bus
+    landing = top - 1.2
 
     # one column a unit: RSEL_EN strip on top, access gate, shared strip, long gate, VSS strip
-    xs = [start + k * pitch for k in range(len(order))]
+    xs = [UNIT_START + k * UNIT_PITCH for k in range(len(UNIT_ORDER))]
     for x in xs:
         drawing.mos("nmos", 0.15, 0.25, 1, x, top - 0.99)
         source = drawing.mos("nmos", 0.15, 1.2, 1, x, top - 2.63)
         drawing.box(METAL1, x + 0.07, top - 1.3, x + 0.23, top - 0.79)
         drawing.box(METAL1, x + 0.07, vss_rail, x + 0.23, source.strip(0))
 
-    # gate contacts in the gap to the right of a lone unit or between a pair, on the bus or on a
-    # track down to it
+    # long gates, contacted on the bus or on a track down to it
     reach = {net: [] for net in buses}
-    k = 0
-    while k < len(order):
-        net = nets[order[k]]
-        bus = buses[net]
-        y = max(bus, lowest_contact)
-        x = xs[k]
-        if k + 1 < len(order) and order[k + 1] == order[k]:
-            contact_x = x + 0.3 + (pitch - 0.3) / 2
-            drawing.box(GATPOLY, x + 0.3, y - 0.15, xs[k + 1], y + 0.15)
-            k += 2
+    for net, unit_x, x, poly_end in unit_contacts():
+        y = max(buses.get(net, lowest_contact), lowest_contact)
+        drawing.box(GATPOLY, unit_x + 0.3, y - 0.15, poly_end, y + 0.15)
+        drawing.contact(x, y)
+        if net not in buses:
+            x_out, y_out = outputs[net]
+            drawing.via1(x, y)
+            drawing.track(x, y, landing)
+            drawing.stack(x, landing, (METAL2, METAL3, METAL4), across=(METAL3,))
+            drawing.box(METAL4, min(x, x_out) - WIRE / 2, landing - WIRE / 2, max(x, x_out) + WIRE / 2, landing + WIRE / 2)
+            drawing.box(METAL4, x_out - WIRE / 2, landing, x_out + WIRE / 2, y_out)
+        elif buses[net] >= lowest_contact:
+            drawing.stack(x, y, (METAL1, METAL2, METAL3), across=(METAL3,))
+            reach[net].append(x)
         else:
-            contact_x = x + 0.53
-            drawing.box(GATPOLY, x + 0.3, y - 0.15, contact_x, y + 0.15)
-            k += 1
-        drawing.contact(contact_x, y)
-        if bus >= lowest_contact:
-            drawing.stack(contact_x, y, (METAL1, METAL2, METAL3), across=(METAL3,))
-        else:
-            drawing.via1(contact_x, y)
-            drawing.track(contact_x, y, bus)
-            drawing.via2(contact_x, bus)
-        reach[net].append(contact_x)
+            drawing.via1(x, y)
+            drawing.track(x, y, buses[net])
+            drawing.via2(x, buses[net])
+            reach[net].append(x)
 
     # RSEL_EN bar over the top strips
     drawing.box(METAL1, xs[0] + 0.02, top - 0.15, xs[-1] + 0.28, top + 0.05)
@@ -832,14 +843,14 @@ def starving_units(drawing, width, top, outputs):
     # WLEN bar through the access gates, strapped on Metal2 at every tenth gap. A contact in every gap
     # added 1.5 fF between WLEN and RSEL_EN.
     drawing.box(GATPOLY, xs[0] - 0.105, wlen_row - 0.125, xs[-1] + 0.405, wlen_row + 0.125)
-    gaps = [x + 0.3 + (pitch - 0.3) / 2 for x in xs[:-1:10]]
+    gaps = [x + 0.3 + (UNIT_PITCH - 0.3) / 2 for x in xs[:-1:10]]
     for x in gaps:
         drawing.contact(x, wlen_row)
         flat_via1(drawing, x, wlen_row)
     drawing.line(wlen_row, 0, gaps[-1] + 0.145, layer=METAL2)
     drawing.label(METAL2, "WLEN", 0.2, wlen_row)
 
-    # unit gate buses, fed from the logic row over Metal4
+    # unit gate buses, fed over Metal4
     for net, y in buses.items():
         x, y_out = outputs[net]
         ends = reach[net] + [x]
