@@ -590,7 +590,7 @@ def flat_via1(drawing, x, y):
 
 def delay_line(sizes):
     drawing = Drawing("delay_line", sizes)
-    width = 26.2
+    width = 24.9
     vdd_rail = -0.4
     drawing.tap(width, vdd_rail, substrate=False)
     drawing.label(METAL1, "VDD", 0.5, vdd_rail)
