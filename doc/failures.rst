@@ -162,3 +162,6 @@ Delay line code 7 slower than code 8
 
 Delay line WLEN strap
   Strapping the WLEN poly bar of the units at every gap put 1.93 fF between WLEN and RSEL_EN. Contacts at every tenth gap cut this to 0.80 fF.
+
+Delay line static trim enables
+  With the trim inverters moved beside the READ and PRE inverters, the RSEL_EN riser from the restore drain landed on the RSEL_EN bar 0.175 um from a unit's top strip, and the flat via's 0.21 um Metal1 pad on the 0.2 um bar left a notch under 0.18 um. The restore pmos now lands its drain midway between two units. The Metal4 VDD riser that feeds the fixed units' gates first stood 0.185 um from the Metal4 pad of the TRIMB3 bus landing; it now stands 0.7 um to the right of the TRIM3 inverter. With the inverters the code 7 to 8 step is 6.1 to 7.0 % at every corner and end, against 2.0 % before at fs, 100 C and 1.08 V.
