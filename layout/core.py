@@ -208,7 +208,7 @@ def column_slice(sizes):
     vddm_rail = -0.4
     drawing.tap(width, vddm_rail, substrate=False)
     restore_n_row = vddm_rail - 0.5
-    restore = [drawing.mos("pmos", 2.4, 0.13, 2, column(k) - 0.15, restore_n_row - 1.55, rotated=False) for k in (-3, 1)]
+    restore = [drawing.mos("pmos", 1.8, 0.13, 2, column(k) - 0.15, restore_n_row - 1.25, rotated=False) for k in (-3, 1)]
     for device in restore:
         for j in (0, 1):
             drawing.gate_at(device, j, restore_n_row)
@@ -217,7 +217,7 @@ def column_slice(sizes):
     drawing.stack(select_x, restore_n_row, (METAL1, METAL2, METAL3), across=(METAL2, METAL3))
     drawing.line(restore_n_row, 0, width)
     drawing.label(METAL3, "RESTORE_N", 0.2, restore_n_row)
-    strip_y = restore[0].y + 0.6
+    strip_y = restore[0].y + 0.45
     strip_nets = {-3: "BL1", -2: "VDDM", -1: "BL0", 1: "BLB0", 2: "VDDM", 3: "BLB1"}
     for k, net in strip_nets.items():
         drawing.via1(column(k), strip_y)
@@ -429,7 +429,7 @@ def sense_amplifier(drawing, axis, vss, width, inputs):
 
     # tail, SAE strap on Metal4
     tail_row = vss - 0.485
-    tail = drawing.mos("nmos", 1.5, 0.13, 2, axis - 0.66, tail_row - 1.2, rotated=False)
+    tail = drawing.mos("nmos", 1.0, 0.13, 2, axis - 0.66, tail_row - 0.95, rotated=False)
     for i in (0, 2):
         drawing.extend(tail, i, vss)
     xs = [tail.gate(j) for j in (0, 1)]
@@ -469,9 +469,9 @@ def sense_amplifier(drawing, axis, vss, width, inputs):
 
     # TAIL reaches the pair on Metal3, because on Metal2 across the inputs' rows it took 0.08 fF
     # more of the BL input than of the BLB input, against 0.03 fF on Metal3
-    drawing.stack(axis, tail.y + 0.375, (METAL1, METAL2, METAL3))
+    drawing.stack(axis, tail.y + 0.25, (METAL1, METAL2, METAL3))
     drawing.stack(axis, left.y1 - 0.3, (METAL2, METAL3))
-    drawing.track(axis, tail.y + 0.375, left.y1 - 0.3, layer=METAL3)
+    drawing.track(axis, tail.y + 0.25, left.y1 - 0.3, layer=METAL3)
     for device in (left, right):
         drawing.via1(device.strip(1), left.y1 - 0.3)
     drawing.box(METAL2, left.strip(1), left.y1 - 0.4, right.strip(1), left.y1 - 0.2)
@@ -494,28 +494,34 @@ def sense_amplifier(drawing, axis, vss, width, inputs):
 
     # reset, latch and output pmos, bottoms in line over the VDD rail
     base = cross_blb - 0.35 - 1.0
+    # each reset pair's latch-side pad lies on the latch pmos's outer strip, so that the two share
+    # one diffusion and one contact there
     out_pmos = drawing.mos("pmos", 0.5, 0.13, 1, axis - 3.21, base, rotated=False)
-    reset_bl = drawing.mos("pmos", 0.6, 0.13, 2, axis - 2.19, base, rotated=False)
     latch_p = drawing.mos("pmos", 2.0, 0.13, 2, axis - 0.66, base, rotated=False)
-    reset_blb = drawing.mos("pmos", 0.6, 0.13, 2, axis + 0.87, base, rotated=False)
+    reset_bl = drawing.mos("pmos", 0.4, 0.13, 2, latch_p.x + 0.3 - 1.44, base, rotated=False)
+    reset_blb = drawing.mos("pmos", 0.4, 0.13, 2, latch_p.x1 - 0.3, base, rotated=False)
     out_n_pmos = drawing.mos("pmos", 0.5, 0.13, 1, axis + 2.40, base, rotated=False)
     rail = base - 0.63
     drawing.tap(width, rail, substrate=False)
-    for device, i in ((out_pmos, 1), (reset_bl, 1), (latch_p, 1), (reset_blb, 1), (out_n_pmos, 0)):
+    for device, i in ((out_pmos, 1), (latch_p, 1), (out_n_pmos, 0)):
         drawing.extend(device, i, rail)
-    for outer, inner in (((reset_bl, 2), (latch_p, 0)), ((reset_blb, 0), (latch_p, 2))):
-        x0, x1 = sorted((drawing.extend(*outer, base - 0.25), drawing.extend(*inner, base - 0.25)))
-        drawing.box(METAL1, x0 - 0.08, base - 0.25, x1 + 0.08, base - 0.07)
+    # the reset cells start their strip Metal1 0.02 um inside the pad, so the rail line runs into it
+    for device in (reset_bl, reset_blb):
+        x = device.strip(1)
+        drawing.box(METAL1, x - 0.08, rail, x + 0.08, device.y + 0.1)
     drawing.box(NWELL, 0, latch_p.y1 + 0.31, width, rail - 0.39)
+    for x0, x1 in ((out_pmos.x1, reset_bl.x), (reset_blb.x1, out_n_pmos.x)):
+        drawing.box(PSD, x0, base - 0.25, x1, base + 0.55)
 
-    # reset gates
+    # reset gates, joined by a poly bar over the VDD strip
     sae_row = reset_bl.y1 + 0.35
     for device, stack_x in ((reset_bl, axis - 1.02), (reset_blb, axis + 1.02)):
-        xs = [drawing.gate_at(device, j, sae_row) for j in (0, 1)]
-        drawing.box(METAL1, min(xs + [stack_x]) - 0.145, sae_row - 0.145, max(xs + [stack_x]) + 0.145, sae_row + 0.145)
+        xs = [device.gate(j) for j in (0, 1)]
+        for x in xs:
+            drawing.box(GATPOLY, x - 0.065, device.y1, x + 0.065, sae_row)
+        drawing.box(GATPOLY, xs[0] - 0.065, sae_row - 0.15, xs[1] + 0.065, sae_row + 0.15)
+        drawing.contact(stack_x, sae_row)
         drawing.stack(stack_x, sae_row, (METAL1, METAL2, METAL3))
-    # the BL side's pad reaches as far under the upper crossing row as the BLB side's under the lower
-    drawing.track(axis - 1.02, sae_row, cross_bl - 0.335 - 0.365 + 0.145)
     drawing.line(sae_row, 0, width)
     drawing.label(METAL3, "SAE", 0.2, sae_row)
     drawing.stack(axis, sae_row, (METAL3, METAL4), across=(METAL3,))
@@ -565,7 +571,9 @@ def sense_amplifier(drawing, axis, vss, width, inputs):
 
     # DRAIN_BLB's track runs on up beside the pair, wide, to carry as much wire as DRAIN_BL's bar
     # across the pair
-    drawing.box(METAL2, drain_blb - 0.18, drain_row, drain_blb + 0.18, blb_row)
+    beside = right.x1 + 0.375
+    drawing.box(METAL2, drain_blb - 0.1, drain_row - 0.145, beside + 0.18, drain_row + 0.145)
+    drawing.box(METAL2, beside - 0.18, drain_row - 0.145, beside + 0.18, blb_row)
 
     # output nmos sources reach the dummies
     for nmos, i, dummy in ((out_nmos, 1, dummy_left), (out_n_nmos, 0, dummy_right)):
