@@ -195,16 +195,34 @@ def column_slice(sizes):
     width = 7.1
     axis = width / 2
     pitch = 0.51
-    pre_n_x, select_x = 0.45, 6.3
+    select_x = 6.3
 
     def column(k):
         return axis + k * pitch
 
-    # bitlines mirrored between shields
+    # BL0 and BLB0 run on Metal2 either side of the middle shield, BL1 and BLB1 on Metal4 from
+    # just under the top edge, so that no Metal2 runs beside the outer pair and no shield is
+    # needed between the columns: a Metal2 shield 0.31 um away took about 0.15 fF/um of a bitline
     bitline_x = {"BL1": column(-3), "BL0": column(-1), "BLB0": column(1), "BLB1": column(3)}
+    outer = ("BL1", "BLB1")
     bitline_ys = {net: [] for net in bitline_x}
 
-    # bitline restore, a two-finger pmos under each half, its VDDM strip on the shield
+    def rise(x, y, layers):
+        # square pads, which face the inner bitlines over less length than pads along the track
+        vias = {METAL1: VIA1, METAL2: VIA2, METAL3: VIA3}
+        for lower, upper in zip(layers, layers[1:]):
+            drawing.square(vias[lower], x, y, 0.19)
+            for layer in (lower, upper):
+                drawing.square(layer, x, y, 0.29 if layer == METAL1 else 0.38)
+
+    def bitline_via(net, x, y):
+        if net in outer:
+            rise(x, y, (METAL1, METAL2, METAL3, METAL4))
+        else:
+            drawing.via1(x, y)
+        bitline_ys[net].append(y)
+
+    # bitline restore, a two-finger pmos under each half
     vddm_rail = -0.4
     drawing.tap(width, vddm_rail, substrate=False)
     restore_n_row = vddm_rail - 0.5
@@ -212,17 +230,19 @@ def column_slice(sizes):
     for device in restore:
         for j in (0, 1):
             drawing.gate_at(device, j, restore_n_row)
-    # the bar spans the bitlines symmetrically, so that both of a pair see RESTORE_N alike
-    drawing.box(METAL1, width - select_x, restore_n_row - 0.145, select_x, restore_n_row + 0.145)
-    drawing.stack(select_x, restore_n_row, (METAL1, METAL2, METAL3), across=(METAL2, METAL3))
+    # RESTORE_N rises to Metal3 at both ends of the bar, so that both of a pair see it alike
+    drawing.box(METAL1, column(-4), restore_n_row - 0.08, column(4), restore_n_row + 0.08)
+    for k in (-4, 4):
+        drawing.stack(column(k), restore_n_row, (METAL1, METAL2, METAL3), across=(METAL3,))
     drawing.line(restore_n_row, 0, width)
     drawing.label(METAL3, "RESTORE_N", 0.2, restore_n_row)
     strip_y = restore[0].y + 0.45
     strip_nets = {-3: "BL1", -2: "VDDM", -1: "BL0", 1: "BLB0", 2: "VDDM", 3: "BLB1"}
     for k, net in strip_nets.items():
-        drawing.via1(column(k), strip_y)
-        if net != "VDDM":
-            bitline_ys[net].append(strip_y)
+        if net == "VDDM":
+            drawing.via1(column(k), strip_y)
+        else:
+            bitline_via(net, column(k), strip_y)
 
     # bitline precharge and equaliser 0 on one diffusion under the restore strips; equaliser 0
     # spans the middle shield with no contact between its gate and the BL0 and BLB0 strips
@@ -236,23 +256,24 @@ def column_slice(sizes):
         drawing.box(METAL1, x - 0.08, row, x + 0.08, restore[0].y)
     for x in gates:
         drawing.box(GATPOLY, x - 0.065, pre_row, x + 0.065, row + 0.48)
-    drawing.box(GATPOLY, gates[0] - 0.065, pre_row - 0.15, gates[-1] + 0.065, pre_row + 0.15)
-    for k in (-2, 2):
-        drawing.contact(column(k), pre_row)
-    # the Metal1 runs out to both sides alike, so that PRE_N crosses every bitline the same
-    drawing.box(METAL1, pre_n_x - 0.145, pre_row - 0.145, width - pre_n_x + 0.145, pre_row + 0.145)
-    drawing.via1(pre_n_x, pre_row)
-    pre_n = [pre_row]
 
-    # equaliser 1 below, on the same poly as equaliser 0
+    # the poly bar runs out under the outer bitlines to PRE_N, which drops onto it at both ends
+    drawing.box(GATPOLY, column(-4), pre_row - 0.065, column(4), pre_row + 0.065)
+    for k in (-4, 4):
+        drawing.contact(column(k), pre_row)
+        drawing.stack(column(k), pre_row, (METAL1, METAL2, METAL3), across=(METAL3,))
+    drawing.line(pre_row, 0, width)
+    drawing.label(METAL3, "PRE_N", 0.2, pre_row)
+
+    # equaliser 1 below, on the same poly as equaliser 0, its strips taken out to the outer
+    # bitlines' precharge strips
     equaliser = drawing.mos("pmos", 0.3, 0.13, 1, axis - 0.405, pre_row - 0.65, rotated=False)
     drawing.box(GATPOLY, axis - 0.065, equaliser.y1, axis + 0.065, pre_row)
     jog = equaliser.y + 0.15
     for k, i in ((-3, 0), (3, 1)):
         x = equaliser.strip(i)
         drawing.box(METAL1, min(x, column(k)) - 0.08, jog - 0.08, max(x, column(k)) + 0.08, jog + 0.08)
-        drawing.via1(column(k), jog)
-        bitline_ys[strip_nets[k]].append(jog)
+        drawing.box(METAL1, column(k) - 0.08, jog - 0.08, column(k) + 0.08, row)
     drawing.box(PSD, strips[0] - 0.33, equaliser.y - 0.3, strips[-1] + 0.33, restore[0].y1 + 0.18)
     drawing.box(NWELL, 0, 0, width, equaliser.y - 0.31)
 
@@ -260,9 +281,12 @@ def column_slice(sizes):
         devices = [make(column(k) - 0.15, top) for k in (-3, 1)]
         # outer gates share the far row
         for (net, row), pairs in zip(nets, (((0, 1), (1, 0)), ((0, 0), (1, 1)))):
-            xs = [drawing.gate_at(devices[d], j, row) for d, j in pairs]
-            drawing.box(METAL1, min(xs) - 0.155, row - 0.145, select_x, row + 0.145)
-            drawing.stack(select_x, row, (METAL1, METAL2, METAL3), across=(METAL2, METAL3))
+            for d, j in pairs:
+                drawing.gate_at(devices[d], j, row)
+            # rises at both ends, so that both of a pair see the bar alike
+            drawing.box(METAL1, column(-4), row - 0.08, column(4), row + 0.08)
+            for k in (-4, 4):
+                drawing.stack(column(k), row, (METAL1, METAL2, METAL3), across=(METAL2, METAL3))
             drawing.line(row, 0, width)
             drawing.label(METAL3, net, 0.2, row)
         return devices
@@ -272,21 +296,15 @@ def column_slice(sizes):
         return drawing.mos("nmos", 3.0, 0.13, 2, x, top - 1.5, rotated=False)
 
     wsel1 = equaliser.y - 0.35
-
-    # the PRE_N line runs midway between RESTORE_N and WSEL1, because at the precharge row it lay
-    # 1 um from WSEL1 and took 0.47 fF of it
-    pre_n.append((restore_n_row + wsel1) / 2)
-    drawing.control("PRE_N", pre_n_x, pre_n[-1], width)
     write = mux(write_device, wsel1 - 0.88, (("WSEL0", wsel1 - 0.48), ("WSEL1", wsel1)))
     middle = write[0].y + 0.75
     for device, nets in zip(write, (("BL1", "BL0"), ("BLB0", "BLB1"))):
         for i, net in zip((0, 2), nets):
-            drawing.via1(device.strip(i), middle)
-            bitline_ys[net].append(middle)
+            bitline_via(net, device.strip(i), middle)
 
     # data lines leave on Metal4
     data_row = write[0].y - 0.4
-    data_x = {"DL": 1.0, "DLB": select_x}
+    data_x = {"DL": 0.7, "DLB": width - 0.7}
     for device, x, across in zip(write, data_x.values(), ((METAL3,), (METAL2, METAL3))):
         strip = drawing.extend(device, 1, data_row)
         drawing.box(METAL1, min(strip, x) - 0.145, data_row - 0.08, max(strip, x) + 0.145, data_row + 0.08)
@@ -309,14 +327,15 @@ def column_slice(sizes):
             drawing.box(METAL1, device.strip(i) - 0.08, device.y if i == 1 else low - 0.05, device.strip(i) + 0.08, low + 0.55 if i == 1 else device.y1)
         return device
 
-    rsel1 = data_row - 0.47
-    read_top = rsel1 - 0.83
-    read = mux(read_device, read_top, (("RSEL0_N", rsel1 - 0.48), ("RSEL1_N", rsel1)))
+    # the select rows lie 0.8 um apart, because at 0.48 um they coupled 2.4 fF, and RSEL1_N
+    # 0.6 um under the data line row
+    rsel1 = data_row - 0.6
+    read_top = rsel1 - 1.15
+    read = mux(read_device, read_top, (("RSEL0_N", rsel1 - 0.8), ("RSEL1_N", rsel1)))
     landing = read_top - 0.15
     for device, nets in zip(read, (("BL1", "BL0"), ("BLB0", "BLB1"))):
         for i, net in zip((0, 2), nets):
-            drawing.via1(device.strip(i), landing)
-            bitline_ys[net].append(landing)
+            bitline_via(net, device.strip(i), landing)
     inputs = {}
     for device, net in zip(read, ("SA_BL", "SA_BLB")):
         y = device.y - 0.3
@@ -324,40 +343,61 @@ def column_slice(sizes):
         drawing.via1(device.strip(1), y)
         inputs[net] = (device.strip(1), [y])
 
-    # read mux well ties
-    tie = read[0].y + 0.5
-    for x, side in ((column(-4), -1), (column(4), 1)):
-        drawing.box(ACTIV, x + side * 0.31, tie - 0.4, x + side * 0.61, tie + 0.4)
-        for y in (tie - 0.18, tie + 0.18):
-            drawing.square(CONT, x + side * 0.46, y, 0.16)
-        drawing.box(METAL1, x - side * 0.145, tie - 0.31, x + side * 0.54, tie + 0.31)
-        drawing.via1(x, tie)
-
-    # amplifier input precharge and equaliser
+    # amplifier input precharge and equaliser, VDDM strips on the middle shield
     input_pre = drawing.mos("pmos", 0.6, 0.13, 3, axis - 0.15, read[0].y - 0.8 - 2.01)
     vddm = [vddm_rail] + [drawing.strip_to(input_pre, i, axis, half_width=0.16) for i in (0, 3)]
     for i, net in ((1, "SA_BL"), (2, "SA_BLB")):
         x, ys = inputs[net]
         ys.append(drawing.strip_to(input_pre, i, x))
-    pre_n += [drawing.gate_to(input_pre, j, pre_n_x) for j in range(3)]
 
-    # PRE_N mirrored on the right, up to where the inputs begin, so that both see it alike: from the
-    # left alone the BL input took 0.10 fF of PRE_N against 0.01 fF, and the inputs were still 4.5 mV
-    # apart when the next wordline rose, 1.5 mV with the mirror
-    mirror = [drawing.gate_to(input_pre, j, width - pre_n_x) for j in range(3)]
-    drawing.track(width - pre_n_x, *mirror, inputs["SA_BLB"][1][0])
-    drawing.track(pre_n_x, *pre_n)
+    # the gates are contacted beside the device, the upper two on the left and the lower two on the
+    # right, so that PRE_N has the half-turn symmetry of the strips and meets both inputs alike
+    centre = input_pre.y + 1.005
+    feed = []
+    for side, pair in ((-1, (1, 2)), (1, (1, 0))):
+        x = axis + side * 0.5
+        ys = [input_pre.gate(j) for j in pair]
+        edge = input_pre.x if side < 0 else input_pre.x1
+        for y in ys:
+            drawing.box(GATPOLY, edge, y - 0.065, x + side * 0.065, y + 0.065)
+        drawing.box(GATPOLY, x - 0.065, min(ys) - 0.065, x + 0.065, max(ys) + 0.065)
+        drawing.contact(x, ys[1])
+        rise(x, ys[1], (METAL1, METAL2, METAL3))
+        feed.append((x, ys[1]))
+    for x, y in feed:
+        drawing.box(METAL3, min(x, axis) - 0.1, y - 0.1, max(x, axis) + 0.1, y + 0.1)
+    drawing.box(METAL3, axis - 0.1, feed[1][1], axis + 0.1, feed[0][1])
+
+    # PRE_N reaches the input precharge on Metal4 down the axis
+    for y in (pre_row, centre):
+        rise(axis, y, (METAL3, METAL4))
+    drawing.track(axis, pre_row, centre, layer=METAL4)
+
+    # well ties beside the input precharge on its VDDM strips, half-turn symmetric as well
+    for side, strip in ((-1, 0), (1, 3)):
+        y = input_pre.strip(strip)
+        x = axis + side * 1.55
+        drawing.box(ACTIV, x - 0.15, y - 0.25 - side * 0.05, x + 0.15, y + 0.25 - side * 0.05)
+        drawing.square(CONT, x, y, 0.16)
+        drawing.box(METAL1, min(x, axis) - 0.145, y - 0.08, max(x, axis) + 0.145, y + 0.08)
+        drawing.box(METAL1, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
     drawing.box(NWELL, 0, write[0].y - 0.35, width, input_pre.y - 0.31)
     amplifier_vss = input_pre.y - 0.81
 
     # long tracks
     for net, x in bitline_x.items():
-        drawing.track(x, -0.145, *bitline_ys[net])
+        if net in outer:
+            top = -0.25
+            rise(x, top, (METAL2, METAL3, METAL4))
+            drawing.box(METAL2, x - 0.1, top, x + 0.1, 0)
+            drawing.track(x, top, *bitline_ys[net], layer=METAL4)
+        else:
+            drawing.track(x, -0.145, *bitline_ys[net])
         drawing.label(METAL2, net, x, -0.1)
     # the middle shield runs on between the amplifier inputs to the substrate rail, to screen them
-    # from each other down to the tail
-    shield_ys = {0: vddm + [amplifier_vss], 2: [landing], 4: [tie]}
-    for k in (-4, -2, 0, 2, 4):
+    # from each other down to the tail; the others only bring VDDM to the restore strips
+    shield_ys = {0: vddm + [amplifier_vss], 2: [strip_y]}
+    for k in (-2, 0, 2):
         drawing.via1(column(k), vddm_rail)
         drawing.track(column(k), -0.145, *shield_ys[abs(k)])
     drawing.label(METAL1, "VDDM", 0.5, vddm_rail)
@@ -393,8 +433,9 @@ def column_slice(sizes):
     drawing.box(METAL4, dlb[0] - 0.1, turn - 0.1, data_x["DLB"] + 0.1, turn + 0.1)
     drawing.box(METAL4, dlb[0] - 0.1, dlb[1], dlb[0] + 0.1, turn)
 
-    # driver gates
-    wen_row = driver_n.y1 + 0.35
+    # driver gates; WEN runs under the driver, because above it the line lay 1.6 um from SAE and took
+    # 0.2 fF of it
+    wen_row = driver_n.y - 0.4
     wen = [drawing.gate_to(driver_n, j, 5.25) for j in (0, 3)]
     drawing.track(5.25, wen_row, *wen)
     drawing.control("WEN", 5.25, wen_row, width)
