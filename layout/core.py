@@ -190,12 +190,20 @@ class Drawing:
             self.box(SUBSTRATE, x0, y - 0.15, x1, y + 0.15)
 
 
+def rise(drawing, x, y, layers):
+    # square pads, which face the neighbouring tracks over less length than pads along a track
+    vias = {METAL1: VIA1, METAL2: VIA2, METAL3: VIA3}
+    for lower, upper in zip(layers, layers[1:]):
+        drawing.square(vias[lower], x, y, 0.19)
+        for layer in (lower, upper):
+            drawing.square(layer, x, y, 0.29 if layer == METAL1 else 0.38)
+
+
 def column_slice(sizes):
     drawing = Drawing("column_slice", sizes)
     width = 7.1
     axis = width / 2
     pitch = 0.51
-    select_x = 6.3
 
     def column(k):
         return axis + k * pitch
@@ -207,17 +215,9 @@ def column_slice(sizes):
     outer = ("BL1", "BLB1")
     bitline_ys = {net: [] for net in bitline_x}
 
-    def rise(x, y, layers):
-        # square pads, which face the inner bitlines over less length than pads along the track
-        vias = {METAL1: VIA1, METAL2: VIA2, METAL3: VIA3}
-        for lower, upper in zip(layers, layers[1:]):
-            drawing.square(vias[lower], x, y, 0.19)
-            for layer in (lower, upper):
-                drawing.square(layer, x, y, 0.29 if layer == METAL1 else 0.38)
-
     def bitline_via(net, x, y):
         if net in outer:
-            rise(x, y, (METAL1, METAL2, METAL3, METAL4))
+            rise(drawing, x, y, (METAL1, METAL2, METAL3, METAL4))
         else:
             drawing.via1(x, y)
         bitline_ys[net].append(y)
@@ -247,7 +247,7 @@ def column_slice(sizes):
     # bitline precharge and equaliser 0 on one diffusion under the restore strips; equaliser 0
     # spans the middle shield with no contact between its gate and the BL0 and BLB0 strips
     row = restore[0].y - 0.84
-    pre_row = row - 0.35
+    pre_row = row - 0.15
     strips = [column(k) for k in strip_nets]
     gates = [column(k) for k in (-2.5, -1.5, 0, 1.5, 2.5)]
     drawing.box(ACTIV, strips[0] - 0.15, row, strips[-1] + 0.15, row + 0.3)
@@ -259,11 +259,15 @@ def column_slice(sizes):
 
     # the poly bar runs out under the outer bitlines to PRE_N, which drops onto it at both ends
     drawing.box(GATPOLY, column(-4), pre_row - 0.065, column(4), pre_row + 0.065)
+    # the line lies 0.25 um above the bar, further from WSEL1
+    pre_line = pre_row + 0.25
     for k in (-4, 4):
         drawing.contact(column(k), pre_row)
-        drawing.stack(column(k), pre_row, (METAL1, METAL2, METAL3), across=(METAL3,))
-    drawing.line(pre_row, 0, width)
-    drawing.label(METAL3, "PRE_N", 0.2, pre_row)
+        drawing.via1(column(k), pre_row)
+        drawing.track(column(k), pre_row, pre_line)
+        drawing.square(VIA2, column(k), pre_line, 0.19)
+    drawing.line(pre_line, 0, width)
+    drawing.label(METAL3, "PRE_N", 0.2, pre_line)
 
     # equaliser 1 below, on the same poly as equaliser 0, its strips taken out to the outer
     # bitlines' precharge strips
@@ -362,16 +366,16 @@ def column_slice(sizes):
             drawing.box(GATPOLY, edge, y - 0.065, x + side * 0.065, y + 0.065)
         drawing.box(GATPOLY, x - 0.065, min(ys) - 0.065, x + 0.065, max(ys) + 0.065)
         drawing.contact(x, ys[1])
-        rise(x, ys[1], (METAL1, METAL2, METAL3))
+        rise(drawing, x, ys[1], (METAL1, METAL2, METAL3))
         feed.append((x, ys[1]))
     for x, y in feed:
         drawing.box(METAL3, min(x, axis) - 0.1, y - 0.1, max(x, axis) + 0.1, y + 0.1)
     drawing.box(METAL3, axis - 0.1, feed[1][1], axis + 0.1, feed[0][1])
 
     # PRE_N reaches the input precharge on Metal4 down the axis
-    for y in (pre_row, centre):
-        rise(axis, y, (METAL3, METAL4))
-    drawing.track(axis, pre_row, centre, layer=METAL4)
+    for y in (pre_line, centre):
+        rise(drawing, axis, y, (METAL3, METAL4))
+    drawing.track(axis, pre_line, centre, layer=METAL4)
 
     # well ties beside the input precharge on its VDDM strips, half-turn symmetric as well
     for side, strip in ((-1, 0), (1, 3)):
@@ -388,7 +392,7 @@ def column_slice(sizes):
     for net, x in bitline_x.items():
         if net in outer:
             top = -0.25
-            rise(x, top, (METAL2, METAL3, METAL4))
+            rise(drawing, x, top, (METAL2, METAL3, METAL4))
             drawing.box(METAL2, x - 0.1, top, x + 0.1, 0)
             drawing.track(x, top, *bitline_ys[net], layer=METAL4)
         else:
@@ -562,7 +566,7 @@ def sense_amplifier(drawing, axis, vss, width, inputs):
             drawing.box(GATPOLY, x - 0.065, device.y1, x + 0.065, sae_row)
         drawing.box(GATPOLY, xs[0] - 0.065, sae_row - 0.15, xs[1] + 0.065, sae_row + 0.15)
         drawing.contact(stack_x, sae_row)
-        drawing.stack(stack_x, sae_row, (METAL1, METAL2, METAL3))
+        rise(drawing, stack_x, sae_row, (METAL1, METAL2, METAL3))
     drawing.line(sae_row, 0, width)
     drawing.label(METAL3, "SAE", 0.2, sae_row)
     drawing.stack(axis, sae_row, (METAL3, METAL4), across=(METAL3,))
