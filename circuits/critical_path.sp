@@ -292,52 +292,52 @@ XCsae SAE VSS cparasitic c=7.7f
 
 * wire inside the seven slices, from the extracted slice
 * bitlines
-XCbl2_slice BL2 VSS cparasitic c=3.84f
-XCblb2_slice BLB2 VSS cparasitic c=3.84f
-XCbl3_slice BL3 VSS cparasitic c=4.24f
-XCblb3_slice BLB3 VSS cparasitic c=4.37f
-XCbl4_slice BL4 VSS cparasitic c=3.84f
-XCblb4_slice BLB4 VSS cparasitic c=3.84f
-XCbl5_slice BL5 VSS cparasitic c=4.24f
-XCblb5_slice BLB5 VSS cparasitic c=4.37f
-XCbl6_slice BL6 VSS cparasitic c=3.84f
-XCblb6_slice BLB6 VSS cparasitic c=3.84f
-XCbl7_slice BL7 VSS cparasitic c=4.24f
-XCblb7_slice BLB7 VSS cparasitic c=4.37f
-XCbl8_slice BL8 VSS cparasitic c=3.84f
-XCblb8_slice BLB8 VSS cparasitic c=3.84f
-XCbl9_slice BL9 VSS cparasitic c=4.24f
-XCblb9_slice BLB9 VSS cparasitic c=4.37f
-XCbl10_slice BL10 VSS cparasitic c=3.84f
-XCblb10_slice BLB10 VSS cparasitic c=3.84f
-XCbl11_slice BL11 VSS cparasitic c=4.24f
-XCblb11_slice BLB11 VSS cparasitic c=4.37f
-XCbl12_slice BL12 VSS cparasitic c=3.84f
-XCblb12_slice BLB12 VSS cparasitic c=3.84f
-XCbl13_slice BL13 VSS cparasitic c=4.24f
-XCblb13_slice BLB13 VSS cparasitic c=4.37f
-XCbl14_slice BL14 VSS cparasitic c=3.84f
-XCblb14_slice BLB14 VSS cparasitic c=3.84f
-XCbl15_slice BL15 VSS cparasitic c=4.24f
-XCblb15_slice BLB15 VSS cparasitic c=4.37f
+XCbl2_slice BL2 VSS cparasitic c=3.04f
+XCblb2_slice BLB2 VSS cparasitic c=3.04f
+XCbl3_slice BL3 VSS cparasitic c=2.70f
+XCblb3_slice BLB3 VSS cparasitic c=2.71f
+XCbl4_slice BL4 VSS cparasitic c=3.04f
+XCblb4_slice BLB4 VSS cparasitic c=3.04f
+XCbl5_slice BL5 VSS cparasitic c=2.70f
+XCblb5_slice BLB5 VSS cparasitic c=2.71f
+XCbl6_slice BL6 VSS cparasitic c=3.04f
+XCblb6_slice BLB6 VSS cparasitic c=3.04f
+XCbl7_slice BL7 VSS cparasitic c=2.70f
+XCblb7_slice BLB7 VSS cparasitic c=2.71f
+XCbl8_slice BL8 VSS cparasitic c=3.04f
+XCblb8_slice BLB8 VSS cparasitic c=3.04f
+XCbl9_slice BL9 VSS cparasitic c=2.70f
+XCblb9_slice BLB9 VSS cparasitic c=2.71f
+XCbl10_slice BL10 VSS cparasitic c=3.04f
+XCblb10_slice BLB10 VSS cparasitic c=3.04f
+XCbl11_slice BL11 VSS cparasitic c=2.70f
+XCblb11_slice BLB11 VSS cparasitic c=2.71f
+XCbl12_slice BL12 VSS cparasitic c=3.04f
+XCblb12_slice BLB12 VSS cparasitic c=3.04f
+XCbl13_slice BL13 VSS cparasitic c=2.70f
+XCblb13_slice BLB13 VSS cparasitic c=2.71f
+XCbl14_slice BL14 VSS cparasitic c=3.04f
+XCblb14_slice BLB14 VSS cparasitic c=3.04f
+XCbl15_slice BL15 VSS cparasitic c=2.70f
+XCblb15_slice BLB15 VSS cparasitic c=2.71f
 
 * control lines
 * the select pairs run side by side through the slice, so their coupling is kept between the lines
-XCsae_slices SAE VSS cparasitic c=15.5f
-XCsae_tail SAE sa_tail cparasitic c=1.20f
-XCsae_drain_bl SAE sa_drain_bl cparasitic c=1.03f
-XCsae_drain_blb SAE sa_drain_blb cparasitic c=0.85f
-XCsae_lat_bl SAE sa_lat_bl cparasitic c=2.34f
-XCsae_lat_blb SAE sa_lat_blb cparasitic c=2.29f
-XCpre_n_slices PRE_N VSS cparasitic c=38.1f
-XCrestore_n_slices RESTORE_N VSS cparasitic c=20.1f
-XCrsel0_n_slices RSEL0_N VSS cparasitic c=8.3f
-XCrsel1_n_slices RSEL1_N VSS cparasitic c=12.6f
-XCrsel_slices RSEL0_N RSEL1_N cparasitic c=14.8f
+XCsae_slices SAE VSS cparasitic c=14.3f
+XCsae_tail SAE sa_tail cparasitic c=1.39f
+XCsae_drain_bl SAE sa_drain_bl cparasitic c=0.85f
+XCsae_drain_blb SAE sa_drain_blb cparasitic c=0.82f
+XCsae_lat_bl SAE sa_lat_bl cparasitic c=1.38f
+XCsae_lat_blb SAE sa_lat_blb cparasitic c=1.54f
+XCpre_n_slices PRE_N VSS cparasitic c=26.8f
+XCrestore_n_slices RESTORE_N VSS cparasitic c=17.3f
+XCrsel0_n_slices RSEL0_N VSS cparasitic c=9.2f
+XCrsel1_n_slices RSEL1_N VSS cparasitic c=10.2f
+XCrsel_slices RSEL0_N RSEL1_N cparasitic c=6.3f
 XCwsel0_slices WSEL0 VSS cparasitic c=7.4f
-XCwsel1_slices WSEL1 VSS cparasitic c=10.8f
-XCwsel_slices WSEL0 WSEL1 cparasitic c=14.8f
-XCwen_slices WEN VSS cparasitic c=12.9f
+XCwsel1_slices WSEL1 VSS cparasitic c=10.2f
+XCwsel_slices WSEL0 WSEL1 cparasitic c=14.1f
+XCwen_slices WEN VSS cparasitic c=12.2f
 
 * outputs without a data path are held low
 XMtie_q1 Q1 VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ keeps the pin at a level for the bench load
