@@ -165,3 +165,27 @@ Delay line WLEN strap
 
 Delay line static trim enables
   With the trim inverters moved beside the READ and PRE inverters, the RSEL_EN riser from the restore drain landed on the RSEL_EN bar 0.175 um from a unit's top strip, and the flat via's 0.21 um Metal1 pad on the 0.2 um bar left a notch under 0.18 um. The restore pmos now lands its drain midway between two units. The Metal4 VDD riser that feeds the fixed units' gates first stood 0.185 um from the Metal4 pad of the TRIMB3 bus landing; it now stands 0.7 um to the right of the TRIM3 inverter. With the inverters the code 7 to 8 step is 6.1 to 7.0 % at every corner and end, against 2.0 % before at fs, 100 C and 1.08 V.
+
+Column slice reset strips open
+  The first extraction with the 0.2 um reset fingers left the VDD strip of each reset pair floating, because the kit's cell for a finger under 0.3 um starts its strip's Metal1 0.02 um inside the pad and the line from the VDD rail ended 0.02 um short. The line now runs 0.1 um into the strip.
+
+Column slice drains shorted
+  With the reset pairs moved onto the latch pmos's outer strips, DRAIN_BLB's wide Metal2 track lay over the DRAIN_BL via on the input pair's outer right strip, and LVS found the two drains on one net. The track now stays 0.375 um outside the pair and is reached by a Metal2 jog along the drain row.
+
+Column slice reset pSD
+  The first DRC run of the new reset pairs found 0.24 um of pSD gap between each output pmos and its reset pair, where 0.31 um is needed. A pSD box now fills each gap.
+
+Column slice SAE pad after the reset change
+  After the reset change the nominal offset rose from 8.6 to 12.9 mV, because the left SAE pad's reach under the upper crossing row had been matched to the old reset contacts and now gave LAT_BL 0.277 fF of SAE against 0.236 fF, and DRAIN_BL 0.189 against 0.143 fF. Without the reach the offset is +1.4 mV.
+
+Column slice bitline shields
+  Removing the VDDM shields between the columns below the restore saved 1.0 fF on every bitline but put 0.39 fF between BL1 and BL0, and moving the outer shields 0.2 um further out saved only 0.55 fF, so a Metal2 shield 0.31 um away costs about 0.15 fF/um of bitline. The outer pair now runs on Metal4, where no shield is needed beside it, and carries 2.70 fF of wire in the slice against 4.24 fF.
+
+Column slice select rows
+  With the select bars rising at both ends, 0.29 um bars and 0.48 um between the rows, RSEL0_N and RSEL1_N coupled 2.37 fF. The bars are now 0.16 um and the rows 0.8 um apart, which gives 0.90 fF.
+
+Column slice input precharge DRC
+  The first DRC run of the new PRE_N feed found GatPoly width errors where the gate stubs ended at the middle of their joining bar, and a 0.12 um2 well-tie diffusion where 0.122 um2 is needed; the next try put the larger tie 0.16 um inside the NWell where 0.24 um is needed. The stubs now run to the bar's outer edge, and the ties are 0.15 um2 and half-turn symmetric.
+
+Column slice PRE_N on Metal5
+  A Metal5 riser to the input precharge cut PRE_N by only 0.11 fF, because it added 0.37 fF to VSS, and doubled the coupling between BL1 and BLB1 from 0.11 to 0.22 fF. A Metal5 PRE_N line across the cell gave 4.07 fF against 3.83 fF. Both were dropped.
