@@ -37,6 +37,7 @@ plots:
 
 crossings: all layout
 	signoff sim $(CONFIG) writes --corner ss --at temp=0 --samples 0 --out build/crossings/ss_cold_writes
+	signoff sim $(CONFIG) trim --corner ss --at temp=0 --samples 0 --out build/crossings/ss_cold_trim
 	signoff sim $(CONFIG) offset --corner ss --at temp=0 --samples 30 --out build/crossings/ss_cold_offset
 	signoff sim $(CONFIG) writes --corner ff --at vdd=1.08 --samples 0 --out build/crossings/ff_low_writes
 	signoff sim $(CONFIG) offset --corner ff --at vdd=1.08 --samples 30 --out build/crossings/ff_low_offset
@@ -55,9 +56,12 @@ signoff: all layout
 
 test: unit signoff
 
-demo: all
-	signoff sim $(CONFIG) address --corner tt
-	$(PYTHON) -m peripherytrim.readback address build/signoff/peripherytrim.sim.address/spec/address/tt/waves.txt --vdd 1.2 --table
+# eight words take about two minutes on one core; WORDS=32 writes and reads all 32
+WORDS ?= 8
+
+demo: all layout
+	$(PYTHON) -m peripherytrim.stimulus --demo $(WORDS) --out build/demo/demo.sp
+	DEMO_WORDS=$(WORDS) signoff sim demo/demo.toml demo --corner tt --samples 0 --out build/demo/run
 
 clean:
 	rm -rf build

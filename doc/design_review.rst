@@ -164,10 +164,10 @@ fixes:
    * - At ss, 1.08 V, code 15 and 14, the access after a long cycle was dropped at a 3.0 ns period, because DONE and the access register's reset were still high at the next clock edge
      - serious
      - the access register is reset by a pulse from DONE, which falls as soon as act is low, and the node is restored only then; SAE is held by a latch of its own until precharge starts
-     - trim bench corner reads at 3.0 ns with back-to-back writes and reads of opposite data at code 15 at every corner (own row cycle_every_code)
+     - trim bench corner reads at 3.0 ns with back-to-back writes and reads of opposite data at code 15 at every corner (own row period_every_code)
    * - Every read discharged all 16 bitlines to 0 V
      - serious
-     - none that holds: the wordline now ends about 380 ps after SAE at tt, but the bitlines fall at about 3 mV/ps and still reach 0 V; a faster decoder was tried and dropped, see the failure log under Faster wordline end
+     - none that holds: WLEN now falls from the end of the read, and the wordline about 395 ps after SAE at tt, but the bitlines fall at 2 to 3 mV/ps and still reach about 0 V; a faster decoder and end of cycle were tried and dropped, see the failure log under Read energy by block after the read was ended at the sense point
      - cp bench bitline_swing_mv and sae_to_wordline_off_ps; energy bench by block
    * - The starved node drove about 0.3 pF and cost 0.35 pJ a read, SAE another 0.29 pJ
      - serious
@@ -188,7 +188,7 @@ fixes:
    * - The logic bench never started a search from done, answered after a fixed latency and held start
      - serious
      - cases from done, random answer latencies, one-cycle start pulses, a stale answer across a reset and a start in the first cycle after reset; the reference states the start rule
-     - logic bench, 215 cases
+     - logic bench, 215 cases; the planted fault done_ignores_start, a copy in which done ignores a new start, misses 129 of them
    * - Stale figures, and no statement of stability or start-up
      - minor
      - the documents take the last run's figures; the datasheet states that the macro holds no feedback amplifier and no self-biased block
@@ -204,4 +204,4 @@ fixes:
    * - Code 15 at ss left no room in a 3.0 ns cycle
      - serious
      - the pulsed reset and the SAE holder; the cycle row holds every access at the 3.0 ns period
-     - trim bench cycle_every_code at every corner
+     - trim bench period_every_code at every corner

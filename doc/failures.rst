@@ -53,7 +53,7 @@ Cycle longer than the period at ss
   At ss, 1.08 V and 100 C, a read at code 15 held WLEN high until 2.87 ns after the clock, because WLEN only fell once the access register had been reset, and the next access found WLEN still high. WLEN now falls two gates after DONE, and the access register's reset follows. With the starving load sized for the extracted layouts, a read at code 15 at ss, 1.08 V and 100 C still took 3.2 ns from the clock until DONE had fallen again, so the next access found the access register held in reset. DONE's pull-down was halved so that it fires earlier in the slow ramp, and the trim bench's corner reads run at a 4 ns period; the search and every other bench stay at 3 ns.
 
 Read energy
-  The macro bench gave 2.527 pJ a read at tt, over the 2 pJ limit. A bench with a supply for each block then gave 2.41 pJ at code 12: the control block 0.68 pJ (precharge enable 0.22, input registers 0.15, mux gates 0.13, WLEN 0.13), the delay line 0.62 pJ, the amplifiers' reset 0.38 pJ, the bitline restore 0.28 pJ, the amplifier output buffers 0.13 pJ, data_io 0.12 pJ and the decoder 0.10 pJ. Three attempts followed. The units now stop at DONE and WLEN ends two gates after it (2.41 pJ at code 12). The precharge devices were halved to 0.6 um for the 24 fF bitline (2.30 pJ at code 9 on the schematics, 2.40 pJ with the extracted column slice), and then set back to 1.2 um, see Half-selected cells lost at fs. Dropping the delay line's keeper saved 0.04 pJ but left its node floating, and a 1 um SAE reset device saved 0.03 pJ in the delay line while the slices took 0.04 pJ more, so neither was kept. Of the delay line's share, the starved node takes about 0.30 pJ and the sense-enable driver 0.33 pJ, of which about 0.1 pJ is crowbar current on the slow ramp. Still over the limit.
+  The macro bench gave 2.527 pJ a read at tt, over the 2 pJ limit, and a bench with a supply for each block 2.41 pJ at code 12. Three attempts at sizes followed: the units stopped at DONE with WLEN two gates after it (2.41 pJ), the precharge halved to 0.6 um (2.30 pJ on the schematics, 2.40 pJ with the extracted column slice, then set back, see Half-selected cells lost at fs), and a smaller keeper and SAE reset (0.03 to 0.04 pJ each, not kept). The macro bench then read 2.658 pJ and the energy bench 2.585 pJ by block. A later bench with a supply of its own for every driver put 0.35 pJ on the starved node, 0.32 pJ on the bitlines, 0.40 pJ on the amplifiers' drain and latch nodes, 0.29 pJ on SAE and 0.21 pJ on PRE_N. An earlier version of this note put about 0.1 pJ of crowbar current on the slow SAE ramp; that bench measured the same SAE charge with a 190 ps edge as with a 45 ps edge (220 and 221 fC), so there is none, and the statement is withdrawn. The charge was set by how a read ended, so the structure was changed; see Read energy by block after the read was ended at the sense point.
 
 Column slice amplifier input short
   The first drawing of the column slice failed LVS with SA_BLB and DRAIN_BLB on one net: the amplifier's SA_BLB feed came down in Metal2 across the Metal2 jog that took DRAIN_BLB from the reset pmos to the middle of the input pair. That jog is now Metal1, under the feed.
@@ -90,29 +90,6 @@ Column slice PRE_N line
 
 Column slice redraw DRC
   The first DRC run of the redrawn slice found Metal1 under the minimum area (0.085 against 0.09 um2) at the via pads on the 0.3 um reset strips and the 0.2 um input precharge strips, and 0.125 um of Metal1 between the dummy's VSS plate and the DRAIN_BL via. The pads are now 0.32 um wide and the plate starts at the dummy's diffusion.
-
-Half-selected cells lost at fs. Dropping the delay line's keeper saved 0.04 pJ but left its node floating, and a 1 um SAE reset device saved 0.03 pJ in the delay line while the slices took 0.04 pJ more, so neither was kept. Of the delay line's share, the starved node takes about 0.30 pJ and the sense-enable driver 0.33 pJ, of which about 0.1 pJ is crowbar current on the slow ramp. Still over the limit.
-
-Column slice amplifier input short
-  The first drawing of the column slice failed LVS with SA_BLB and DRAIN_BLB on one net: the amplifier's SA_BLB feed came down in Metal2 across the Metal2 jog that took DRAIN_BLB from the reset pmos to the middle of the input pair. That jog is now Metal1, under the feed.
-
-Column slice first DRC
-  The first DRC run found the NWell of the outer output pmos 0.02 um past the cell's edge, GatPoly notches where the input pair's gate bars met their contacts and where a latch-crossing knee ran 0.085 um under its contact, a DRAIN_BL via 0.155 um above a dummy's strip, Metal2 to Metal4 spacing at the square pads of stacked vias, and too little Metal3 in a 0.4 um jog. The cell is now 7.1 um wide, the gate bars are 0.3 um tall, the knee sits 0.4 um below its contact, the DRAIN_BL row is 0.05 um higher, stacked-via pads are 0.2 um wide along their track, and the jog is 0.5 um.
-
-Column slice tail fingers
-  With the tail drawn as four fingers, each half of the input pair reached only its own tail strip, and LVS found TAIL split in two. A Metal2 bar across the pair's two TAIL strips joins them.
-
-Delay line access drains open
-  The first extraction of the delay line failed LVS with RSEL_EN lacking all 22 access drains. The Metal1 lines from the RSEL_EN bar stopped at the edge of the units' diffusion, but the kit's cell for the 0.15 um access device starts its strip's Metal1 0.02 um inside its 0.3 um contact pad, so every line ended 0.02 um short. The lines now run 0.1 um into the strip.
-
-Delay line first DRC
-  The first DRC run found pSD gaps of 0.12 to 0.18 um between neighbouring pmos of the logic row and between the sense-enable pull-up and the restore pmos, because each device cell ends its pSD 0.18 um past its diffusion and pSD needs 0.31 um; the keeper's drain via pad on its 0.3 um strip, under the 0.09 um2 Metal1 area; and the SAE bar 0.18 um from the lower VSS rail, where the SAE pull-down's strip abuts the bar and makes it wider than 0.3 um, which needs 0.22 um over a run of more than 1 um. One pSD box now spans the logic row's pmos and another the gap beside the restore pmos, the keeper's via pad is 0.32 um wide, and the SAE bar is 0.26 um tall with its lower edge 0.22 um from the rail.
-
-Column slice coupling
-  The first drawing's extraction put 2.41 fF between the amplifier inputs and 0.93 fF from SA_BL to BLB1, and each input totalled 7.4 fF, because the inputs ran 14 um side by side on Metal2 from the read mux past the write mux and the driver, beside BLB1 and DL. The bitlines sat at minimum space (1.36 to 1.56 fF between neighbours, BL0 and BLB0 29 % apart in total), and the SAE strap ran beside OUT_N (1.43 fF) and DRAIN_BLB (0.81 fF). On the trim bench at tt the split at the production code was 97.2 mV. The read mux now sits directly over the amplifier, which is drawn tail first, and the write driver at the bottom; the bitlines are mirrored about the axis with a VDDM shield on each side, the middle shield runs on between the inputs, and SAE goes down the axis on Metal4. The read mux devices are drawn in the script with the bitline and input strips contacted in opposite halves of the finger, because the kit's cell alone coupled 0.10 fF across each gate; the input precharge gates are mirrored to the right so that PRE_N couples to both inputs alike, and the inner pair's gate bar runs long to match the outer pair's poly. The inputs now total 2.05 and 2.06 fF, with 0.22 fF between them, at most 0.04 fF to a bitline, 0.02 fF to DL or DLB and 0.05 fF to SAE. Neighbouring bitlines couple at most 0.15 fF and each pair is within 1.8 %, and SAE couples 0.03 fF to OUT and OUT_N and at most 0.12 fF to a drain. The split at the production code is now 152.1 mV, the offset sigma 7.80 mV against 9.33 mV, and the cell is 31.09 um tall against 28.11 um.
-
-Column slice systematic offset
-  With no mismatch the offset bench gives +12.1 mV on the redrawn slice's extraction, -6.6 mV on the first drawing's and -0.1 mV on the schematic. Without any wiring capacitance both extractions give +15.6 mV, because DRAIN_BL takes the input pair's two outer strips (1.36 um2 of junction) and DRAIN_BLB the shared middle one (0.76 um2); the first drawing's coupling happened to pull most of this back. The pair's drains are still unbalanced.
 
 Half-selected cells lost at fs
   With the bitline precharge halved to 0.6 um, the macro bench at fs (1.32 V, 0 C) read six words of the first checkerboard pass as 0x00 instead of 0xFF, every one an even word in an odd row whose odd neighbour was written next in the same row. The cells that had just been written with 1 were flipped when their row opened again for the neighbour's write, which points at a written bitline not restored in time. The precharge devices are back at 1.2 um. The writes bench, whose two writes go to different rows, passed at fs and did not show it.
@@ -189,3 +166,13 @@ Column slice input precharge DRC
 
 Column slice PRE_N on Metal5
   A Metal5 riser to the input precharge cut PRE_N by only 0.11 fF, because it added 0.37 fF to VSS, and doubled the coupling between BL1 and BLB1 from 0.11 to 0.22 fF. A Metal5 PRE_N line across the cell gave 4.07 fF against 3.83 fF. Both were dropped.
+
+Read energy by block after the read was ended at the sense point
+  The energy bench's table by block is held at 1.8 pJ at tt by a row of the project's own configuration. Attempts, each from the energy bench at tt with the column slice and the delay line extracted:
+
+  1. No capacitor on the starved node, units that stop at the end of the read, SAE one gate from the node with a holder of its own, a smaller amplifier, a bitline restore of its own on the write path and data-in registers clocked on writes only: 2.585 to 2.048 pJ.
+  2. The column slice redrawn for read energy (outer bitlines on Metal4, narrower select rows, smaller resets) and the delay line's trim enables made static: 1.858 pJ (control 0.633, delay line 0.262, column slices 0.403 from VDD and 0.315 from VDDM, data_io 0.146, row decoder 0.101). The macro bench at tt read 1.843 pJ, under the specification's 2 pJ.
+  3. The end of the wordline made faster: the row drivers' pull-downs and their WLEN pull-ups doubled, which moved SAE to the wordline's fall from 395 to 215 ps with the control block's end-of-cycle pull-up and WLEN pull-down also doubled, and the largest bitline swing from 1166 to 995 mV on the cp bench. VDDM fell from 0.315 to 0.272 pJ while the control block rose from 0.633 to 0.679 pJ, 1.860 pJ in all; the decoder change alone gave 1.864 pJ. Not kept.
+
+  The bitlines of the open row fall at 2 to 3 mV/ps, and at code 10 the sense point comes about 250 ps after the wordline rises (cp bench at tt), so they have dropped about 0.5 V at the sense point and reach about 0 V before the row closes; holding the swing near 0.5 V would need the row to close within some 50 ps of the sense point, which the control block's end of cycle and the decoder, about 400 ps between them, do not reach. What is left over the plan's budget by block is the bitlines (0.315 against 0.15 pJ) and the amplifiers' drain, latch and output nodes (0.403 against 0.30 pJ). The row stays pending at 1.858 pJ.
+

@@ -287,9 +287,18 @@ def judge_writes(waves, sequence, vdd):
     return missed, wrong
 
 
+def demo_sequence():
+    words = os.environ.get("DEMO_WORDS", "8")
+    try:
+        return stimulus.demo_sequence(int(words))
+    except ValueError as error:
+        raise WaveformError(f"DEMO_WORDS={words}: {error}") from error
+
+
 SEQUENCES = {
     "macro": stimulus.macro_sequence,
     "address": stimulus.address_sequence,
+    "demo": demo_sequence,
 }
 
 
@@ -312,8 +321,8 @@ def main(argv=None):
         return main_writes(waves_path, vdd)
     if arguments.sequence == "energy":
         return main_energy(waves_path, vdd)
-    sequence = SEQUENCES[arguments.sequence]()
     try:
+        sequence = SEQUENCES[arguments.sequence]()
         waves = load_waves(waves_path)
         table = [] if arguments.table else None
         errors, bits, access = judge_reads(waves, sequence, vdd, table)

@@ -146,7 +146,7 @@ def judge(waves, sequence, vdd, start_code=SLOWEST):
     return results
 
 
-def cycle_failures(waves, sequence, vdd, start_code=SLOWEST):
+def period_failures(waves, sequence, vdd, start_code=SLOWEST):
     """Accesses that raised no WLEN in their own period, and reads at the slowest code whose Q is
     wrong at the next rising clock edge."""
     codes = cycle_codes(sequence, start_code)
@@ -291,19 +291,19 @@ def main(argv=None):
             # at the production test condition the search's own blocks are the corner's reads,
             # except the first block, whose first read starts from an unknown Q
             slowest, fastest, chosen = (by_code[code] for code in (SLOWEST, FASTEST, production))
-            failures = cycle_failures(waves, sequence, vdd)
+            failures = period_failures(waves, sequence, vdd)
         else:
             sequence = corner_sequence(production)
             waves = simulate(folder, "corner", deck("peripherytrim reads at the production code",
                                                     sequence, header, netlist))
             slowest, fastest, chosen = blocks(judge(waves, sequence, vdd), 3)
-            failures = cycle_failures(waves, sequence, vdd)
+            failures = period_failures(waves, sequence, vdd)
         access, split = production_figures(chosen)
         print(f"access_ns = {access * 1e9:.4f}")
         print(f"split_mv = {split * 1e3:.2f}")
         print(f"split_code0_mv = {1e3 * smallest_split(fastest):.2f}")
         print(f"split_code15_mv = {1e3 * smallest_split(slowest):.2f}")
-        print(f"cycle_failures = {failures}")
+        print(f"period_failures = {failures}")
         print(f"residual_mv = {1e3 * worst_residual(search_reads + slowest + fastest + chosen):.2f}")
     except (TrimError, readback.WaveformError, KeyError, ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)

@@ -240,3 +240,29 @@ def test_energy_by_supply_fails_without_a_read_to_measure():
     waves = energy_waves(sequence, [1e-12, 1e-12, 1e-12])
     with pytest.raises(readback.WaveformError):
         readback.energy_by_supply(waves, sequence, VDD, first=3)
+
+
+def test_demo_writes_every_word_once_and_reads_pairs_of_opposite_data():
+    sequence = stimulus.demo_sequence(8)
+    writes = [access.address for access in sequence if access.enable and access.write]
+    assert sorted(writes) == list(range(8)) and writes != list(range(8))
+    reads = stimulus.expected_reads(sequence)
+    assert [address for _, address, _ in reads] == list(range(8))
+    for (_, _, even), (_, _, odd) in zip(reads[0::2], reads[1::2]):
+        assert even ^ odd == 0xFF
+
+
+def test_demo_refuses_an_odd_or_out_of_range_count():
+    for words in (0, 7, 34):
+        with pytest.raises(ValueError):
+            stimulus.demo_sequence(words)
+
+
+def test_demo_deck_includes_the_circuits_from_its_own_folder(tmp_path):
+    path = tmp_path / "deep" / "demo.sp"
+    stimulus.write_demo(4, path)
+    text = path.read_text()
+    for line in text.splitlines():
+        if line.startswith(".include"):
+            assert (path.parent / line.split()[1]).resolve().is_file()
+    assert text.count("tran ") == 1

@@ -218,34 +218,34 @@ def cycle_waves(sequence, late_cycles=(), dropped_cycles=()):
     return waves
 
 
-def test_cycle_failures_none_on_a_clean_run():
+def test_period_failures_none_on_a_clean_run():
     sequence = trim.corner_sequence(7)
-    assert trim.cycle_failures(cycle_waves(sequence), sequence, VDD) == 0
+    assert trim.period_failures(cycle_waves(sequence), sequence, VDD) == 0
 
 
-def test_cycle_failures_count_a_dropped_write_and_a_dropped_read():
+def test_period_failures_count_a_dropped_write_and_a_dropped_read():
     sequence = trim.corner_sequence(7)
     write = next(cycle for cycle, access in enumerate(sequence) if access.enable and access.write)
     read_at_fastest = stimulus.expected_reads(sequence)[2][0]
     waves = cycle_waves(sequence, dropped_cycles=[write, read_at_fastest])
-    assert trim.cycle_failures(waves, sequence, VDD) == 2
+    assert trim.period_failures(waves, sequence, VDD) == 2
 
 
-def test_cycle_failures_count_a_slowest_code_read_after_the_next_edge():
+def test_period_failures_count_a_slowest_code_read_after_the_next_edge():
     sequence = trim.corner_sequence(7)
     reads = stimulus.expected_reads(sequence)
     # the second read at code 15 expects a 0 after a 1, so a late Q is still high at the next edge
     late = reads[1][0]
-    assert trim.cycle_failures(cycle_waves(sequence, late_cycles=[late]), sequence, VDD) == 1
+    assert trim.period_failures(cycle_waves(sequence, late_cycles=[late]), sequence, VDD) == 1
     # a late read at the production code is left to the access row
     production = reads[4][0]
-    assert trim.cycle_failures(cycle_waves(sequence, late_cycles=[production]), sequence, VDD) == 0
+    assert trim.period_failures(cycle_waves(sequence, late_cycles=[production]), sequence, VDD) == 0
 
 
-def test_cycle_failures_fail_on_a_run_cut_short():
+def test_period_failures_fail_on_a_run_cut_short():
     sequence = trim.corner_sequence(7)
     waves = cycle_waves(sequence)
     short = waves["time"] < stimulus.edge_ns(len(sequence) - 1) * 1e-9
     waves = {name: values[short] for name, values in waves.items()}
     with pytest.raises(trim.TrimError):
-        trim.cycle_failures(waves, sequence, VDD)
+        trim.period_failures(waves, sequence, VDD)
