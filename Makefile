@@ -62,6 +62,7 @@ WORDS ?= 8
 demo: all layout
 	$(PYTHON) -m peripherytrim.stimulus --demo $(WORDS) --out build/demo/demo.sp
 	DEMO_WORDS=$(WORDS) signoff sim demo/demo.toml demo --corner tt --samples 0 --out build/demo/run
+	cat build/demo/run/spec/demo/tt/post.log
 
 clean:
 	rm -rf build
