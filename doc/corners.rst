@@ -20,12 +20,24 @@ The runs are the ``crossings`` target of the Makefile, with crossings/passives.t
      - 0
      - 0
      - 0
+   * - trim, split at the production code 9 (whole read path on the critical path)
+     - 100 mV
+     - 114.8 mV
+     - not run
+     - not run
+     - not run
+   * - trim, access at the production code, split at codes 0 and 15, lost accesses at 3.0 ns
+     - 4.0 ns, 150 mV at code 15, 0
+     - 2.278 ns, 16.6 and 296.4 mV, 0
+     - not run
+     - not run
+     - not run
    * - offset sigma, 30 samples (column_slice)
      - 15 mV
-     - 7.30 mV
-     - 8.58 mV
-     - 7.85 mV
-     - 9.40 mV
+     - 8.78 mV
+     - 10.80 mV
+     - 9.62 mV
+     - 11.61 mV
    * - read SNM (bitcell)
      - 150 mV
      - in CI
@@ -36,28 +48,27 @@ The runs are the ``crossings`` target of the Makefile, with crossings/passives.t
      - 2.0
      - in CI
      - in CI
-     - 2.448
-     - 2.450
+     - 2.583
+     - 2.476
    * - largest trim step (delay_line)
      - 15 %
      - in CI
      - in CI
-     - 11.63 %
-     - 11.78 %
+     - 12.11 %
+     - 11.50 %
    * - smallest trim step (delay_line)
      - 0.1 %
      - in CI
      - in CI
-     - 3.36 %
-     - 3.35 %
+     - 3.48 %
+     - 3.47 %
 
-The delay rows come from the delay deck that runs every code in one transient with 1.6 ns pulses, run again at the two passives crossings after the deck was fixed (failure log, Delay deck pulse shorter than the slowest code); the other rows come from the first run of the target, whose circuits and decks the fix did not change.
-
-No block stopped working or missed a row at a crossing, so no crossing row was added and none stands in the pending list. The offset's samples at the crossings have a mean of about +12 mV (ranges of -8 to +18 mV at ss and cold up to +6 to +37 mV with wcs passives), which is the systematic offset of the drawn input pair written in the failure log. The trim bench itself was not run at the crossings, because its search runs at 1.20 V and 27 C and its reads at the five corners.
+Every row comes from one run of the target on commit 6fc277f (column slice and delay line extracted, guard 9). No block stopped working or missed a row at a crossing, so no crossing row was added and none stands in the pending list. The offset samples' means at the crossings are +0.8 to +2.8 mV, with single samples from -24 to +21 mV. The trim bench was run at the slow and cold crossing only, because the floor guard is set by the slow, low-supply and cold end (sf, 1.08 V, 0 C in CI): its search runs at 1.20 V and 27 C as in CI, and its reads at 1.08 V and 0 C; the split at code 9 there, 114.8 mV, keeps 102.9 mV after the 10.4 % that the trim bench's mismatch samples lost at typical, so the guard of 9 holds at this crossing too.
 
 Commands, as the target runs them::
 
     signoff sim signoff/peripherytrim.toml writes --corner ss --at temp=0 --samples 0
+    signoff sim signoff/peripherytrim.toml trim --corner ss --at temp=0 --samples 0
     signoff sim signoff/peripherytrim.toml offset --corner ss --at temp=0 --samples 30
     signoff sim signoff/peripherytrim.toml writes --corner ff --at vdd=1.08 --samples 0
     signoff sim signoff/peripherytrim.toml offset --corner ff --at vdd=1.08 --samples 30

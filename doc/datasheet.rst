@@ -3,9 +3,10 @@ peripherytrim datasheet
 
 peripherytrim is a 256-bit single-port SRAM macro for IHP SG13G2, organised as 32 words of 8 bits. It
 uses sg13_lv devices only and runs from 1.08 to 1.32 V over 0 to 100 C. A read is self-timed from the
-rising clock edge. The sense amplifiers fire from a current-starved delay line whose starving units
-are replica read stacks, and a 4-bit trim code, chosen once for each part in production test, sets
-how long the bitlines develop before the amplifiers fire.
+rising clock edge. The sense amplifiers fire from a current-starved delay line. Each of its starving
+units is an access device of the bitcell's size over a long pull-down that sets a nearly constant
+current, so the line's delay follows the cell current, and a 4-bit trim code, chosen once for each
+part in production test, sets how long the bitlines develop before the amplifiers fire.
 
 Pins
 ----
@@ -37,34 +38,47 @@ CLK period             3.0                   ns
 Load on each Q                    10         fF
 =====================  =========  =========  ==========
 
-The period is the one every bench was run at. The slowest code at ss, 1.08 V and 100 C ends its
-cycle 3.2 ns after the clock, so a part left at code 15 needs a 4 ns period there.
+The period is the one every bench was run at. The trim bench runs back-to-back writes and reads of
+opposite data at code 15, the slowest, at this period at every corner, and no access was lost
+(period_failures 0 at the five corners), so the 3.0 ns period holds at every code.
 
 Timing
 ------
 
 ::
 
-    CLK     ____/‾‾‾‾‾‾‾‾‾‾\_____________/‾‾‾‾‾‾
-    CE,WE,A,D  ==X=valid=X==================
-    WLEN    __________/‾‾‾‾‾‾‾‾‾‾‾‾\_____________
-    WL      ____________/‾‾‾‾‾‾‾‾‾‾‾‾‾\__________
-    SAE     _____________________/‾‾‾\___________
-    Q       ======================X==new data=====
+    CLK     ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________/‾‾‾‾
+    CE,WE,A,D  ==X=valid=X=====================
+    WLEN    __________/‾‾‾‾‾‾‾‾‾‾\______________
+    WL      ____________/‾‾‾‾‾‾‾‾‾‾‾\___________
+    SAE     ___________________/‾‾‾‾‾‾‾‾‾‾‾‾\___   held until the precharge starts
+    Q       ==========================X==new data
               |<-- t_clock -->|<- D(code) ->|<- t_sense ->|
 
 The inputs are set up before the rising edge of CLK. WLEN rises once the row address is decoded and
 starts the delay line, SAE fires D(code) later, and Q changes t_sense after SAE. The access time
-is t_clock + D(code) + t_sense.
+is t_clock + D(code) + t_sense. In a read, WLEN falls from the end of the read: DONE rises with SAE
+on the delay line's node, so the wordline falls about 0.34 ns after SAE at tt. In a write the pulse
+ends at DONE. SAE stays high, held by a latch beside its driver, until the precharge starts after the
+row has closed, so the amplifiers resolve while the cycle ends and the next rising edge of CLK is
+never lost.
+
+The macro holds no feedback amplifier and no self-biased block. The sense amplifiers are clocked
+latches, reset in every precharge; the delay line's units are biased by their gates at WLEN, VDD and
+the static trim levels; the SAE holder is a latch that the sense driver sets and the precharge
+resets; every other block is static logic. No loop has a stability to show and no bias has a
+start-up to show, so no stability or start-up run exists; the amplifiers' decisions are covered by
+the offset bench and by every read of the macro, trim and critical-path benches.
 
 Electrical characteristics
 --------------------------
 
-The figures below come from the fresh-clone sign-off run of commit 15c67df, at the production code. "Extracted" means the column slice and the delay line from their extracted
-layouts with every other block from its schematic, "schematic" means schematics only, and
-"model" the read-fail model fitted to block simulations made in the same run.
+The figures below come from the fresh-clone sign-off run of commit 0905494, at the production code.
+"Extracted" means the column slice and the delay line from their extracted layouts with every other
+block from its schematic, "schematic" means schematics only, and "model" the read-fail model fitted
+to block simulations made in the same run.
 
-Every figure is at the production code, code 10 at every corner, and holds at the five corners
+Every figure is at the production code, code 9 at every corner, and holds at the five corners
 (tt 1.20 V 27 C, ss 1.08 V 100 C, ff 1.32 V 100 C, sf 1.08 V 0 C, fs 1.32 V 0 C) unless it names one.
 
 .. list-table::
@@ -77,22 +91,27 @@ Every figure is at the production code, code 10 at every corner, and holds at th
      - Source
    * - Read access, CLK to Q, 10 fF load
      - 4.0 ns max
-     - 2.170 ns (tt 1.316 ns)
+     - 2.346 ns (tt 1.395 ns)
      - ss
      - extracted, trim bench on the critical path
    * - Bitline split at SAE
      - 100 mV min
-     - 127.6 mV
-     - ff
+     - 124.7 mV
+     - sf
      - extracted, trim bench
    * - Split at code 0 at tt, code 15 at every corner
      - 100 mV max, 150 mV min
-     - 38.5 mV, 216.1 mV
-     - tt, ff
+     - 31.0 mV, 313.4 mV
+     - tt, sf
+     - extracted, trim bench
+   * - Accesses lost at the 3.0 ns period, code 15 back to back
+     - 0
+     - 0
+     - every corner
      - extracted, trim bench
    * - Sense-amplifier offset sigma, 30 mismatch samples
      - 15 mV max
-     - 7.8 mV, mean about +12 mV
+     - 9.67 mV, mean +2.5 mV
      - tt
      - extracted slice, offset bench
    * - Read static noise margin, both supply and temperature ends
@@ -102,17 +121,17 @@ Every figure is at the production code, code 10 at every corner, and holds at th
      - schematic bitcell, snm bench
    * - Trim range, largest step, smallest step
      - 2.0 min, 15 % max, monotonic
-     - 2.40 to 2.47, 11.8 % max, 3.26 % min
-     - fs; sf; tt
+     - 2.46 to 2.58, 12.1 % max, 3.36 % min
+     - sf; ss; sf
      - extracted delay line, delay bench
    * - Array standby leakage, ff 1.32 V 100 C
      - 2 uA max
-     - 1.51 uA
+     - 1.50 uA
      - ff
      - schematic array, extracted slices, leakage bench
    * - Read energy at tt
      - 2 pJ max
-     - 2.658 pJ, not met
+     - 1.838 pJ
      - tt
      - extracted, macro bench
    * - Function, checkerboard and inverse on 32 words
@@ -122,17 +141,17 @@ Every figure is at the production code, code 10 at every corner, and holds at th
      - extracted, macro bench
    * - Model access against the transistors
      - 10 % max
-     - -3.17 %
-     - ss
+     - -1.17 %
+     - fs
      - model against one read of the critical path, model bench
    * - Read-fail probability of a word, log10
      - -6 max (-7 stretch)
-     - -12.51
-     - ff
+     - -12.52
+     - sf
      - model, model bench
    * - Trim search logic, flow at a 5 ns clock
      - 0 failures, 0 violations, slack 0 min
-     - 0 of 43 cases, 0 violations, setup 2.241 and 3.273 ns, hold 0.240 and 0.103 ns (slow and fast)
+     - 0 of 215 cases, 0 violations, setup 2.153 and 3.225 ns, hold 0.232 and 0.099 ns (slow and fast)
      -
      - Icarus logic bench, stock OpenROAD flow bench
 
@@ -146,62 +165,61 @@ the first fail or after code 0 has passed. The production code is the last passi
 guard, formed one bit wider than the code. A part that fails at code 15, or whose sum exceeds 15,
 is rejected.
 
-The guard (``GUARD`` in ``trim_search_pkg``) is 10, the larger of two guards:
+The guard (``GUARD`` in ``trim_search_pkg``) is 9, the larger of two guards, both measured:
 
 - The model's guard, the smallest number of codes above the last passing code that keeps the
   read-fail probability below 1e-6 at every corner for a part at each offset the search can find.
-  The model bench printed 1 to 3 at the five corners, 3 at ss and ff.
+  The model bench printed 0 to 5 at the five corners, 5 at sf.
 - The floor guard, which keeps at least 100 mV of split at every corner for a part that never fails.
-  With a guard of 9 the trim bench measured 110.9 mV at code 9 at ff, the corner with the smallest
-  splits, and its mismatch samples at typical lost up to 9.2 % of their split, which would leave
-  100.7 mV at ff. The guard is 10, which gives 127.6 mV at ff. In the run of 15c67df the fifth mismatch
-  sample lost 19.3 % (136.8 against 169.5 mV at tt), which would leave about 103 mV at ff.
+  At sf, the corner with the smallest splits, code 9 gave 115.3 mV on the model bench and 124.7 mV
+  on the trim bench, and code 8 gave 98.7 mV on the model bench. The trim bench's five mismatch
+  samples at typical lost up to 10.4 % of their split at code 9 (151.3 against 168.8 mV), which
+  leaves 103.3 and 111.8 mV at sf. Outside the five corners, the trim bench at ss, 1.08 V and 0 C
+  read 114.8 mV at code 9 (corner crossings).
 
 The model bench prints guard_margin_codes, the package's guard minus the larger of the model's
-guard and its own estimate of the floor guard, and a row holds it at 0 or more at every corner.
+guard and its own floor guard, and a row holds it at 0 or more at every corner; it is 0 at sf.
 
 Spread of production codes
 --------------------------
 
 The trim bench searched the critical path at 1.20 V and 27 C on nominal devices at each corner's
 process and on five mismatch samples at typical (seeds 1 to 5). Every one passed down to code 0, so
-every one took code 10.
+every one took code 9.
 
-========  ==============  =================  ============
-Part      Last passing    Production code    Split (mV)
-========  ==============  =================  ============
-tt        0               10                 169.5
-ss        0               10                 140.6
-ff        0               10                 127.6
-sf        0               10                 154.0
-fs        0               10                 170.7
-sample 1  0               10                 170.0
-sample 2  0               10                 176.4
-sample 3  0               10                 172.0
-sample 4  0               10                 154.2
-sample 5  0               10                 136.8
-========  ==============  =================  ============
+========  ==============  =================  ============  ===========
+Part      Last passing    Production code    Split (mV)    Access (ns)
+========  ==============  =================  ============  ===========
+tt        0               9                  168.8         1.395
+ss        0               9                  151.8         2.346
+ff        0               9                  208.8         1.000
+sf        0               9                  124.7         1.760
+fs        0               9                  159.6         1.133
+sample 1  0               9                  158.9         1.414
+sample 2  0               9                  153.9         1.393
+sample 3  0               9                  158.2         1.390
+sample 4  0               9                  151.3         1.390
+sample 5  0               9                  157.9         1.401
+========  ==============  =================  ============  ===========
 
-With the measured offset sigma of 7.8 mV and a mean of +12 mV, the search-condition split at code 0
-(38.5 mV) fails about one part in 330 (eight amplifiers), so most parts ship at code 10. The
-model's fail figure takes the specification's 15 mV instead, for which about one part in four fails
-at code 0 and is trimmed to a higher code. The spread over a production lot has not been simulated
-beyond these five samples.
+With the measured offset sigma of 9.67 mV and a mean of +2.5 mV, the search-condition split at code 0
+(31.0 mV at tt) is 2.9 sigma above the mean, so about one part in 65 has one of its eight
+amplifiers fail there in the checkerboard or its inverse and is trimmed to a higher code. The
+model's fail figure takes the specification's 15 mV instead, for which about 29 parts in a hundred
+fail at code 0. The spread over a
+production lot has not been simulated beyond these five samples.
 
 The model bench's guards at the five corners:
 
 ======  ===========  ===========  ================
 Corner  Model guard  Floor guard  Margin to GUARD
 ======  ===========  ===========  ================
-tt      1            7            3
-ss      3            7            3
-ff      3            8            2
-sf      2            7            3
-fs      1            6            4
+tt      1            7            2
+ss      1            6            3
+ff      0            3            6
+sf      5            9            0
+fs      1            7            2
 ======  ===========  ===========  ================
-
-The floor guard here is the model's own estimate from its fitted splits. The package's floor guard
-of 10 comes from the trim bench's measured splits, with the mismatch allowance given above.
 
 Curves
 ------
@@ -209,24 +227,26 @@ Curves
 .. figure:: model_split_access.png
 
    Split at SAE and access time against code at the five corners, from the model, with the
-   transistor read of the critical path at the production code marked x (run of 15c67df).
+   transistor read of the critical path at the production code marked x (run of 0905494).
 
 .. figure:: model_fail.png
 
-   Read-fail probability of a word against code at the five corners, from the model (run of 15c67df).
+   Read-fail probability of a word against code at the five corners, from the model (run of 0905494).
 
 .. figure:: butterfly.png
 
-   Butterfly of the bitcell in the read condition at tt, 1.08 V and 100 C, schematic (run of 15c67df).
+   Butterfly of the bitcell in the read condition at tt, 1.08 V and 100 C, schematic (run of 0905494).
 
 Layout
 ------
 
 .. figure:: column_slice.png
 
-   Column slice: precharge, read and write mux, write driver and the StrongARM amplifier with its
-   common-centroid input pair.
+   Column slice: read precharge and the write path's own bitline restore, read and write mux, write
+   driver, and the StrongARM amplifier with its input pair on two mirrored diffusions.
 
 .. figure:: delay_line.png
 
-   Delay line: the starved inverter chain and its 22 replica units.
+   Delay line: the 22 units on the starved node, each an access device of the bitcell's size over a
+   long pull-down, the static trim enables, the sense-enable driver with its holder, and the end-of-cycle
+   gates.

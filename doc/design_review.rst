@@ -123,8 +123,8 @@ in them, working each case by hand and the model's numbers in Python. The findin
      - model tests; Yosys and Icarus elaborate the package in the logic and flow benches
    * - The floor guard of 9 left 0.7 mV over 100 mV at ff once the trim bench's own mismatch loss at tt (9.2 %) is applied
      - moderate
-     - GUARD is 10
-     - trim bench at five corners and five mismatch samples; model bench guard_margin_codes at every corner
+     - GUARD was set to 10; with the column slice and delay line redrawn, the floor guard measured is 9 (at sf, 115.3 mV at code 9 on the model bench and 124.7 mV on the trim bench, less up to 10.4 % over the trim bench's mismatch samples at typical, in the fresh-clone run of 0905494), and GUARD is 9
+     - trim bench at five corners and five mismatch samples; model bench guard_margin_codes at every corner; trim bench at ss, 1.08 V, 0 C outside CI (corner crossings)
    * - 1 - (1 - p)^8 and A^8 - B^8 round to exactly 0, giving log10 of 0 and 0/0 in the guard
      - moderate
      - tails from erfc and an asymptotic series, P_word from expm1 and log1p, A^8 - B^8 from the tails' logarithms

@@ -50,7 +50,7 @@ Slow sense-enable reset
   At ss, 1.08 V, SAE had not fallen 750 ps after WLEN, because the node's restore device (4 um) and the SAE reset device (2 um) were small against the sense driver's load. The reset device is now 4 um and SAE falls within 360 ps at ss, 1.08 V.
 
 Cycle longer than the period at ss
-  At ss, 1.08 V and 100 C, a read at code 15 held WLEN high until 2.87 ns after the clock, because WLEN only fell once the access register had been reset, and the next access found WLEN still high. WLEN now falls two gates after DONE, and the access register's reset follows. With the starving load sized for the extracted layouts, a read at code 15 at ss, 1.08 V and 100 C still took 3.2 ns from the clock until DONE had fallen again, so the next access found the access register held in reset. DONE's pull-down was halved so that it fires earlier in the slow ramp, and the trim bench's corner reads run at a 4 ns period; the search and every other bench stay at 3 ns.
+  At ss, 1.08 V and 100 C, a read at code 15 held WLEN high until 2.87 ns after the clock, because WLEN only fell once the access register had been reset, and the next access found WLEN still high. WLEN now falls two gates after DONE, and the access register's reset follows. With the starving load sized for the extracted layouts, a read at code 15 at ss, 1.08 V and 100 C still took 3.2 ns from the clock until DONE had fallen again, so the next access found the access register held in reset. DONE's pull-down was halved so that it fires earlier in the slow ramp, and the trim bench's corner reads ran at a 4 ns period for a while, which hid the fault: at ss, 1.08 V, code 15 and 14 still lost the access after a long cycle at 3.0 ns. The access register is now reset by a short pulse from DONE, the delay line's node is restored only after act has fallen, and SAE is held by a latch of its own until precharge starts. The trim bench's corner reads run at 3.0 ns with back-to-back writes and reads of opposite data at code 15, and the fresh-clone run of 0905494 lost no access at any corner (period_failures 0).
 
 Read energy
   The macro bench gave 2.527 pJ a read at tt, over the 2 pJ limit, and a bench with a supply for each block 2.41 pJ at code 12. Three attempts at sizes followed: the units stopped at DONE with WLEN two gates after it (2.41 pJ), the precharge halved to 0.6 um (2.30 pJ on the schematics, 2.40 pJ with the extracted column slice, then set back, see Half-selected cells lost at fs), and a smaller keeper and SAE reset (0.03 to 0.04 pJ each, not kept). The macro bench then read 2.658 pJ and the energy bench 2.585 pJ by block. A later bench with a supply of its own for every driver put 0.35 pJ on the starved node, 0.32 pJ on the bitlines, 0.40 pJ on the amplifiers' drain and latch nodes, 0.29 pJ on SAE and 0.21 pJ on PRE_N. An earlier version of this note put about 0.1 pJ of crowbar current on the slow SAE ramp; that bench measured the same SAE charge with a 190 ps edge as with a 45 ps edge (220 and 221 fC), so there is none, and the statement is withdrawn. The charge was set by how a read ended, so the structure was changed; see Read energy by block after the read was ended at the sense point.
@@ -175,4 +175,7 @@ Read energy by block after the read was ended at the sense point
   3. The end of the wordline made faster: the row drivers' pull-downs and their WLEN pull-ups doubled, which moved SAE to the wordline's fall from 395 to 215 ps with the control block's end-of-cycle pull-up and WLEN pull-down also doubled, and the largest bitline swing from 1166 to 995 mV on the cp bench. VDDM fell from 0.315 to 0.272 pJ while the control block rose from 0.633 to 0.679 pJ, 1.860 pJ in all; the decoder change alone gave 1.864 pJ. Not kept.
 
   The bitlines of the open row fall at 2 to 3 mV/ps, and at code 10 the sense point comes about 250 ps after the wordline rises (cp bench at tt), so they have dropped about 0.5 V at the sense point and reach about 0 V before the row closes; holding the swing near 0.5 V would need the row to close within some 50 ps of the sense point, which the control block's end of cycle and the decoder, about 400 ps between them, do not reach. What is left over the plan's budget by block is the bitlines (0.315 against 0.15 pJ) and the amplifiers' drain, latch and output nodes (0.403 against 0.30 pJ). The row stays pending at 1.858 pJ.
+
+CPU time over the budget on a slower machine
+  The fresh-clone run of 0905494 took 353.0 CPU-minutes and 69 minutes on 8 cores with six simulations at a time, against the 180 CPU-minutes and 45 minutes allowed. The macro bench's five runs took 129.7 CPU-minutes against 64.4 in the run of 15c67df, and the trim bench's ten runs 104.5 against 47.6, with decks of about the same length. A 30 ns piece of the macro deck took 118 s for this design and 112 s for the design of 75782e6, side by side under the same load, with 3425 and 3307 Newton iterations, so the design costs about 5 % more a step; the old piece alone took 100 s, against about 52 s from the 31 us a device and step measured in an earlier run (see CPU time over the budget), so the same work ran about half as fast that day. Work added since: the address deck on gear (18.0 and 15.0 CPU-minutes for the product and the predecoder fault, against 7.1 and 6.6), the model-bench fault bitcell_access_one_micron (21.9) beside the missed bitcell_long_access (21.8), and one more logic fault (under 0.1). Tried: step caps of 200 and 1000 ps on the 30 ns macro piece (576 and 559 timepoints against 637, the same time, because about 5.4 Newton iterations a timepoint set it), and the trapezoidal rule with xmu 0.4 in the address deck (12.0 against 14.5 CPU-minutes at tt under load, 256 bits read right), not kept with only one run behind it. The macro bench's 512 bits at each of the five corners and the trim bench's searches at five corners and five samples alone take 234 CPU-minutes at that speed. Not met.
 
