@@ -290,7 +290,7 @@ def judge_writes(waves, sequence, vdd):
 def demo_sequence():
     words = os.environ.get("DEMO_WORDS", "8")
     try:
-        return stimulus.demo_sequence(int(words))
+        return stimulus.address_sequence(int(words))
     except ValueError as error:
         raise WaveformError(f"DEMO_WORDS={words}: {error}") from error
 

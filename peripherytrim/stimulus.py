@@ -80,22 +80,13 @@ def macro_sequence():
     return sequence
 
 
-def address_sequence():
-    """Data unique to each address, all written before any is read."""
-    order = [(7 * a + 3) % WORDS for a in range(WORDS)]
-    sequence = [IDLE]
-    sequence += [Access(True, True, a, unique_word(a)) for a in order]
-    sequence += [Access(True, False, a, 0) for a in range(WORDS)]
-    return sequence
-
-
-def demo_sequence(words):
-    """Data unique to each of the first words, all written, then read in address order.
+def address_sequence(words=WORDS):
+    """Data unique to each of the first words, all written before any is read, then read in order.
 
     An even number of words reads each pair of columns back to back, so every amplifier sees
-    opposite data on consecutive reads."""
+    opposite data on consecutive reads; the demo runs it on fewer words than the bench."""
     if words < 2 or words > WORDS or words % 2:
-        raise ValueError(f"the demo takes an even number of words from 2 to {WORDS}, not {words}")
+        raise ValueError(f"the sequence takes an even number of words from 2 to {WORDS}, not {words}")
     order = [(7 * a + 3) % words for a in range(words)] if words % 7 else list(range(words))
     sequence = [IDLE]
     sequence += [Access(True, True, a, unique_word(a)) for a in order]
@@ -443,7 +434,7 @@ def write_decks(folder=ROOT / "benches"):
 def write_demo(words, path):
     """The demo deck at the lowest production code, with includes from its own folder."""
     code = lowest_production_code()
-    deck = macro_deck(f"peripherytrim demo, {words} words written and read", demo_sequence(words), code, 50, "gear")
+    deck = macro_deck(f"peripherytrim demo, {words} words written and read", address_sequence(words), code, 50, "gear")
     circuits = Path(os.path.relpath(ROOT / "circuits", Path(path).resolve().parent))
     deck = deck.replace(".include ../circuits/", f".include {circuits.as_posix()}/")
     Path(path).parent.mkdir(parents=True, exist_ok=True)

@@ -243,7 +243,7 @@ def test_energy_by_supply_fails_without_a_read_to_measure():
 
 
 def test_demo_writes_every_word_once_and_reads_pairs_of_opposite_data():
-    sequence = stimulus.demo_sequence(8)
+    sequence = stimulus.address_sequence(8)
     writes = [access.address for access in sequence if access.enable and access.write]
     assert sorted(writes) == list(range(8)) and writes != list(range(8))
     reads = stimulus.expected_reads(sequence)
@@ -255,7 +255,7 @@ def test_demo_writes_every_word_once_and_reads_pairs_of_opposite_data():
 def test_demo_refuses_an_odd_or_out_of_range_count():
     for words in (0, 7, 34):
         with pytest.raises(ValueError):
-            stimulus.demo_sequence(words)
+            stimulus.address_sequence(words)
 
 
 def test_demo_deck_includes_the_circuits_from_its_own_folder(tmp_path):
