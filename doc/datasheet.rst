@@ -73,7 +73,7 @@ the offset bench and by every read of the macro, trim and critical-path benches.
 Electrical characteristics
 --------------------------
 
-The figures below come from the fresh-clone sign-off run of commit 0905494, at the production code.
+The figures below come from the fresh-clone sign-off run of commit b98914d, at the production code.
 "Extracted" means the column slice and the delay line from their extracted layouts with every other
 block from its schematic, "schematic" means schematics only, and "model" the read-fail model fitted
 to block simulations made in the same run.
@@ -227,15 +227,15 @@ Curves
 .. figure:: model_split_access.png
 
    Split at SAE and access time against code at the five corners, from the model, with the
-   transistor read of the critical path at the production code marked x (run of 0905494).
+   transistor read of the critical path at the production code marked x (run of b98914d).
 
 .. figure:: model_fail.png
 
-   Read-fail probability of a word against code at the five corners, from the model (run of 0905494).
+   Read-fail probability of a word against code at the five corners, from the model (run of b98914d).
 
 .. figure:: butterfly.png
 
-   Butterfly of the bitcell in the read condition at tt, 1.08 V and 100 C, schematic (run of 0905494).
+   Butterfly of the bitcell in the read condition at tt, 1.08 V and 100 C, schematic (run of b98914d).
 
 Layout
 ------
