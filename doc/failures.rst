@@ -183,5 +183,5 @@ Address deck stopped on the trapezoidal rule at tt
   With the read ended at the sense point, the address deck at tt stopped at 99.3 ns on a timestep too small at the clock driver's inner node (xdclk.mid), where the trapezoidal rule rang on the clock edge (1.17, 1.22 and 1.19 V on successive 50 ps points); at a 20 ps cap it stopped at 130.5 ns. Gear at the 50 ps cap ran the whole deck with 0 of 256 bits wrong, and the address deck now runs on gear, at about twice the CPU time of the trapezoidal rule.
 
 Planted bitcell fault absorbed by the trim
-  The planted fault bitcell_long_access (the bitcell's access devices at 0.5 um where the delay line's units keep 0.25 um) no longer moves read_fail past its limit: the cell current falls by about a quarter, the nominal part still passes the search at code 0, and at sf read_fail moves from -12.52 to -7.61, under -6. The fault stays in and stands in the pending list. The same slip at 1 um, bitcell_access_one_micron, halves the cell current and moves read_fail to -2.48 at sf and above -6 at every corner, and is caught.
+  The planted fault bitcell_long_access (the bitcell's access devices at 0.5 um where the delay line's units keep 0.25 um) no longer moves read_fail past its limit: the cell current falls by a quarter to a third, the nominal part still passes the search at code 0, and at sf read_fail moves from -12.52 to -7.61, under -6. The fault stays in and stands in the pending list. The same slip at 1 um, bitcell_access_one_micron, takes the cell current to less than half and moves read_fail to -2.48 at sf and above -6 at every corner, and is caught.
 
