@@ -56,7 +56,7 @@ signoff: all layout
 
 test: unit signoff
 
-# eight words take about two minutes on one core; WORDS=32 writes and reads all 32
+# eight words by default (4.8 CPU-minutes in the last measured run); WORDS=32 writes and reads all 32
 WORDS ?= 8
 
 demo: all layout
