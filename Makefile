@@ -5,7 +5,7 @@ JOBS ?= 6
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all tables circuits benches layout layout-png plots cases crossings test unit signoff demo clean
+.PHONY: all tables circuits benches layout layout-png plots cases crossings setup-hold test unit signoff demo clean
 
 all: circuits benches
 
@@ -47,6 +47,10 @@ crossings: all layout
 	signoff sim crossings/passives.toml offset --corner ff_wcs --samples 30 --out build/crossings/ff_wcs_offset
 	signoff sim crossings/passives.toml snm delay --corner ss_bcs --samples 0 --out build/crossings/ss_bcs
 	signoff sim crossings/passives.toml snm delay --corner ff_wcs --samples 0 --out build/crossings/ff_wcs
+
+# setup and hold of every input at the corners of the datasheet's timing table
+setup-hold: all layout
+	for corner in tt ss sf; do SETUP_HOLD_JOBS=$(JOBS) signoff sim timing/setup_hold.toml setup_hold --corner $$corner --samples 0 --out build/setup_hold/$$corner || exit 1; done
 
 unit:
 	$(PYTHON) -m pytest -q tests

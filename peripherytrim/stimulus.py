@@ -184,22 +184,24 @@ def trim_levels(sequence, code):
 
 def stimulus_lines(sequence, code, instance="xdut", subckt="peripherytrim", ramp=True):
     """Sources, bench drivers and the instance of the macro or critical path."""
-    cycles = len(sequence) + 1
-    levels = input_levels(sequence + [IDLE])
-    trims = trim_levels(sequence + [IDLE], code)
+    sources = {name: pwl(values) for name, values in input_levels(sequence + [IDLE]).items()}
+    # the trim register is updated by the clock edge that starts the access, which the
+    # previous access has long finished by, so a search step needs no idle cycle
+    for name, values in trim_levels(sequence + [IDLE], code).items():
+        sources[name] = pwl(values, lead_ns=0)
+    return driven_lines(sources, len(sequence) + 1, instance, subckt, ramp)
+
+
+def driven_lines(sources, cycles, instance="xdut", subckt="peripherytrim", ramp=True):
+    """Supplies, the clock, a bench driver on every input from its PWL points, and the instance."""
     # supplies ramp up from zero with every node, because the operating point of 256 cells
     # and the latches does not converge; the state then comes from a real power-up
     ramp = f"pwl(0 0 {POWER_UP_NS}n {{vdd}})" if ramp else "{vdd}"
     lines = [f"vvdd vdd 0 {ramp}", f"vvddm vddm 0 {ramp}", f"vvdrv vdrv 0 {ramp}", ""]
     lines.append(f"vsclk sclk 0 pwl({clock_pwl(cycles)})")
     lines.append("xdclk sclk clk vdrv 0 bench_driver")
-    for name, values in levels.items():
-        lines.append(f"vs{name.lower()} s{name.lower()} 0 pwl({pwl(values)})")
-        lines.append(f"xd{name.lower()} s{name.lower()} {name.lower()} vdrv 0 bench_driver")
-    # the trim register is updated by the clock edge that starts the access, which the
-    # previous access has long finished by, so a search step needs no idle cycle
-    for name, values in trims.items():
-        lines.append(f"vs{name.lower()} s{name.lower()} 0 pwl({pwl(values, lead_ns=0)})")
+    for name, points in sources.items():
+        lines.append(f"vs{name.lower()} s{name.lower()} 0 pwl({points})")
         lines.append(f"xd{name.lower()} s{name.lower()} {name.lower()} vdrv 0 bench_driver")
     lines.append("")
     pins = ["clk", "ce", "we"] + [f"a{b}" for b in range(5)] + [f"d{b}" for b in range(BITS)]
