@@ -11,20 +11,21 @@ part in production test, sets how long the bitlines develop before the amplifier
 Pins
 ----
 
-===========  =========  ==================================================================
-Pin          Direction  Function
-===========  =========  ==================================================================
-CLK          input      clock, every access starts on the rising edge
-CE           input      chip enable, sampled on the rising edge of CLK
-WE           input      write enable, sampled on the rising edge of CLK (1 writes)
-A0..A4       input      word address; A0 selects the column of each pair, A1..A4 the row
-D0..D7       input      write data, sampled on the rising edge of CLK
-Q0..Q7       output     read data, held until the next read
-TRIM0..TRIM3 input      sense-enable trim code, 15 slowest, 0 fastest; held static
-VDD          supply     periphery
-VDDM         supply     array and bitline precharge, at the same voltage as VDD
-VSS          ground
-===========  =========  ==================================================================
+============  =========  ==================================================================
+Pin           Direction  Function
+============  =========  ==================================================================
+CLK           input      clock, every access starts on the rising edge
+CE            input      chip enable, sampled on the rising edge of CLK
+WE            input      write enable, sampled on the rising edge of CLK (1 writes)
+A0..A4        input      word address; A0 selects the column of each pair, A1..A4 the row
+D0..D7        input      write data, captured by the write clock, which follows the rising edge
+                         of CLK in a write; held for the time under Timing
+Q0..Q7        output     read data, held until the next read
+TRIM0..TRIM3  input      sense-enable trim code, 15 slowest, 0 fastest; held static
+VDD           supply     periphery
+VDDM          supply     array and bitline precharge, at the same voltage as VDD
+VSS           ground
+============  =========  ==================================================================
 
 Operating conditions
 --------------------
@@ -55,13 +56,71 @@ Timing
     Q       ==========================X==new data
               |<-- t_clock -->|<- D(code) ->|<- t_sense ->|
 
-The inputs are set up before the rising edge of CLK. WLEN rises once the row address is decoded and
+Every input must be stable from its setup time before the rising edge of CLK until its hold time
+after it, as given under Setup and hold below. WLEN rises once the row address is decoded and
 starts the delay line, SAE fires D(code) later, and Q changes t_sense after SAE. The access time
 is t_clock + D(code) + t_sense. In a read, WLEN falls from the end of the read: DONE rises with SAE
 on the delay line's node, so the wordline falls about 0.34 ns after SAE at tt. In a write the pulse
 ends at DONE. SAE stays high, held by a latch beside its driver, until the precharge starts after the
 row has closed, so the amplifiers resolve while the cycle ends and the next rising edge of CLK is
 never lost.
+
+Setup and hold
+~~~~~~~~~~~~~~
+
+CE, WE and A0..A4 are sampled by input registers clocked by CLK. D0..D7 are captured by the write
+data registers, whose clock WCLK follows CLK in a write through the WE latch, a NAND2, an inverter
+and the two clock inverters of each register. D therefore has a negative setup time and a hold time
+several times that of the other inputs, and a source that launches D on the same edge of CLK must
+hold it for the time below.
+
+.. list-table:: Setup and hold at the pins (ps)
+   :header-rows: 1
+
+   * - Input
+     - Setup, tt / ss / sf
+     - Largest setup
+     - Hold, tt / ss / sf
+     - Largest hold
+   * - CE
+     - 11 / 6 / 5
+     - 11 (tt)
+     - 26 / 34 / 37
+     - 37 (sf)
+   * - WE
+     - 73 / 104 / 88
+     - 104 (ss)
+     - 27 / 47 / 40
+     - 47 (ss)
+   * - A0..A4
+     - 12 / 18 / 19
+     - 19 (sf)
+     - 26 / 33 / 37
+     - 37 (sf)
+   * - D0..D7
+     - -100 / -157 / -120
+     - -100 (tt)
+     - 149 / 231 / 185
+     - 231 (ss)
+
+Times are taken between the input pin and CLK, both at VDD/2, and rounded up to the whole ps. Each
+is the larger of a rising and a falling input, and the A0..A4 row the largest of the five bits, which
+came within 1 ps of each other at every corner. A negative setup time means that the input may
+change after the rising edge of CLK.
+
+The table comes from the setup and hold sweep (``make setup-hold``) run on commit ed5167c, on the
+critical path with the extracted column slice and delay line and every other block from its
+schematic, at code 9, the 3.0 ns period and 10 fF on Q0. Each input is driven as in every bench of
+the macro, through an inverter pair with a 4 um PMOS output from a source with 50 ps edges. The
+sweep moves one input's edge at a time against the CLK edge of an access and reads every word
+involved back. CE is moved at the start and at the end of a write, and at an idle cycle set up as a
+write that must not happen. WE is moved at a write that must not become a read and at a read, with
+new data on D, that must not write. Each address bit is moved at a write of 0 over a stored 1 at one
+of two words that differ in that bit, and both words are read back. D0 is moved at writes of 0 and
+of 1. The edge is found by bisection of its offset to 12.5 ps, and each figure is that of the
+closest run in which every read was right, so it lies at most 12.5 ps above the boundary. D0 alone
+was swept, because the critical path holds the data path of bit 0 only. D1..D7 enter identical
+data_io cells on the same WCLK and were not simulated. The ff and fs corners were not run.
 
 The macro holds no feedback amplifier and no self-biased block. The sense amplifiers are clocked
 latches, reset in every precharge; the delay line's units are biased by their gates at WLEN, VDD and

@@ -205,3 +205,7 @@ fixes:
      - serious
      - the pulsed reset and the SAE holder; the cycle row holds every access at the 3.0 ns period
      - trim bench period_every_code at every corner
+   * - The datasheet gave no setup or hold, and said D was sampled at CLK, which WCLK follows in a write
+     - moderate
+     - setup and hold of every input at tt, ss and sf in the datasheet
+     - setup and hold sweep, ``make setup-hold``
