@@ -275,23 +275,16 @@ def sweep_case(case, folder, code, header, netlist, vdd, log):
     return search(evaluate, case.kind)
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SweepError(f"{name} is not set")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("SETUP_HOLD_JOBS", "1")),
                         help="cases simulated at a time, one ngspice run each")
     arguments = parser.parse_args(argv)
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        header = Path(environment("SIGNOFF_HEADER"))
-        netlist = Path(environment("SIGNOFF_NETLIST"))
-        vdd = float(environment("SIGNOFF_VDD"))
+        folder = Path(trim.environment("SIGNOFF_DIR"))
+        header = Path(trim.environment("SIGNOFF_HEADER"))
+        netlist = Path(trim.environment("SIGNOFF_NETLIST"))
+        vdd = float(trim.environment("SIGNOFF_VDD"))
         code = stimulus.lowest_production_code()
         every = cases()
         log = []
