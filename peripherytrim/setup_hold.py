@@ -1,6 +1,7 @@
 """Setup and hold of the inputs at the CLK pin, found by moving one input's edge on the critical path."""
 
 import argparse
+import itertools
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -141,13 +142,12 @@ def write_enable_cases():
     ]
 
 
-def cases(data_pins=("D0",)):
+def cases():
     """Every case of the sweep; the critical path holds the data path of bit 0 alone."""
     every = enable_cases() + write_enable_cases()
     for bit in range(5):
         every += address_cases(bit)
-    for pin in data_pins:
-        every += data_cases(pin)
+    every += data_cases("D0")
     return [Case(f"{case.name}_{direction(case)}", case.pin, case.kind, case.cycles, case.edge, case.into)
             for case in every]
 
@@ -262,13 +262,12 @@ def worst(figures):
 def sweep_case(case, folder, code, header, netlist, vdd, log):
     folder.mkdir(parents=True, exist_ok=True)
     trim.write_spiceinit(folder)
-    runs = []
+    numbers = itertools.count()
 
     def evaluate(offset_ns):
-        name = f"run{len(runs)}"
+        name = f"run{next(numbers)}"
         waves = trim.simulate(folder, name, deck(case, offset_ns, code, header, netlist))
         outcome = judge(waves, case, offset_ns, vdd)
-        runs.append((offset_ns, outcome))
         log.append(f"{case.name},{offset_ns * 1e3:.1f},{outcome.skew_ps:.1f},{int(outcome.passed)}")
         return outcome
 
