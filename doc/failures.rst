@@ -177,7 +177,7 @@ Read energy by block after the read was ended at the sense point
   The bitlines of the open row fall at 2 to 3 mV/ps, and at code 10 the sense point comes about 250 ps after the wordline rises (cp bench at tt), so they have dropped about 0.5 V at the sense point and reach about 0 V before the row closes; holding the swing near 0.5 V would need the row to close within some 50 ps of the sense point, which the control block's end of cycle and the decoder, about 400 ps between them, do not reach. What is left over the plan's budget by block is the bitlines (0.315 against 0.15 pJ) and the amplifiers' drain, latch and output nodes (0.403 against 0.30 pJ). The row stays pending at 1.858 pJ.
 
 CPU time over the budget on a slower machine
-  The fresh-clone run of 0905494 took 353.0 CPU-minutes and 69 minutes on 8 cores with six simulations at a time, and the run of b98914d with the same figures 357.4 CPU-minutes and 70 minutes, against the 180 CPU-minutes and 45 minutes allowed. The macro bench's five runs took 129.7 CPU-minutes against 64.4 in the run of 15c67df, and the trim bench's ten runs 104.5 against 47.6, with decks of about the same length. A 30 ns piece of the macro deck took 118 s for this design and 112 s for the design of 75782e6, side by side under the same load, with 3425 and 3307 Newton iterations, so the design costs about 5 % more a step; the old piece alone took 100 s, against about 52 s from the 31 us a device and step measured in an earlier run (see CPU time over the budget), so the same work ran about half as fast that day. Work added since: the address deck on gear (18.0 and 15.0 CPU-minutes for the product and the predecoder fault, against 7.1 and 6.6), the model-bench fault bitcell_access_one_micron (21.9) beside the missed bitcell_long_access (21.8), and one more logic fault (under 0.1). Tried: step caps of 200 and 1000 ps on the 30 ns macro piece (576 and 559 timepoints against 637, the same time, because about 5.4 Newton iterations a timepoint set it), and the trapezoidal rule with xmu 0.4 in the address deck (12.0 against 14.5 CPU-minutes at tt under load, 256 bits read right), not kept with only one run behind it. The macro bench's 512 bits at each of the five corners and the trim bench's searches at five corners and five samples alone take 234 CPU-minutes at that speed. The fresh-clone run of 192eda2, with the same work and figures, took 219.4 CPU-minutes and 44.9 minutes, 77.6 and 65.4 of them in the macro and trim benches. Not met.
+  The fresh-clone run of 0905494 took 353.0 CPU-minutes and 69 minutes on 8 cores with six simulations at a time, and the run of b98914d with the same figures 357.4 CPU-minutes and 70 minutes, against the 180 CPU-minutes and 45 minutes allowed. The macro bench's five runs took 129.7 CPU-minutes against 64.4 in the run of 15c67df, and the trim bench's ten runs 104.5 against 47.6, with decks of about the same length. A 30 ns piece of the macro deck took 118 s for this design and 112 s for the design of 75782e6, side by side under the same load, with 3425 and 3307 Newton iterations, so the design costs about 5 % more a step; the old piece alone took 100 s, against about 52 s from the 31 us a device and step measured in an earlier run (see CPU time over the budget), so the same work ran about half as fast that day. Work added since: the address deck on gear (18.0 and 15.0 CPU-minutes for the product and the predecoder fault, against 7.1 and 6.6), the model-bench fault bitcell_access_one_micron (21.9) beside the missed bitcell_long_access (21.8), and one more logic fault (under 0.1). Tried: step caps of 200 and 1000 ps on the 30 ns macro piece (576 and 559 timepoints against 637, the same time, because about 5.4 Newton iterations a timepoint set it), and the trapezoidal rule with xmu 0.4 in the address deck (12.0 against 14.5 CPU-minutes at tt under load, 256 bits read right), not kept with only one run behind it. The macro bench's 512 bits at each of the five corners and the trim bench's searches at five corners and five samples alone take 234 CPU-minutes at that speed. The fresh-clone runs of 192eda2 and dd6625e, with the same work and figures, took 219.4 and 230.2 CPU-minutes and 44.9 and 47.1 minutes, 77.6 and 83.6 of them in the macro bench and 65.4 and 69.1 in the trim bench. Not met.
 
 Address deck stopped on the trapezoidal rule at tt
   With the read ended at the sense point, the address deck at tt stopped at 99.3 ns on a timestep too small at the clock driver's inner node (xdclk.mid), where the trapezoidal rule rang on the clock edge (1.17, 1.22 and 1.19 V on successive 50 ps points); at a 20 ps cap it stopped at 130.5 ns. Gear at the 50 ps cap ran the whole deck with 0 of 256 bits wrong, and the address deck now runs on gear, at about twice the CPU time of the trapezoidal rule.

@@ -15,7 +15,7 @@ peripherytrim is a 256-bit single-port SRAM macro for IHP SG13G2 (sg13_lv device
 
 ## Results
 
-Figures from the last fresh-clone run of `.ci/run`, on commit 192eda2 (the column slice and the delay line from their extracted layouts, every other block from its schematic, and the model's figures from the model bench in the same run). That run exited 0 with an empty HOME: peripherytrim ended SIGNOFF OPEN, every item it missed standing in signoff/pending (the energy table by block, and the planted fault bitcell_long_access, which the trim absorbs), and column_slice and delay_line ended SIGNOFF PASS. Five of the six planted faults of peripherytrim (predecoder_swap, critical_path_drain_loads, bitcell_access_one_micron, reject_compare_four_bits, done_ignores_start) and the planted layout fault of column_slice were caught.
+Figures from the last fresh-clone run of `.ci/run`, on commit dd6625e (the column slice and the delay line from their extracted layouts, every other block from its schematic, and the model's figures from the model bench in the same run). That run exited 0 with an empty HOME: peripherytrim ended SIGNOFF OPEN, every item it missed standing in signoff/pending (the energy table by block, and the planted fault bitcell_long_access, which the trim absorbs), and column_slice and delay_line ended SIGNOFF PASS. Five of the six planted faults of peripherytrim (predecoder_swap, critical_path_drain_loads, bitcell_access_one_micron, reject_compare_four_bits, done_ignores_start) and the planted layout fault of column_slice were caught.
 
 | Figure | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
@@ -84,32 +84,32 @@ The macro bench read 1.838 pJ a read at tt, under the specification's 2 pJ. The 
 
 ## CPU time
 
-The last fresh-clone run of `.ci/run`, on commit 192eda2 with the sign-off running six simulations at a time, took 44 minutes 53 seconds on 8 cores and 219.4 CPU-minutes (user and system time of `.ci/run`, read from `time`); the run of b98914d before it, with the same figures, took 70 minutes 22 seconds and 357.4 CPU-minutes. That is over the 180 CPU-minutes that CI may take, and is written in the failure log under CPU time over the budget on a slower machine. The time of each bench below is the span of its run folders in the run of 192eda2, one single-threaded simulation or command each, summed by `python3 -m peripherytrim.cputime build/signoff`.
+The last fresh-clone run of `.ci/run`, on commit dd6625e with the sign-off running six simulations at a time, took 47 minutes 6 seconds on 8 cores and 230.2 CPU-minutes (user and system time of `.ci/run`, read from `time`); the run of 192eda2 before it, with the same figures, took 44 minutes 53 seconds and 219.4 CPU-minutes, and that of b98914d 70 minutes 22 seconds and 357.4 CPU-minutes. That is over the 180 CPU-minutes that CI may take, and over the 45 minutes on 8 cores, and is written in the failure log under CPU time over the budget on a slower machine. The time of each bench below is the span of its run folders in the run of dd6625e, one single-threaded simulation or command each, summed by `python3 -m peripherytrim.cputime build/signoff`.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| peripherytrim | macro | 5 | 77.6 |
-| peripherytrim | trim | 10 | 65.4 |
-| peripherytrim, fault bitcell_long_access | model | 5 | 14.2 |
-| peripherytrim, fault bitcell_access_one_micron | model | 5 | 14.0 |
-| peripherytrim, fault predecoder_swap | address | 1 | 11.3 |
-| peripherytrim | address | 1 | 10.4 |
-| peripherytrim | model | 5 | 7.7 |
-| peripherytrim | delay | 30 | 7.0 |
-| delay_line | delay | 20 | 4.9 |
-| peripherytrim | offset | 30 | 3.6 |
-| column_slice | offset | 30 | 3.6 |
-| peripherytrim, fault critical_path_drain_loads | cp | 1 | 2.6 |
-| peripherytrim | flow | 1 | 2.6 |
-| peripherytrim | cp | 1 | 2.6 |
-| peripherytrim | energy | 1 | 1.2 |
-| peripherytrim | leakage | 1 | 0.9 |
+| peripherytrim | macro | 5 | 83.6 |
+| peripherytrim | trim | 10 | 69.1 |
+| peripherytrim, fault bitcell_access_one_micron | model | 5 | 14.9 |
+| peripherytrim, fault bitcell_long_access | model | 5 | 14.8 |
+| peripherytrim, fault predecoder_swap | address | 1 | 12.0 |
+| peripherytrim | address | 1 | 11.2 |
+| peripherytrim | model | 5 | 8.5 |
+| peripherytrim | delay | 30 | 6.6 |
+| delay_line | delay | 20 | 3.9 |
+| column_slice | offset | 30 | 3.2 |
+| peripherytrim | offset | 30 | 3.0 |
+| peripherytrim | flow | 1 | 3.0 |
+| peripherytrim, fault critical_path_drain_loads | cp | 1 | 2.8 |
+| peripherytrim | cp | 1 | 2.7 |
+| peripherytrim | energy | 1 | 1.3 |
+| peripherytrim | leakage | 1 | 1.0 |
 | peripherytrim | writes | 1 | 0.4 |
 | peripherytrim | snm | 20 | 0.2 |
 | peripherytrim | logic | 1 | under 0.1 |
 | peripherytrim, fault reject_compare_four_bits | logic | 1 | under 0.1 |
 | peripherytrim, fault done_ignores_start | logic | 1 | under 0.1 |
-| all | all benches | 171 | 230.5 |
+| all | all benches | 171 | 242.2 |
 
 What is not met or not built stands in signoff/pending with its reason.
 
